@@ -1,0 +1,31 @@
+SIGNOFF ?= signoff
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff sim clean
+
+# The pending list is printed whatever the verdicts; a FAIL or ERROR verdict, or a test
+# that fails and is not a listed miss, fails the target.
+test:
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	for configuration in $(CONFIGURATIONS); do \
+		$(SIGNOFF) run $$configuration || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	@for configuration in $(CONFIGURATIONS); do \
+		$(SIGNOFF) run $$configuration || exit 1; \
+	done
+
+sim:
+	$(SIGNOFF) sim signoff/sampler.toml function spectrum --corner tt --out build/signoff/sim
+	@grep -h "_mv = \|_dbc = " build/signoff/sim/spec/function/tt/post.log build/signoff/sim/spec/spectrum/tt/post.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,22 @@
+.include ../circuit/sampler.spice
+
+* sources behind their impedances
+rinp inpsource inp 50
+rinn innsource inn 50
+rclock clocksource clk 50
+vreference vcmsource 0 0.9
+rreference vcmsource vcm 100
+rbias vdd ibias 10meg
+vmonitor monitor 0 {monitor*vdd}
+
+* next stage: 1 pF per side on phi2, bottom plates on phi2e
+xnextinvn phi2bnext phi2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnextinvp phi2bnext phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnextgatenp outp phi2 nexttopp 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnextgatepp outp phi2bnext nexttopp vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xnextgatenn outn phi2 nexttopn 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnextgatepn outn phi2bnext nexttopn vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xnextcp nextbottomp nexttopp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xnextcn nextbottomn nexttopn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xnextbottomp nextbottomp phi2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextbottomn nextbottomn phi2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

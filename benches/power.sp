@@ -1,0 +1,28 @@
+supply power with a full-scale input
+.param monitor=0
+.param period={50n*(1+3*monitor)}
+.param tone={3/(64*period)}
+.param warmup=40
+.param records=16
+
+.include fixture.spice
+xdut inp inn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler
+
+vsupply vdd 0 {vdd}
+ireference vdd ibias 10u
+vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
+vinp inpsource 0 sin(0.9 0.25 {tone})
+vinn innsource 0 sin(0.9 -0.25 {tone})
+
+.tran 0.1n {(warmup+records)*period+5n}
+.meas tran supply_current avg i(vsupply) from={warmup*period+5n} to={(warmup+records)*period+5n}
+.meas tran supply_volts avg v(vdd) from={warmup*period+5n} to={(warmup+records)*period+5n}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let supply_mw = -1000*supply_volts*supply_current
+echo "supply_mw = $&supply_mw"
+wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e)
+.endc
+.end

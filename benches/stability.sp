@@ -1,0 +1,138 @@
+hold-phase loop gains by Middlebrook injection
+.param monitor=0
+.param period={50n*(1+3*monitor)}
+.param warmup=40
+.param level=0
+
+.include fixture.spice
+xdut inp inn outp outn drivep driven clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler_core
+
+vsupply vdd 0 {vdd}
+ireference vdd ibias 10u
+* the clock stops low after the warm-up, so the sampler stays in hold
+vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period} {warmup})
+vinp inpsource 0 {0.9+level/2}
+vinn innsource 0 {0.9-level/2}
+
+* loop breaks between the amplifier outputs and their loads
+vbreakp outp drivep dc 0 ac 0
+vbreakn outn driven dc 0 ac 0
+iinjectp 0 outp dc 0 ac 0
+iinjectn 0 outn dc 0 ac 0
+
+* The hold state floats at DC: each capacitor loop is pinned for .op by a source behind
+* 1 GH, set from the transient. The inductors are open from 10 kHz up.
+lpinp xdut.sp pinp 1g
+vpinp pinp pinswitchp 0
+spinp pinswitchp xdut.xp pinned 0 pin
+lpinn xdut.sn pinn 1g
+vpinn pinn pinswitchn 0
+spinn pinswitchn xdut.xn pinned 0 pin
+lpincontrol outp pincontrol 1g
+vpincontrol pincontrol pinswitchcontrol 0
+spincontrol pinswitchcontrol xdut.xota.cmc pinned 0 pin
+* the pins stay open through the transient, which they would slow down
+vpinned pinned 0 0
+.model pin sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+.tran 0.1n {warmup*period+5n+period}
+.control
+* Results are kept in variables, because each analysis opens a plot of its own. alter takes
+* one parameter a line: a second one on the same line is ignored.
+set units=degrees
+set dm_margin = 360
+set cm_margin = 360
+set dm_crossover = 0
+set in_delta = 0
+set out_delta = 0
+foreach level 0 0.5
+  alterparam level=$level
+  reset
+  run
+  let last = length(time) - 1
+  let csp = v(xdut.sp)[last] - v(xdut.xp)[last]
+  let csn = v(xdut.sn)[last] - v(xdut.xn)[last]
+  let cmfb = v(outp)[last] - v(xdut.xota.cmc)[last]
+  let in_tran = (v(xdut.xp)[last] + v(xdut.xn)[last])/2
+  let out_tran = (v(outp)[last] + v(outn)[last])/2
+  set in_tran = $&in_tran
+  set out_tran = $&out_tran
+  alter vpinp dc=$&csp
+  alter vpinn dc=$&csn
+  alter vpincontrol dc=$&cmfb
+  alter vpinned dc=1
+  op
+  let in_delta = 1000*abs((v(xdut.xp) + v(xdut.xn))/2 - $in_tran)
+  let out_delta = 1000*abs((v(outp) + v(outn))/2 - $out_tran)
+  if in_delta > $in_delta
+    set in_delta = $&in_delta
+  end
+  if out_delta > $out_delta
+    set out_delta = $&out_delta
+  end
+
+  foreach mode 0 1
+    alter vbreakp acmag=0.5
+    alter vbreakp acphase=0
+    alter iinjectp acmag=0
+    alter iinjectn acmag=0
+    if $mode = 0
+      alter vbreakn acmag=0.5
+      alter vbreakn acphase=180
+    else
+      alter vbreakn acmag=0.5
+      alter vbreakn acphase=0
+    end
+    ac dec 20 10k 10g
+    if $mode = 0
+      let voltage_ratio = -(v(drivep) - v(driven))/(v(outp) - v(outn))
+    else
+      let voltage_ratio = -(v(drivep) + v(driven))/(v(outp) + v(outn))
+    end
+    set injected = $curplot
+
+    alter vbreakp acmag=0
+    alter vbreakn acmag=0
+    alter iinjectp acmag=0.5
+    alter iinjectp acphase=0
+    if $mode = 0
+      alter iinjectn acmag=0.5
+      alter iinjectn acphase=180
+    else
+      alter iinjectn acmag=0.5
+      alter iinjectn acphase=0
+    end
+    ac dec 20 10k 10g
+    if $mode = 0
+      let driven_current = i(vbreakp) - i(vbreakn)
+    else
+      let driven_current = i(vbreakp) + i(vbreakn)
+    end
+    let ratio_i = driven_current/(1 - driven_current)
+    let ratio_v = {$injected}.voltage_ratio
+    let loop = (ratio_v*ratio_i - 1)/(ratio_v + ratio_i + 2)
+    let loop_db = db(loop)
+    let loop_phase = cph(loop)
+    meas ac crossover when loop_db=0 fall=1
+    meas ac phase find loop_phase at=crossover
+    let margin = 180 + phase
+    let crossover_mhz = crossover/1e6
+    if $mode = 0
+      if margin < $dm_margin
+        set dm_margin = $&margin
+        set dm_crossover = $&crossover_mhz
+      end
+    else
+      if margin < $cm_margin
+        set cm_margin = $&margin
+      end
+    end
+  end
+end
+echo "dm_phase_margin_deg = $dm_margin"
+echo "dm_crossover_mhz = $dm_crossover"
+echo "cm_phase_margin_deg = $cm_margin"
+echo "op_cm_in_delta_mv = $in_delta"
+echo "op_cm_out_delta_mv = $out_delta"
+.endc
+.end

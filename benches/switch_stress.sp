@@ -1,0 +1,87 @@
+switch pair device stress
+.include ../circuit/switch_pair.spice
+.param fin=1meg
+vsup vdd 0 {vdd}
+vck1 ck1 0 pulse(0 {vdd} 5n 0.2n 0.2n 24n 50n)
+vck1b ck1b 0 pulse({vdd} 0 5n 0.2n 0.2n 24n 50n)
+rck1 ck1 phi1 50
+rck1b ck1b phi1b 50
+vinp inps 0 sin(0.9 0.25 {fin})
+vinn inns 0 sin(0.9 -0.25 {fin})
+rinp inps inp 50
+rinn inns inn 50
+xdut inp inn sp sn phi1 phi1b vdd 0 switch_pair
+cloadp sp 0 1.5p
+cloadn sn 0 1.5p
+.control
+save v(vdd) v(phi1b) v(inp) v(inn) v(sp) v(sn)
++ v(xdut.xleft.g) v(xdut.xleft.t) v(xdut.xleft.b) v(xdut.xleft.p) v(xdut.xleft.d)
++ v(xdut.xright.g) v(xdut.xright.t) v(xdut.xright.b) v(xdut.xright.p) v(xdut.xright.d)
+tran 0.02n 3u
+define mx(x, y) (x + y + abs(x - y))/2
+* gate to body counts only in accumulation (pol 1 nmos, -1 pmos), since an inverted channel carries the rest
+define st(d, g, s, b, pol) vecmax(mx(mx(mx(abs(d - s), abs(g - d)), mx(abs(g - s), abs(d - b))), mx(abs(s - b), pol*(b - g))))
+define fw(d, s, b, pol) vecmax(mx(pol*(b - d), pol*(b - s)))
+let s = vector(20)
+let f = vector(20)
+let zero = 0*v(vdd)
+let i = v(inp)
+let o = v(sp)
+let g = v(xdut.xleft.g)
+let t = v(xdut.xleft.t)
+let b = v(xdut.xleft.b)
+let p = v(xdut.xleft.p)
+let d = v(xdut.xleft.d)
+let k = 0
+while k < 2
+  if k = 1
+    let i = v(inn)
+    let o = v(sn)
+    let g = v(xdut.xright.g)
+    let t = v(xdut.xright.t)
+    let b = v(xdut.xright.b)
+    let p = v(xdut.xright.p)
+    let d = v(xdut.xright.d)
+  end
+  let n = 10*k
+  let s[n] = st(i, g, o, zero, 1)
+  let f[n] = fw(i, o, zero, 1)
+  let s[n+1] = st(i, g, b, zero, 1)
+  let f[n+1] = fw(i, b, zero, 1)
+  let s[n+2] = st(b, v(phi1b), zero, zero, 1)
+  let f[n+2] = fw(b, zero, zero, 1)
+  let s[n+3] = st(g, v(vdd), d, d, 1)
+  let f[n+3] = fw(g, d, d, 1)
+  let s[n+4] = st(d, v(phi1b), zero, zero, 1)
+  let f[n+4] = fw(d, zero, zero, 1)
+  let s[n+5] = st(v(vdd), g, t, t, -1)
+  let f[n+5] = fw(v(vdd), t, t, -1)
+  let s[n+6] = st(g, p, t, t, -1)
+  let f[n+6] = fw(g, t, t, -1)
+  let s[n+7] = st(p, g, t, t, -1)
+  let f[n+7] = fw(p, t, t, -1)
+  let s[n+8] = st(p, v(phi1b), b, p, -1)
+  let f[n+8] = fw(p, b, p, -1)
+  let s[n+9] = st(d, v(phi1b), v(vdd), v(vdd), -1)
+  let f[n+9] = fw(d, v(vdd), v(vdd), -1)
+  let k = k + 1
+end
+let stress_max_v = 0
+let stress_device = 0
+let well_forward_v = -10
+let k = 0
+while k < 20
+  if s[k] > stress_max_v
+    let stress_max_v = s[k]
+    let stress_device = k + 1
+  end
+  if f[k] > well_forward_v
+    let well_forward_v = f[k]
+  end
+  let k = k + 1
+end
+* stress_device: 1 to 10 left side, 11 to 20 right side, in the order
+* mn7 mn4 mn8 mn5 mn6 mp5 mp2 mp1 mp4 mp3
+print stress_max_v stress_device well_forward_v
+.endc
+.end

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - An nMOS flip switch gated at 1.62 V is in weak inversion with a 1.15 V output at ss_cold, and puts a pole below the hold loop's crossover.
+     - serious
+     - Flip and bottom-plate switches are transmission gates of low-Vt devices, sized for at most 300 ohm at both slow corners.
+     - Rows flip_switch_resistance, bottom_switch_resistance (bench network_switches), input_switch_resistance and input_switch_flatness (bench input_switch), at every corner; settle_20m with full-scale samples of both signs.
+   * - R2
+     - With the clock held low the amplifier inputs and the common-mode control node touch only capacitors, so .op has no hold state and .noise and the loop gains would be wrong.
+     - serious
+     - The noise and stability benches run a settled transient, then pin each floating capacitor with a DC source behind 1 GH set from the transient.
+     - Rows noise_input_common_mode, noise_output_common_mode, stability_input_common_mode and stability_output_common_mode hold the pinned common modes within 10 mV of the transient.
+   * - R3
+     - The first operating point leaves the common-mode feedback capacitors far from their settled charge, and a few warm-up periods leave tens of millivolts.
+     - serious
+     - Every transient bench warms up for 40 periods before its record.
+     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common-mode error at the first recorded sample under 2 mV. The spectrum run with its warm-up doubled is not built yet and is listed in signoff/pending.
+   * - R4
+     - The boosted gate reaches about 2.9 V at ff_cold, so a thin-oxide device tied to it and gated by a grounded phase, or a boosted pMOS with its well on vdd, is overstressed or clamps the boost.
+     - serious
+     - Every boosted pMOS has its well on its own boosted node, the discharge stack is lifted to vdd while tracking, and no gate of the switch is held at 0 V against the boosted node.
+     - Rows switch_stress and switch_well_forward (bench switch_stress) at every corner.
+   * - R5
+     - A model with one gain figure per corner has no static nonlinearity and cannot agree with the transistors' SFDR.
+     - serious
+     - The model is to take the amplifier's static transfer at five or more levels and the switch resistance over the input range, and to run without noise on the agreement record.
+     - Not built yet: the model, its bench and the planted fault that flattens its gain curve are listed in signoff/pending.
+   * - R6
+     - With the output at 1.125 V and a 1.62 V supply two pMOS share 0.495 V, so the gain falls near 45 dB at the top of the swing.
+     - serious
+     - The pMOS source and cascode run at low overdrive, with long channels.
+     - Rows ota_gain_low, ota_gain_middle, ota_gain_high and ota_gain_top (bench ota_gain) at every corner, in both modes.
+   * - R7
+     - Inverter delays at ss_hot stretch a 1 ns gap to about 1.8 ns.
+     - minor
+     - Gaps near 0.75 ns at typical, held between 0.5 and 1.5 ns.
+     - Rows gap_phi1e_phi1, gap_phi1_phi2, gap_phi2e_phi2 and gap_phi2_phi1 (bench clock_gaps) at every corner.
+   * - R8
+     - The next stage still holds the previous sample when phi2 rises, so the hold step is up to 0.38 V per side.
+     - minor
+     - The settling budget uses the larger step; the benches load the output with a next-stage replica that keeps its charge.
+     - The settling bench prints step_90_ns, the time from phi2 rising to 90% of the last recorded step, with alternating full-scale samples.
+   * - R9
+     - A 16/0.15 um input switch gives about 60 ohm at ss_hot, and the hold load at ss with high capacitors is about 1.65 pF.
+     - minor
+     - The input switch is about 24/0.15 um, with its boost capacitor scaled to keep the boost above 0.9 VDD.
+     - Rows input_switch_resistance and input_switch_flatness, and the settling rows.
+   * - S1
+     - No bench compared the held value with the input in monitoring mode, so a gain loss at quarter current would read as zero settling error.
+     - serious
+     - The function bench runs at 5 MS/s with the tone scaled by four when monitor is high, and the amplifier gain rows run in both modes.
+     - Row function_5m at every corner; rows ota_gain_* at monitor 0 and 1.

@@ -1,0 +1,251 @@
+namespace eval measure {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc measure::read_table {path} {
+    variable number_pattern
+    if {![file exists $path]} {
+        error "measure: no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $lines] < 2 || [llength $names] == 0} {
+        error "measure: $path holds no data"
+    }
+    foreach name $names {
+        if {[regexp $number_pattern $name]} {
+            error "measure: $path has no line of column names"
+        }
+        set column($name) {}
+    }
+    set count [llength $names]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            error "measure: $path line $line_number has [llength $words] values for $count columns"
+        }
+        foreach name $names word $words {
+            if {![regexp $number_pattern $word]} {
+                error "measure: $path line $line_number: '$word' is not a number"
+            }
+            lappend column($name) $word
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $column($name)
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column $name (there are: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not '$edge'"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {($edge eq "rise" && $previous_value < $level && $value >= $level)
+                || ($edge eq "fall" && $previous_value > $level && $value <= $level)} {
+            lappend found [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+proc measure::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: time $time is outside the record"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set start [lindex $times $low]
+    set end [lindex $times $high]
+    if {$end == $start} {
+        return [lindex $values $high]
+    }
+    set first [lindex $values $low]
+    return [expr {$first + ([lindex $values $high] - $first) * ($time - $start) / ($end - $start)}]
+}
+
+proc measure::difference {first second} {
+    set result {}
+    foreach a $first b $second {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+# Pairs each sampling edge (phi1e falling) with the next hold edge (phi2e falling).
+# Columns: time, inputp, inputn, outp, outn, vcm, sample, hold.
+proc measure::held_samples {table names level} {
+    foreach role {time inputp inputn outp outn vcm sample hold} {
+        if {![dict exists $names $role]} {
+            error "measure: held_samples needs a column for $role"
+        }
+        set $role [column $table [dict get $names $role]]
+    }
+    set input [difference $inputp $inputn]
+    set output [difference $outp $outn]
+    set sample_edges [crossings $time $sample $level fall]
+    set hold_edges [crossings $time $hold $level fall]
+    set samples {}
+    set next 0
+    foreach sample_time $sample_edges following [lrange $sample_edges 1 end] {
+        while {$next < [llength $hold_edges] && [lindex $hold_edges $next] <= $sample_time} {
+            incr next
+        }
+        set hold_time [lindex $hold_edges $next]
+        if {$hold_time eq "" || ($following ne "" && $following < $hold_time)} {
+            continue
+        }
+        set top [value_at $time $outp $hold_time]
+        set bottom [value_at $time $outn $hold_time]
+        lappend samples [dict create sample_time $sample_time hold_time $hold_time \
+            input [value_at $time $input $sample_time] held [expr {$top - $bottom}] \
+            common_mode [expr {($top + $bottom) / 2.0 - [value_at $time $vcm $hold_time]}]]
+    }
+    if {[llength $samples] == 0} {
+        error "measure: no sampling edge is followed by a hold edge"
+    }
+    return $samples
+}
+
+proc measure::last_samples {samples count} {
+    if {[llength $samples] < $count} {
+        error "measure: $count samples wanted, the record holds [llength $samples]"
+    }
+    return [lrange $samples end-[expr {$count - 1}] end]
+}
+
+proc measure::worst_error {samples} {
+    set worst -1.0
+    foreach sample $samples {
+        set error [expr {abs([dict get $sample held] - [dict get $sample input])}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    if {$worst < 0} {
+        error "measure: no samples"
+    }
+    return $worst
+}
+
+proc measure::largest_difference {first second} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        error "measure: records of [llength $first] and [llength $second] values can't be compared"
+    }
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
+
+proc measure::spectrum {values} {
+    set count [llength $values]
+    if {$count < 4} {
+        error "measure: a spectrum needs at least 4 values, not $count"
+    }
+    set pi [expr {acos(-1)}]
+    set magnitudes {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        set real 0.0
+        set imaginary 0.0
+        set index 0
+        foreach value $values {
+            set angle [expr {2.0 * $pi * $bin * $index / $count}]
+            set real [expr {$real + $value * cos($angle)}]
+            set imaginary [expr {$imaginary - $value * sin($angle)}]
+            incr index
+        }
+        set scale [expr {$bin == 0 || 2 * $bin == $count ? 1.0 / $count : 2.0 / $count}]
+        lappend magnitudes [expr {$scale * hypot($real, $imaginary)}]
+    }
+    return $magnitudes
+}
+
+proc measure::tone_amplitude {values bin} {
+    set magnitudes [spectrum $values]
+    if {$bin < 1 || $bin >= [llength $magnitudes]} {
+        error "measure: bin $bin is outside the spectrum"
+    }
+    return [lindex $magnitudes $bin]
+}
+
+# SFDR of a coherent record: the largest bin but DC is the carrier, the next largest the spur.
+proc measure::sfdr {values} {
+    set magnitudes [lrange [spectrum $values] 1 end]
+    set sorted [lsort -real -decreasing $magnitudes]
+    set carrier [lindex $sorted 0]
+    set spur [lindex $sorted 1]
+    if {$carrier <= 0} {
+        error "measure: the record has no carrier"
+    }
+    if {$spur <= 0} {
+        error "measure: the record has no spur, so its SFDR is unbounded"
+    }
+    return [expr {20.0 * log10($carrier / $spur)}]
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Time from start until every later sample lies within limit of its input.
+proc measure::ready_time {samples start limit} {
+    set ready ""
+    foreach sample $samples {
+        set late [expr {abs([dict get $sample held] - [dict get $sample input]) > $limit}]
+        if {$late} {
+            set ready ""
+        } elseif {$ready eq ""} {
+            set ready [dict get $sample hold_time]
+        }
+    }
+    if {$ready eq ""} {
+        error "measure: the last sample is still off by more than $limit"
+    }
+    return [expr {max(0.0, $ready - $start)}]
+}
+
+# Time from start until the values stay within fraction of the step from their value at start
+# to their value at end.
+proc measure::step_time {times values start end fraction} {
+    set initial [value_at $times $values $start]
+    set final [value_at $times $values $end]
+    set band [expr {$fraction * abs($final - $initial)}]
+    set outside $start
+    foreach time $times value $values {
+        if {$time > $start && $time <= $end && abs($value - $final) > $band} {
+            set outside $time
+        }
+    }
+    return [expr {$outside - $start}]
+}

@@ -1,0 +1,208 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
+set cases [file join $here cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc tone {count bin amplitude {phase 0.0}} {
+    set pi [expr {acos(-1)}]
+    lmap index [lseq 0 [expr {$count - 1}]] {expr {$amplitude * cos(2.0 * $pi * $bin * $index / $count + $phase)}}
+}
+
+if {[info commands lseq] eq ""} {
+    proc lseq {first last} {
+        set result {}
+        for {set index $first} {$index <= $last} {incr index} {
+            lappend result $index
+        }
+        return $result
+    }
+}
+
+proc add {first second} {
+    lmap a $first b $second {expr {$a + $b}}
+}
+
+# a two-sample record: phi1e falls at 10 and 30, phi2e at 20 and 40 (seconds, for easy numbers)
+proc record {} {
+    set time [lseq 0 50]
+    set sample [lmap t $time {expr {$t < 10 || ($t >= 25 && $t < 30) ? 1.8 : 0.0}}]
+    set hold [lmap t $time {expr {($t >= 15 && $t < 20) || ($t >= 35 && $t < 40) ? 1.8 : 0.0}}]
+    set inputp [lmap t $time {expr {0.9 + 0.01 * $t}}]
+    set inputn [lmap t $time {expr {0.9 - 0.01 * $t}}]
+    set outp [lmap t $time {expr {$t < 30 ? 1.0 : 1.2}}]
+    set outn [lmap t $time {expr {$t < 30 ? 0.81 : 0.62}}]
+    set vcm [lmap t $time {expr {0.9}}]
+    return [dict create time $time ip $inputp in $inputn op $outp on $outn cm $vcm s $sample h $hold]
+}
+
+set roles [dict create time time inputp ip inputn in outp op outn on vcm cm sample s hold h]
+
+test read-table-values {a table of three rows is read by column} -body {
+    set table [measure::read_table [file join $cases table_three_rows.txt]]
+    list [dict keys $table] [measure::column $table v(a)] [measure::column $table v(b)]
+} -result {{time v(a) v(b)} {1.0 2.5 4.0} {-1.0 -0.5 0.0}}
+
+test read-table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {measure: no file *no_such_table.txt}
+
+test read-table-empty {an empty file fails} -body {
+    measure::read_table [file join $cases table_empty.txt]
+} -returnCodes error -match glob -result {measure: * holds no data}
+
+test read-table-names-only {a file with names and no rows fails} -body {
+    measure::read_table [file join $cases table_names_only.txt]
+} -returnCodes error -match glob -result {measure: * holds no data}
+
+test read-table-garbled {a word that is not a number fails with its line} -body {
+    measure::read_table [file join $cases table_not_a_number.txt]
+} -returnCodes error -match glob -result {measure: * line 3: 'nan' is not a number}
+
+test read-table-short-row {a row with a value missing fails} -body {
+    measure::read_table [file join $cases table_short_row.txt]
+} -returnCodes error -match glob -result {measure: * line 3 has 2 values for 3 columns}
+
+test read-table-no-names {a table without its line of names fails} -body {
+    measure::read_table [file join $cases table_no_names.txt]
+} -returnCodes error -match glob -result {measure: * has no line of column names}
+
+test column-missing {asking for an absent column fails} -body {
+    measure::column [dict create time {0 1}] v(x)
+} -returnCodes error -match glob -result {measure: no column v(x)*}
+
+test crossings-rise {a rising crossing is interpolated} -body {
+    measure::crossings {0 1 2 3 4} {0 1 2 1 0} 1.5 rise
+} -result 1.5
+
+test crossings-fall {a falling crossing is interpolated, apart from the rising one} -body {
+    measure::crossings {0 1 2 3 4} {0 1 2 1 0} 1.5 fall
+} -result 2.5
+
+test crossings-edge {an unknown edge fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -result {measure: edge must be rise or fall, not 'up'}
+
+test value-at-between {a value between two points is interpolated} -body {
+    measure::value_at {0 1 2 3} {0 10 20 40} 2.25
+} -result 25.0
+
+test value-at-outside {a time outside the record fails} -body {
+    measure::value_at {0 1 2 3} {0 10 20 40} 3.5
+} -returnCodes error -result {measure: time 3.5 is outside the record}
+
+test held-samples-pairs {each sampling edge pairs with the next hold edge, held is outp minus outn} -body {
+    set samples [measure::held_samples [record] $roles 0.9]
+    lmap sample $samples {
+        list [format %.3f [dict get $sample sample_time]] [format %.3f [dict get $sample hold_time]] \
+            [format %.3f [dict get $sample input]] [format %.3f [dict get $sample held]] \
+            [format %.4f [dict get $sample common_mode]]
+    }
+} -result {{9.500 19.500 0.190 0.190 0.0050} {29.500 39.500 0.590 0.580 0.0100}}
+
+test held-samples-missing-role {a missing column role fails} -body {
+    measure::held_samples [record] [dict remove $roles hold] 0.9
+} -returnCodes error -result {measure: held_samples needs a column for hold}
+
+test held-samples-none {a record without hold edges fails} -body {
+    set table [record]
+    dict set table h [lmap value [dict get $table h] {expr {0.0}}]
+    measure::held_samples $table $roles 0.9
+} -returnCodes error -result {measure: no sampling edge is followed by a hold edge}
+
+test last-samples-short {asking for more samples than the record holds fails} -body {
+    measure::last_samples {a b c} 4
+} -returnCodes error -result {measure: 4 samples wanted, the record holds 3}
+
+test worst-error-order {the largest error is found in either order, whatever its sign} -body {
+    set small [dict create held 0.503 input 0.5]
+    set large [dict create held -0.505 input -0.5]
+    list [measure::worst_error [list $small $large]] [measure::worst_error [list $large $small]]
+} -match glob -result {0.00500000000000* 0.00500000000000*}
+
+test largest-difference-order {the largest difference is found in either order} -body {
+    list [measure::largest_difference {1.0 2.0 3.0} {1.0 2.5 3.1}] [measure::largest_difference {3.0 2.0 1.0} {3.1 2.5 1.0}]
+} -result {0.5 0.5}
+
+test largest-difference-lengths {records of unequal length fail} -body {
+    measure::largest_difference {1 2 3} {1 2}
+} -returnCodes error -result {measure: records of 3 and 2 values can't be compared}
+
+test sfdr-known {a spur 60 dB below the carrier reads 60 dB, with DC present} -body {
+    set values [add [add [tone 64 31 0.45] [tone 64 29 0.00045 0.7]] [lrepeat 64 0.2]]
+    near [measure::sfdr $values] 60.0 0.01
+} -result 1
+
+test sfdr-factor-two {a spur twice as large reads 6 dB less} -body {
+    set values [add [tone 64 31 0.45] [tone 64 29 0.0009 0.7]]
+    near [measure::sfdr $values] 53.979 0.01
+} -result 1
+
+test sfdr-spur-order {the largest of two spurs counts, in either place} -body {
+    set first [add [add [tone 64 31 0.45] [tone 64 3 0.00045]] [tone 64 29 0.0045]]
+    set second [add [add [tone 64 31 0.45] [tone 64 3 0.0045]] [tone 64 29 0.00045]]
+    list [near [measure::sfdr $first] 40.0 0.01] [near [measure::sfdr $second] 40.0 0.01]
+} -result {1 1}
+
+test sfdr-short {a record too short for a spectrum fails} -body {
+    measure::sfdr {1 2 3}
+} -returnCodes error -result {measure: a spectrum needs at least 4 values, not 3}
+
+test sfdr-silent {a record with no carrier fails} -body {
+    measure::sfdr [lrepeat 64 0.0]
+} -returnCodes error -result {measure: the record has no carrier}
+
+test tone-amplitude {a 25 mV tone at bin 3 reads 25 mV whatever its phase} -body {
+    near [measure::tone_amplitude [tone 64 3 0.025 1.1] 3] 0.025 1e-12
+} -result 1
+
+test tone-amplitude-bin {a bin outside the spectrum fails} -body {
+    measure::tone_amplitude [tone 64 3 0.025] 40
+} -returnCodes error -result {measure: bin 40 is outside the spectrum}
+
+test mean-values {the mean keeps its sign} -body {
+    measure::mean {-1.0 -2.0 -6.0}
+} -result -3.0
+
+test mean-empty {the mean of nothing fails} -body {
+    measure::mean {}
+} -returnCodes error -result {measure: no values}
+
+test ready-time {the ready time is the first sample after the last late one} -body {
+    set samples {}
+    foreach time {1 2 3 4 5} error {0.010 0.002 0.008 0.001 -0.001} {
+        lappend samples [dict create hold_time $time held [expr {0.3 + $error}] input 0.3]
+    }
+    measure::ready_time $samples 0.5 0.005
+} -result 3.5
+
+test ready-time-late-sign {a late sample of either sign resets the ready time} -body {
+    set samples {}
+    foreach time {1 2 3 4} error {0.001 -0.009 0.001 0.001} {
+        lappend samples [dict create hold_time $time held [expr {-0.3 + $error}] input -0.3]
+    }
+    measure::ready_time $samples 0.0 0.005
+} -result 3.0
+
+test ready-time-never {a record whose last sample is late fails} -body {
+    measure::ready_time [list [dict create hold_time 1 held 0.1 input 0.0]] 0.0 0.005
+} -returnCodes error -result {measure: the last sample is still off by more than 0.005}
+
+test step-time {a step settling by 1 ns time constants reaches 90% after 2.3 ns} -body {
+    set times [lmap index [lseq 0 200] {expr {$index * 0.1e-9}}]
+    set values [lmap time $times {expr {$time < 2e-9 ? 0.0 : 0.5 * (1.0 - exp(-($time - 2e-9) / 1e-9))}}]
+    near [measure::step_time $times $values 2e-9 20e-9 0.1] 2.3e-9 0.1e-9
+} -result 1
+
+test step-time-falling {a falling step gives the same time} -body {
+    set times [lmap index [lseq 0 200] {expr {$index * 0.1e-9}}]
+    set values [lmap time $times {expr {$time < 2e-9 ? 0.0 : -0.5 * (1.0 - exp(-($time - 2e-9) / 1e-9))}}]
+    near [measure::step_time $times $values 2e-9 20e-9 0.1] 2.3e-9 0.1e-9
+} -result 1
+
+cleanupTests
