@@ -19,8 +19,8 @@ rphi1 p1 phi1 50
 rphi1b p1b phi1b 50
 rphi2 p2 phi2 50
 rphi2b p2b phi2b 50
-xbias ibias mon vbn vbncas vbp vbpcas vcmfb vddbias 0 bias_bank
-xota xp xn outp outn outp outn vcm vbn vbncas vbp vbpcas vcmfb phi1 phi1b phi2 phi2b vddota 0 ota
+xbias ibias mon vbn vbncas vbp vbpcas vddbias 0 bias_bank
+xota xp xn outp outn outp outn vcm vbn vbncas vbp vbpcas phi1 phi1b phi2 phi2b vddota 0 ota
 
 * dc loops: each output to its own inverting input, level set by the series source
 lfp outp fp 1g
@@ -28,7 +28,7 @@ vlp fp xp 0
 lfn outn fn 1g
 vln fn xn 0
 * ideal common-mode loop on the control node, open from 10 kHz up
-bcm cmd 0 v = v(vcmfb) + 20*((v(outp)+v(outn))/2 - v(vcm))
+bcm cmd 0 v = v(xota.vcmfb) + 20*((v(outp)+v(outn))/2 - v(vcm))
 lcm cmd xota.cmc 1g
 
 * hold load, loop broken at the bottom of Cs
@@ -42,12 +42,12 @@ clp outp 0 1.45p
 cln outn 0 1.45p
 
 .control
-save outp outn xp xn tp tn vcmfb xota.cmc vota#branch vbias#branch
+save outp outn xp xn tp tn xota.vcmfb xota.cmc vota#branch vbias#branch
 op
 let iota = -i(vota)*1e6
 let ibias = -i(vbias)*1e6
 * control node against vcmfb: the output common-mode offset that the switched-capacitor loop leaves
-let cmerr = (v(xota.cmc) - v(vcmfb))*1e3
+let cmerr = (v(xota.cmc) - v(xota.vcmfb))*1e3
 echo "ota_current_ua = $&iota"
 echo "bias_current_ua = $&ibias"
 echo "vcmfb_error_mv = $&cmerr"

@@ -15,14 +15,17 @@ vinp inpsource 0 sin(0.9 0.25 {tone})
 vinn innsource 0 sin(0.9 -0.25 {tone})
 
 .tran 0.1n {(warmup+records)*period+5n}
-.meas tran supply_current avg i(vsupply) from={warmup*period+5n} to={(warmup+records)*period+5n}
-.meas tran supply_volts avg v(vdd) from={warmup*period+5n} to={(warmup+records)*period+5n}
+* the averaging window, carried into the control section as node voltages
+vwindowstart windowstart 0 {warmup*period+5n}
+vwindowstop windowstop 0 {(warmup+records)*period+5n}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-let supply_mw = -1000*supply_volts*supply_current
-echo "supply_mw = $&supply_mw"
+let start = v(windowstart)[0]
+let stop = v(windowstop)[0]
+let supply_power = -1000*v(vdd)*i(vsupply)
+meas tran supply_mw avg supply_power from=$&start to=$&stop
 wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias_bank ibias monitor vbn vbncas vbp vbpcas vcmfb vdd vss
+.subckt bias_bank ibias monitor vbn vbncas vbp vbpcas vdd vss
 * reference, one unit in imaging mode and four in monitoring mode
 xr1 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one tail finger, 10 uA against 160 uA
 xr2 refx vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=2 ad=4.35 as=4.35 pd=16.16 ps=31.16
@@ -15,20 +15,15 @@ xp3 pr2 vbpcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.5
 xp9 pr vbpcas pr2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ added in monitoring mode, where the branch current is a quarter
 xp10 pr monitor pr2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 vbpcas vbpcas pr vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* pmos mirrors for the nmos branches, 5 uA
+* pmos mirror for the vbncas branch, 5 uA
 xp5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14.0625 l=1.5 nf=2 ad=4.078 as=4.078 pd=15.22 ps=29.28
 xp6 vbncas vbpcas p5 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xp7 p7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14.0625 l=1.5 nf=2 ad=4.078 as=4.078 pd=15.22 ps=29.28
-xp8 vcmfb vbpcas p7 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * vbncas: triode device sets the sinks' drop
-xn3 n32 vbncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.33 V at ss_hot
+xn3 n32 vbncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.38 V at tt, 0.43 V at ss_hot, for sinks at 0.26 V overdrive
 xn7 n3 vbncas n32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ added in monitoring mode, where the branch current is a quarter
 xn8 n3 monitorb n32 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * monitor inverted
 xi1 monitorb monitor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2 monitorb monitor vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn4 vbncas vbncas n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vcmfb: one sink finger and its cascode
-xn5 n5 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn6 vcmfb vbncas n5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_bank

@@ -1,18 +1,43 @@
-.subckt ota xp xn outp outn sensep sensen vcm vbn vbncas vbp vbpcas vcmfb phi1 phi1b phi2 phi2b vdd vss
+.subckt ota xp xn outp outn sensep sensen vcm vbn vbncas vbp vbpcas phi1 phi1b phi2 phi2b vdd vss
 * input pair and tail
-xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=89.28 ps=99.28 $ 160 uA, wide to stay saturated with the inputs at 0.8 V; 5 um fingers as in the reference
-xm1 foldp xp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=44.64 ps=54.64 $ near weak inversion for gm1 above 1 mS at 80 uA
-xm2 foldn xn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=44.64 ps=54.64
+xm0a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32 $ 320 uA in eight quarters, so the replica tail has the same instance width
+xm0b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xm0c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xm0d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xm0e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xm0f tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xm0g tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xm0h tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xm1 foldp xp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=89.28 ps=99.28 $ 160 uA near weak inversion; 5 um fingers as in the vcmfb replica
+xm2 foldn xn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=89.28 ps=99.28
 * pmos sources and cascodes
-xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=450 l=1.5 nf=64 ad=130.5 as=130.5 pd=487.1 ps=501.2 $ 160 uA at about 0.12 V overdrive, long for output resistance at 0.2 V; fingers as wide as the bias replica
-xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=450 l=1.5 nf=64 ad=130.5 as=130.5 pd=487.1 ps=501.2
-xm5 outp vbpcas foldp vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=127 ps=147 $ 80 uA, low overdrive for headroom at 1.15 V
-xm6 outn vbpcas foldn vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=127 ps=147
+xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=787.5 l=1.5 nf=112 ad=228.375 as=228.375 pd=852.46 ps=866.523 $ 280 uA, the cascode branch at three quarters of the input current keeps gm3/gm1 down
+xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=787.5 l=1.5 nf=112 ad=228.375 as=228.375 pd=852.46 ps=866.523
+xm5 outp vbpcas foldp vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=24 ad=52.2 as=52.2 pd=193.92 ps=208.92 $ 120 uA at the density of the vbpcas diode
+xm6 outn vbpcas foldn vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=24 ad=52.2 as=52.2 pd=193.92 ps=208.92
 * nmos cascodes and sinks
-xm7 outp vbncas sinkp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=20.64 ps=24.64
-xm8 outn vbncas sinkn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=20.64 ps=24.64
-xm9 sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=41.28 ps=45.28 $ 80 uA at low overdrive for headroom in monitoring mode; 2 um fingers as in the vcmfb replica
-xm10 sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=41.28 ps=45.28
+xm7 outp vbncas sinkp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=16 ad=6.96 as=6.96 pd=33.28 ps=36.28
+xm8 outn vbncas sinkn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=16 ad=6.96 as=6.96 pd=33.28 ps=36.28
+xm9a sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16 $ 120 uA at about 0.26 V overdrive, low gm for noise; four instances like the replica
+xm9b sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xm9c sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xm9d sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xm10a sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xm10b sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xm10c sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xm10d sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+* differential load
+xcl1 outp outn sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ with xcl2 about 0.73 pF across the outputs, sets the noise bandwidth
+xcl2 outn outp sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+* common-mode reference: a quarter of the half circuit, finger for finger
+* The corner models shift the threshold with each instance's total width, so the tail and
+* sinks are built of instances as wide as their replicas.
+xq1 qfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=196.875 l=1.5 nf=28 ad=57.0937 as=57.0937 pd=213.115 ps=227.178
+xq2 vcmfb vbpcas qfold vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=6 ad=13.05 as=13.05 pd=48.48 ps=63.48
+xq3 qfold vcm qtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32 $ at vcm, so the tail finger sees the tail's drain voltage
+xq4 qtail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
+xq5 vcmfb vbncas qsink vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=4 ad=1.74 as=1.74 pd=8.32 ps=11.32
+xq6 qsink vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 * common-mode feedback
 * It senses the outputs through sensep and sensen, which the top ties to outp and outn, so that
 * a bench can break the hold loops at the amplifier outputs.

@@ -14,8 +14,8 @@ xcore inp inn outp outn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd vss 
 xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd vss clock_generator
 xswitch inp inn sp sn phi1 phi1b vdd vss switch_pair
 xnetwork sp sn xp xn outp outn vcm phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss sampling_network
-xota xp xn drivep driven outp outn vcm vbn vbncas vbp vbpcas vcmfb phi1 phi1b phi2 phi2b vdd vss ota
-xbias ibias monitor vbn vbncas vbp vbpcas vcmfb vdd vss bias_bank
+xota xp xn drivep driven outp outn vcm vbn vbncas vbp vbpcas phi1 phi1b phi2 phi2b vdd vss ota
+xbias ibias monitor vbn vbncas vbp vbpcas vdd vss bias_bank
 
 * estimated wiring
 * The MIM model has no bottom-plate parasitic, so about 25 fF of it is in sp and sn.

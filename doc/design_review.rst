@@ -30,7 +30,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - R4
      - The boosted gate reaches about 2.9 V at ff_cold, so a thin-oxide device tied to it and gated by a grounded phase, or a boosted pMOS with its well on vdd, is overstressed or clamps the boost.
      - serious
-     - Every boosted pMOS has its well on its own boosted node, the discharge stack is lifted to vdd while tracking, and no gate of the switch is held at 0 V against the boosted node.
+     - Every boosted pMOS has its well on its own boosted node. The top plate is charged through a pMOS gated by the switch gate, not through an nMOS with a doubled gate. MP3 lifts the middle of the discharge stack to vdd while tracking, and MN5 sits in its own p-well on that node, so its drain junction never sees the boosted gate against vss.
      - Rows switch_stress and switch_well_forward (bench switch_stress) at every corner.
    * - R5
      - A model with one gain figure per corner has no static nonlinearity and cannot agree with the transistors' SFDR.

@@ -15,6 +15,39 @@ Phase 2's early gap shorter than phase 1's
 Complements up to 55 ps off their phases
    A pass gate alone does not follow the inverter's rise and fall asymmetry. A weak cross-coupled inverter pair across each driver pair's inputs brings the skew under 40 ps at tt. It added 0.1 ns to the gap, which a shorter long channel ahead of the early tap took back.
 
+Drivers too weak once the real loads were in place
+   Into the 520 fF of the bottom-plate and flip pMOS gates, phi1eb rose in 0.67 ns and phi2b in 0.56 ns, and phi1eb crossed 0.22 ns after phi1e, so with both polarities of a gate counted the early gap fell to 0.05 ns. The drivers had been sized for 80 to 300 fF, and the heavy complements hung on the tap inverter through a pass gate. The drivers are now sized to their loads, the inverter drives the heavy side, and a buffer feeds the phi1e and phi1eb pair.
+
+Non-overlap gap short after the driver change
+   gap_phi2_phi1 fell to 0.48 ns at tt, because it now ends at phi1e rising, one early gap ahead of phi1. The long channel ahead of phase 1's early tap went from 0.7 to 1.65 um, and phase 2's from 0.7 to 1.05 um. The early gap of phase 1 then shrank to 0.21 ns behind the added buffer, and its delay stage went from L 0.5 to 0.95 um.
+
+Gaps centred too low for ff_cold
+   Gaps set at exactly 0.75 and 0.35 ns at tt left 0.555 and 0.242 ns at ff_cold. They are now centred near 0.80 and 0.38 ns at tt.
+
+Switch pair
+-----------
+
+On-resistance too high at ss_hot
+   A regular-Vt 24/0.15 um switch gave 56.6 ohm at ss_hot, because body effect at a 1.15 V input leaves little overdrive from the boost. The switch is a low-Vt 36/0.15 um device, and C3 went to 1 pF to keep the boost above 0.9 VDD.
+
+MP4's source junction forward-biased by 0.5 V
+   C4 kicked the control node low and a 2 um MP4 could not pull it back to the bottom plate before the plate rose. MP4 is now 6 um wide.
+
+Control node above the top plate at turn-off
+   A 100 fF C4 kicked the node up to 2.5 V while the top plate fell back to vdd, forward-biasing MP1's drain by 0.74 V. C4 is now about 35 fF and MP1 is minimum size, and MP4 does most of the pull-down at turn-on.
+
+Boosted gate on MN5's drain junction
+   With its body on vss, MN5's drain junction saw 2.9 V. Its body is on the middle node of the discharge stack, in its own p-well, and MP3 is kept weak so that the node follows the gate up through MN5 instead of forward-biasing it.
+
+Discharge node above vdd at turn-off
+   phi1b coupled through MP3 and MN6 and lifted the node by 0.2 V. A 6 fF capacitor from the node to phi1 cancels the kick.
+
+MN5 drain to source 2.01 V at turn-off
+   MN6 pulled the middle node down faster than MN5 drained the gate. MN5 is now twice MN6.
+
+Bottom plate against the switch gate
+   At 4 um MN8 let the bottom plate undershoot vss at turn-off (2.001 V against phi1b), and at 8 um the plate fell before the gate and put 2.044 V on MN4. MN8 is 5 um.
+
 Amplifier and bias bank
 -----------------------
 
@@ -32,6 +65,18 @@ Amplifier current 467 uA
 
 Bench reading no branch current
    ngspice needs `save ... vsource#branch` before the control section can use `i(vsource)`, and a one-point `.ac` gives a scalar that can't be indexed. The bench saves the branches and reads the scalar directly.
+
+Benches
+-------
+
+An alter with two parameters
+   The first stability run read a differential phase margin of 360 degrees, with the loop crossing 0 dB at 16 kHz. `alter vbreakn acmag=0.5 acphase=180` set the magnitude and silently dropped the phase, so the differential injection was a common-mode one. Each parameter now has its own alter line.
+
+Pinned benches slowed by their inductors
+   With the 1 GH pins present, the noise bench's transient had not finished after 4.5 CPU minutes, against about 1.5 without them. Each pin now goes through a bench switch that is open in the transient and closed for the operating point and the small-signal runs.
+
+Power from a netlist measure
+   A `.meas ... param=` that used the supply parameter, and then a control-section `let` on the netlist measures, gave no value. The bench now averages the supply power in the control section, over a window carried in as node voltages.
 
 Sampling network
 ----------------

@@ -24,8 +24,12 @@ proc say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# cm_first_mv is the first recorded sample's common mode against vcm; cm_unsettled_mv is its
+# distance from the record's mean, which is what an unsettled common-mode loop leaves.
 proc common_mode_first {samples} {
-    say cm_first_mv [expr {1000.0 * abs([dict get [lindex $samples 0] common_mode])}]
+    set modes [lmap sample $samples {dict get $sample common_mode}]
+    say cm_first_mv [expr {1000.0 * abs([lindex $modes 0])}]
+    say cm_unsettled_mv [expr {1000.0 * abs([lindex $modes 0] - [measure::mean $modes])}]
 }
 
 proc held_values {samples} {

@@ -35,10 +35,11 @@ test post-function {the function bench reads its record and prints the held erro
     write_record [file join $folder held.txt] 20
 } -body {
     lassign [run_post $folder function] code output
-    list $code [regexp -line -inline {^held_error_mv = .*$} $output] [regexp -line -inline {^cm_first_mv = .*$} $output]
+    list $code [regexp -line -inline {^held_error_mv = .*$} $output] [regexp -line -inline {^cm_first_mv = .*$} $output] \
+        [expr {[regexp -line {^cm_unsettled_mv = (\S+)$} $output -> unsettled] && $unsettled < 1e-6}]
 } -cleanup {
     removeDirectory function_run
-} -match glob -result {0 {{held_error_mv = 1}} {{cm_first_mv = 1}}}
+} -match glob -result {0 {{held_error_mv = 1}} {{cm_first_mv = 1}} 1}
 
 test post-missing {a run folder without its record fails with the file's name} -setup {
     set folder [makeDirectory empty_run]
