@@ -63,6 +63,18 @@ Cascode bias falling in monitoring mode
 Amplifier current 467 uA
    The pMOS sources were lengthened to 1.5 um without the same change in their bias replica. Replica and sources now share finger width and length.
 
+Noise 242 uV against 200 uV
+   The first amplifier read 242 uV at tt in the noise bench, 230 uV of it the amplifier's. Broken down by device, the nMOS sinks gave 32% of the noise power (they ran at gm/Id 12), the input pair 20% and the pMOS sources 17%, and half the power lay between 100 MHz and 1 GHz. The input pair now runs at 160 uA per side, the cascode branch at three quarters of that, the sinks at 0.26 V of overdrive, and 0.73 pF across the outputs sets the noise bandwidth. The bench reads 144 uV at tt and 162 uV at ss_hot.
+
+Sinks in triode after raising their overdrive
+   At 0.26 V of overdrive the sinks sat at 0.27 V of drain voltage against 0.27 V of saturation voltage, and the gain fell to 65.7 dB at tt. The vbncas triode device went from L 1.8 to 3.0 um, which gives the sinks 0.38 V.
+
+Output common mode several millivolts off vcm
+   A switched-capacitor loop sets the output common mode to vcm plus the error of its reference, one to one, and the first vcmfb replica was off by up to 7.6 mV at ff_cold. The reference is now a quarter-scale replica of the amplifier's half circuit inside ota, with its input device at vcm so that its tail sees the real tail's drain voltage (with the gate on vcmfb the error was 7 mV). The corner models shift the threshold with each instance's total width, so a one-finger replica tracked at tt and missed by 3 mV at ss and ff; the tail and sinks are now built of instances exactly as wide as the replica's. The reference error is under 0.08 mV, and what remains of the common-mode error (2 to 14 mV at the first recorded sample) comes from the common-mode step at the start of each hold and from mismatch of the replica. It is listed in signoff/pending.
+
+Settling and SFDR missed at 1.62 V
+   settle_20m read 5.46 mV at ss_hot and sfdr 62.1 dBc, with 0.056 mV and 94.4 dBc at tt. Each hold opens with a common-mode step of about -14 mV, the loop has not removed it when the hold ends, the low output sits near 0.64 V at the edge of the sinks' headroom, and the held value creeps up slowly. A first attempt made Cc four times larger (0.4 pF, Cr 0.13 pF): the common-mode error at the end of the hold fell to 8.5 mV, but the settling error stayed at 5.41 mV and the SFDR at 62.0 dBc, so the change was not kept. The rows stay in signoff/pending.
+
 Bench reading no branch current
    ngspice needs `save ... vsource#branch` before the control section can use `i(vsource)`, and a one-point `.ac` gives a scalar that can't be indexed. The bench saves the branches and reads the scalar directly.
 

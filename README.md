@@ -21,7 +21,44 @@ The sampler tracks while `clk` is high and holds while it is low. Each input pas
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the `signoff run signoff/sampler.toml` of `make test` on the circuit of commit 34557ea (2026-12-20), on the schematic: no layout is drawn or extracted yet, and the model is not built. Each figure is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold) and conditions; the typical figure follows where the worst is elsewhere. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. Every row that is not met stands in `signoff/pending` with its reason.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_tt: held output against the sampled input, 20 MS/s | at most 5 mV | 0.78 mV | tt | met |
+| function: the same at every corner | at most 5 mV | 3.25 mV (0.78 at tt) | ss_cold | met |
+| settle_20m: settling error against an eight times longer hold, 20 MS/s | at most 0.5 mV | 5.46 mV (0.056 at tt) | ss_hot | missed, pending |
+| settle_5m: the same at 5 MS/s in monitoring mode | at most 0.5 mV | 3.71 mV (0.017 at tt) | ss_cold | missed, pending |
+| sfdr: 0.9 Vpp at 9.6875 MHz, 64-sample record, 20 MS/s | at least 66 dBc | 62.1 dBc (94.4 at tt) | ss_hot | missed, pending |
+| psrr: 50 mVpp supply tone, worst of 8 mismatch samples | at least 50 dB | 61.8 dB | tt, sample 2 | met |
+| noise: input-referred, an estimate | at most 200 uV | 162 uV (144 at tt) | ss_hot | met |
+| power_20m: supply power at 20 MS/s | at most 2.5 mW | 1.28 mW | tt | met |
+| power_5m: supply power at 5 MS/s | at most 0.8 mW | 0.33 mW | tt | met |
+| stability_dm: hold-loop phase margin, both modes | at least 60 deg | 62.2 deg (78.6 at tt) | ss_cold, imaging | met |
+| stability_cm: common-mode loop phase margin, both modes | at least 45 deg | 94.1 deg | ff_cold, monitoring | met |
+| startup: ready after a 1 us supply ramp | at most 5 us | 1.91 us (1.36 at tt) | ss_cold | met |
+| model_agreement: model SFDR against the transistors' | at most 3 dB | none | | not built, pending |
+| offset (reported): sigma over 8 mismatch samples | none | 1.43 mV | tt | reported |
+| sfdr_model_1024 (stretch): model, 1024-sample record | at least 72 dBc | none | | not built |
+| settle_20m_stretch (stretch) | at most 0.25 mV | 5.46 mV | ss_hot | missed |
+
+The project's own rows back the review of the plan (doc/design_review.rst). From the same run, on the schematic:
+
+| Rows | Limit | Worst figure | Status |
+|---|---|---|---|
+| function_5m: held error at 5 MS/s, tone scaled by four | at most 5 mV | 0.73 mV at ss_cold | met |
+| input_switch_resistance, input_switch_flatness | at most 40 ohm, 10% | 34.8 ohm, 5.0% at ss_hot | met |
+| flip_switch_resistance, bottom_switch_resistance | at most 300 ohm | 260 and 238 ohm at ss_cold | met |
+| switch_stress: two terminals of any switch device | at most 2.0 V | 1.997 V at ff_cold | met |
+| switch_well_forward: forward voltage of any switch junction | at most 0.3 V | 0.398 V at ss_cold | missed, pending |
+| ota_gain_low, _middle, _high, _top, both modes | at least 60, 66, 60, 60 dB | 63.6, 70.5, 66.0, 63.6 dB | met |
+| gap_phi1e_phi1, gap_phi2e_phi2 | 0.2 to 1.5 ns | 0.286 and 0.263 ns at ff_cold | met |
+| gap_phi1_phi2, gap_phi2_phi1 | 0.5 to 1.5 ns | 0.598 and 0.585 ns at ff_cold | met |
+| noise and stability pinned common modes against the transient | at most 10 mV | 0.21 mV | met |
+| output common mode at the first recorded sample, per bench | at most 2 mV | 13.8 mV at ss_hot (settling) | missed in five rows, pending |
+| the same against the record's mean (the loop has settled) | at most 2 mV | 3.59 mV at ss_hot (spectrum) | missed in one row, pending |
+
+The slow corners at 1.62 V are where the design falls short. Each hold opens with a common-mode step of about -14 mV that the common-mode loop has not removed when the hold ends, so the low output sits near 0.64 V, at the edge of the sinks' headroom, and the held value creeps up slowly; this fails settle_20m, settle_5m and sfdr there. The static common-mode error follows from the switched-capacitor feedback, which copies the error of its replica reference one to one.
 
 Ports
 -----
@@ -64,7 +101,7 @@ To run the tests, which is what CI runs (`.ci/run` installs the Debian packages 
 
     make test
 
-`make test` runs the tcltest suite of the measurement procedures in `tcl/`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole run takes about RUN_MINUTES minutes on 8 cores.
+`make test` runs the tcltest suite of the measurement procedures in `tcl/`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole run took 22 minutes on 8 cores (150 CPU minutes).
 
 Files
 -----
