@@ -101,7 +101,7 @@ To run the tests, which is what CI runs (`.ci/run` installs the Debian packages 
 
     make test
 
-`make test` runs the tcltest suite of the measurement procedures in `tcl/`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole run took 22 minutes on 8 cores (150 CPU minutes).
+`make test` runs the tcltest suite of the measurement procedures in `tcl/`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole run of `.ci/run` took 20 minutes on 8 cores.
 
 Files
 -----
@@ -111,6 +111,6 @@ Files
 | circuit/ | the blocks and the top, one subcircuit a file |
 | benches/ | one ngspice deck a bench; fixture.spice holds the sources and the next-stage replica that the whole-sampler decks share |
 | tcl/ | measurement procedures (measure.tcl) and the step that turns a bench's record into figures (post.tcl) |
-| tests/ | tcltest cases of the measurement procedures, with their inputs in tests/cases/; tests/misses lists any case that fails and is kept |
+| tests/ | tcltest cases of the measurement procedures, with their inputs in tests/cases/; a case that fails is kept and named in tests/misses, which does not exist while none fails |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the failure notes |
