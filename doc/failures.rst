@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what went wrong while the first circuit was built, its cause and the fix. Its figures come from single-bench `signoff sim` runs on the schematic, at tt unless a corner is named, and the last entry of the amplifier from the first whole run.
+Each entry gives what went wrong while the first circuit was built, its cause and the fix. Its figures come from single-bench `signoff sim` runs on the schematic, at tt unless a corner is named, and the entry on settling and SFDR at 1.62 V from the first whole run.
 
 Clock generator
 ---------------
