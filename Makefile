@@ -7,10 +7,8 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # that fails and is not a listed miss, fails the target.
 test:
 	@status=0; \
-	tclsh tests/all.tcl || status=1; \
-	for configuration in $(CONFIGURATIONS); do \
-		$(SIGNOFF) run $$configuration || status=1; \
-	done; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
@@ -18,10 +16,13 @@ test:
 unit:
 	tclsh tests/all.tcl
 
+# Every configuration is run, and any FAIL or ERROR fails the target at the end.
 signoff:
-	@for configuration in $(CONFIGURATIONS); do \
-		$(SIGNOFF) run $$configuration || exit 1; \
-	done
+	@status=0; \
+	for configuration in $(CONFIGURATIONS); do \
+		$(SIGNOFF) run $$configuration || status=1; \
+	done; \
+	exit $$status
 
 # signoff sim exits 1 when any row of these benches is missed; the figures are printed all the same.
 sim:

@@ -81,8 +81,8 @@ Blocks
 |---|---|---|
 | switch_pair | circuit/switch_pair.spice | two improved bootstrapped switches, low-Vt 36/0.15 um sampling devices, 1 pF boost capacitors |
 | sampling_network | circuit/sampling_network.spice | 1.5 pF MIM per side, bottom-plate and flip transmission gates of low-Vt devices, output short |
-| ota | circuit/ota.spice | folded cascode with a low-Vt nMOS input pair and switched-capacitor common-mode feedback on the nMOS sinks |
-| bias_bank | circuit/bias_bank.spice | cascoded mirrors from ibias giving the four gate biases and the CMFB reference; monitor switches the mirror ratio by four |
+| ota | circuit/ota.spice | folded cascode with a low-Vt nMOS input pair and switched-capacitor common-mode feedback on the nMOS sinks, whose reference vcmfb is a quarter-scale replica of the amplifier's half circuit |
+| bias_bank | circuit/bias_bank.spice | cascoded mirrors from ibias giving the four gate biases; monitor switches the mirror ratio by four |
 | clock_generator | circuit/clock_generator.spice | cross-coupled NAND non-overlapping generator with delay chains, early taps and aligned complement drivers |
 | sampler | circuit/sampler.spice | the top, with estimated wire loads |
 
