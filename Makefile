@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim clean
+.PHONY: test unit signoff sim clean crossings mismatch
 
 # The pending list is printed whatever the verdicts; a FAIL or ERROR verdict, or a test
 # that fails and is not a listed miss, fails the target.
@@ -17,17 +17,64 @@ unit:
 	tclsh tests/all.tcl
 
 # Every configuration is run, and any FAIL or ERROR fails the target at the end.
-signoff:
+signoff: layout
 	@status=0; \
 	for configuration in $(CONFIGURATIONS); do \
 		$(SIGNOFF) run $$configuration || status=1; \
 	done; \
 	exit $$status
 
-# signoff sim exits 1 when any row of these benches is missed; the figures are printed all the same.
-sim:
-	-$(SIGNOFF) sim signoff/sampler.toml function spectrum --corner tt --out build/signoff/sim
-	@grep -h "_mv = \|_dbc = " build/signoff/sim/spec/function/tt/post.log build/signoff/sim/spec/spectrum/tt/post.log
+# signoff sim exits 1 when a row of these benches is missed; the figures are printed all the
+# same, and the missed rows are named.
+sim: layout
+	@mkdir -p build
+	@status=0; \
+	$(SIGNOFF) sim signoff/sampler.toml function spectrum --corner tt --out build/signoff/sim >build/sim.log 2>&1 || status=$$?; \
+	grep -h "_mv = \|_dbc = " build/signoff/sim/spec/function/tt/post.log build/signoff/sim/spec/spectrum/tt/post.log; \
+	if [ $$status -ne 0 ]; then \
+		echo "missed at tt, or not run (see build/sim.log):"; \
+		grep "^row .*missed\|rror" build/sim.log; \
+		exit 1; \
+	fi
 
 clean:
 	rm -rf build
+
+# the drawn switch pair: build/gds/switch_pair.gds, which sign-off reads, and its picture
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+
+.PHONY: layout picture
+
+layout:
+	@mkdir -p build/gds
+	@rm -f build/gds/switch_pair.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_pair.tcl </dev/null >build/gds/switch_pair.log 2>&1
+	@test -s build/gds/switch_pair.gds || { tail -n 20 build/gds/switch_pair.log; echo "layout: no GDS written; see build/gds/switch_pair.log"; exit 1; }
+	@grep "^wrote " build/gds/switch_pair.log
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/switch_pair.gds doc/switch_pair_layout.png
+
+# runs too long for CI, recorded in doc/ with the commit that made them
+CROSSING_BENCHES := clock_gaps input_switch switch_stress network_switches ota_gain function
+
+# signoff sim exits 1 when a row is missed; the record keeps the misses, and a run that left
+# no table fails the record step.
+crossings: layout
+	@for corner in ss_cold_high_supply ff_hot_low_supply ff_hot_high_supply ss_hot_low_passives ff_cold_high_passives; do \
+		$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 4 --out build/crossings/$$corner; \
+	done; \
+	tclsh tcl/record.tcl crossings $$(git describe --always --dirty) \
+		build/crossings/ss_cold_high_supply/spec "ss at 0 C and 1.98 V" \
+		build/crossings/ff_hot_low_supply/spec "ff at 85 C and 1.62 V" \
+		build/crossings/ff_hot_high_supply/spec "ff at 85 C and 1.98 V" \
+		build/crossings/ss_hot_low_passives/spec "ss at 85 C and 1.62 V with low resistors and capacitors" \
+		build/crossings/ff_cold_high_passives/spec "ff at 0 C and 1.98 V with high resistors and capacitors" \
+		> doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst
+
+mismatch: layout
+	@$(SIGNOFF) sim sweeps/mismatch.toml spectrum settling --corner tt -j 6 --out build/mismatch; \
+	tclsh tcl/record.tcl mismatch $$(git describe --always --dirty) build/mismatch/spec \
+		> doc/mismatch.rst.new && mv doc/mismatch.rst.new doc/mismatch.rst

@@ -1,87 +1,173 @@
-ota open-loop gain
-.include ../circuit/bias_bank.spice
-.include ../circuit/ota.spice
+amplifier gain, static transfer and slew in the hold state
 .param monitor=0
-vota vddota 0 {vdd}
-vbias vddbias 0 {vdd}
-vmon mon0 0 {monitor*vdd}
-rmon mon0 mon 50
-iref vddbias iref 10u
-rref vddbias iref 10meg
-vref iref ibias 0
-vcm0 vcm0 0 0.9
-rcm vcm0 vcm 100
-vphi1 p1 0 0
-vphi1b p1b 0 {vdd}
-vphi2 p2 0 {vdd}
-vphi2b p2b 0 0
-rphi1 p1 phi1 50
-rphi1b p1b phi1b 50
-rphi2 p2 phi2 50
-rphi2b p2b phi2b 50
-xbias ibias mon vbn vbncas vbp vbpcas vddbias 0 bias_bank
-xota xp xn outp outn outp outn vcm vbn vbncas vbp vbpcas phi1 phi1b phi2 phi2b vddota 0 ota
+.param period={50n*(1+3*monitor)}
+.param warmup=40
+.param dwell=10
+.param start={5n+warmup*period}
+.param step={dwell*period}
 
-* dc loops: each output to its own inverting input, level set by the series source
-lfp outp fp 1g
-vlp fp xp 0
-lfn outn fn 1g
-vln fn xn 0
-* ideal common-mode loop on the control node, open from 10 kHz up
-bcm cmd 0 v = v(xota.vcmfb) + 20*((v(outp)+v(outn))/2 - v(vcm))
-lcm cmd xota.cmc 1g
+.include fixture.spice
+* At the default reltol the common mode held on the floating control node wandered by 1.4 mV
+* between mirrored levels; at 1e-4 it agrees to 0.01 mV.
+.options reltol=1e-4
+xdut inp inn outp outn drivep driven clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler_core
 
-* hold load, loop broken at the bottom of Cs
-vtp tp 0 dc 0.9 ac 0.5
-vtn tn 0 dc 0.9 ac 0.5 180
-csp tp xp 1.5p
-csn tn xn 1.5p
-cip xp 0 0.3p
-cin xn 0 0.3p
-clp outp 0 1.45p
-cln outn 0 1.45p
+vsupply vdd 0 {vdd}
+ireference vdd ibias 10u
+vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
 
+* The input steps through the seven levels in the middle of a hold. Each level is read at the
+* end of the last hold of its dwell, where the next track would begin.
+.param l1=-0.5 l2=-0.45 l3=-0.25 l4=0 l5=0.25 l6=0.45 l7=0.5
+.param edge={start-period/4}
+vlevel level 0 pwl(0 {l1} {edge} {l1} {edge+1n} {l2} {edge+step} {l2} {edge+step+1n} {l3}
++ {edge+2*step} {l3} {edge+2*step+1n} {l4} {edge+3*step} {l4} {edge+3*step+1n} {l5}
++ {edge+4*step} {l5} {edge+4*step+1n} {l6} {edge+5*step} {l6} {edge+5*step+1n} {l7})
+binp inpsource 0 v = 0.9 + v(level)/2
+binn innsource 0 v = 0.9 - v(level)/2
+* timing for the control section, which cannot read parameters
+vstart timestart 0 {start}
+vstep timestep 0 {step}
+vperiod timeperiod 0 {period}
+
+* differential test signal in series with the amplifier outputs
+vexcite excite 0 dc 0 ac 1
+eexcitep outp drivep excite 0 0.5
+eexciten outn driven excite 0 -0.5
+
+* The hold state floats at DC: each sampling capacitor is pinned for .op by a source behind
+* 1 GH, set from the transient. The common-mode control node is pinned to the output average
+* plus a stiff correction towards the common mode held at the end of the hold, so that the
+* operating point has the held common mode and its pin does not answer a differential signal.
+lpinp xdut.sp pinp 1g
+vpinp pinp pinswitchp 0
+spinp pinswitchp xdut.xp pinned 0 pin
+lpinn xdut.sn pinn 1g
+vpinn pinn pinswitchn 0
+spinn pinswitchn xdut.xn pinned 0 pin
+baverage average 0 v = (v(outp) + v(outn))/2
+vheldcommon heldcommon 0 0.9
+bcontrol control 0 v = v(average) + 100*(v(average) - v(heldcommon))
+lpincontrol control pincontrol 1g
+vpincontrol pincontrol pinswitchcontrol 0
+spincontrol pinswitchcontrol xdut.xota.cmc pinned 0 pin
+* the pins stay open through the transient
+vpinned pinned 0 0
+.model pin sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+.tran {period/500} {start+6*step+period/4}
 .control
-save outp outn xp xn tp tn xota.vcmfb xota.cmc vota#branch vbias#branch
-op
-let iota = -i(vota)*1e6
-let ibias = -i(vbias)*1e6
-* control node against vcmfb: the output common-mode offset that the switched-capacitor loop leaves
-let cmerr = (v(xota.cmc) - v(xota.vcmfb))*1e3
-echo "ota_current_ua = $&iota"
-echo "bias_current_ua = $&ibias"
-echo "vcmfb_error_mv = $&cmerr"
-alter vlp dc = -0.25
-alter vln dc = 0.25
-ac lin 1 100 100
-let g0 = db((v(outp)-v(outn))/(v(xp)-v(xn)))
-echo "gain_0v65_db = $&g0"
-alter vlp dc = 0.225
-alter vln dc = -0.225
-ac lin 1 100 100
-let g0 = db((v(outp)-v(outn))/(v(xp)-v(xn)))
-echo "gain_1v125_db = $&g0"
-alter vlp dc = 0.25
-alter vln dc = -0.25
-ac lin 1 100 100
-let g0 = db((v(outp)-v(outn))/(v(xp)-v(xn)))
-echo "gain_1v15_db = $&g0"
-alter vlp dc = 0
-alter vln dc = 0
-ac dec 40 100 3g
-let a = mag((v(outp)-v(outn))/(v(xp)-v(xn)))
-let g = db(a)
-let g0 = g[0]
-echo "gain_0v9_db = $&g0"
-let t = -(v(outp)-v(outn))/(v(tp)-v(tn))
-let mt = mag(t)
-let pt = cph(t)*180/pi
-meas ac unity_hz when a=1
-meas ac crossover_hz when mt=1
-meas ac crossover_phase_deg find pt when mt=1
-let gbwm = unity_hz/1e6
-let pm = 180 + crossover_phase_deg
-echo "gbw_mhz = $&gbwm"
-echo "phase_margin_deg = $&pm"
+set names = ( "0v65" "0v675" "0v775" "0v9" "1v025" "1v125" "1v15" )
+save outp outn drivep driven xdut.xp xdut.xn xdut.sp xdut.sn xdut.xota.cmc average timestart
++ timestep timeperiod
+run
+set tran = $curplot
+let start = v(timestart)[0]
+let step = v(timestep)[0]
+let period = v(timeperiod)[0]
+let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn))/2
+let slope = abs(deriv(vd))/1e6
+let pin_p = vector(7)
+let pin_n = vector(7)
+let pin_control = vector(7)
+let held = vector(7)
+let common = vector(7)
+let index = 0
+foreach name $names
+  let instant = start + index*step
+  meas tran sp find v(xdut.sp) at=$&instant
+  meas tran xp find v(xdut.xp) at=$&instant
+  meas tran sn find v(xdut.sn) at=$&instant
+  meas tran xn find v(xdut.xn) at=$&instant
+  meas tran cmc find v(xdut.xota.cmc) at=$&instant
+  meas tran mean find v(average) at=$&instant
+  meas tran level_held find vd at=$&instant
+  meas tran level_common find vc at=$&instant
+  let pin_p[index] = sp - xp
+  let pin_n[index] = sn - xn
+  let pin_control[index] = mean - cmc
+  let held[index] = level_held
+  let common[index] = level_common
+  let index = index + 1
+end
+
+* Full-scale hold steps: the slope of the differential output where it crosses half the held
+* level. The charge sharing at the flip covers only the first fifth of the step.
+let hold = start - period/2
+let half = 0.5*held[0]
+meas tran fall_half when vd=$&half cross=1 td=$&hold
+meas tran slew_fall find slope at=$&fall_half
+let hold = start + 6*step - period/2
+let half = 0.5*held[6]
+meas tran rise_half when vd=$&half cross=1 td=$&hold
+meas tran slew_rise find slope at=$&rise_half
+let slew = slew_fall
+if slew_rise < slew
+  let slew = slew_rise
+end
+echo "slew_fall_vus = $&slew_fall"
+echo "slew_rise_vus = $&slew_rise"
+echo "slew_vus = $&slew"
+
+* Per level: the held differential output and its common mode at the end of the hold; the
+* amplifier's static transfer from the pinned operating point, output_*_v against input_*_uv
+* (v(xp) - v(xn), which the amplifier inverts); and its gain from the differential output and
+* input at 100 Hz, where the pins are open, well below the dominant pole. pin_check_db compares
+* that gain with .tf at DC, where the pins hold the loop.
+* The test source in series with the outputs shifts the ratio by about the load's admittance
+* over the output's, 0.1% at 100 Hz but of order one near the pole, so the bench prints no
+* bandwidth; the hold loop's crossover is the stability bench's. op_dm_out_delta_mv is how far
+* the end of the hold lies from the settled output.
+save all
+set common_delta = 0
+set output_delta = 0
+set check_delta = 0
+set index = 0
+foreach name $names
+  let pin_p_now = {$tran}.pin_p[$index]
+  let pin_n_now = {$tran}.pin_n[$index]
+  let pin_control_now = {$tran}.pin_control[$index]
+  let common_now = {$tran}.common[$index]
+  alter vpinp dc=$&pin_p_now
+  alter vpinn dc=$&pin_n_now
+  alter vpincontrol dc=$&pin_control_now
+  alter vheldcommon dc=$&common_now
+  alter vpinned dc=1
+  op
+  let held = {$tran}.held[$index]
+  let common = {$tran}.common[$index]
+  let output = v(drivep) - v(driven)
+  let input = 1e6*(v(xdut.xp) - v(xdut.xn))
+  let output_delta = 1000*abs(output - held)
+  let common_delta = 1000*abs((v(outp) + v(outn))/2 - common)
+  echo "held_{$name}_v = $&held"
+  echo "common_{$name}_v = $&common"
+  echo "output_{$name}_v = $&output"
+  echo "input_{$name}_uv = $&input"
+  if output_delta > $output_delta
+    set output_delta = $&output_delta
+  end
+  if common_delta > $common_delta
+    set common_delta = $&common_delta
+  end
+  tf v(drivep, driven) vexcite
+  set tf_out = $&transfer_function
+  tf v(xdut.xp, xdut.xn) vexcite
+  set tf_input = $&transfer_function
+  ac lin 1 100 100
+  let a = mag((v(drivep) - v(driven))/(v(xdut.xp) - v(xdut.xn)))
+  let g0 = db(a)
+  echo "gain_{$name}_db = $&g0"
+  let check_delta = abs(g0 - db(abs(($tf_out)/($tf_input))))
+  if check_delta > $check_delta
+    set check_delta = $&check_delta
+  end
+  let index = $index + 1
+  set index = $&index
+end
+echo "op_dm_out_delta_mv = $output_delta"
+echo "op_cm_out_delta_mv = $common_delta"
+echo "pin_check_db = $check_delta"
 .endc
 .end

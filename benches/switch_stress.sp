@@ -14,16 +14,16 @@ xdut inp inn sp sn phi1 phi1b vdd 0 switch_pair
 cloadp sp 0 1.5p
 cloadn sn 0 1.5p
 .control
-save v(vdd) v(phi1b) v(inp) v(inn) v(sp) v(sn)
-+ v(xdut.xleft.g) v(xdut.xleft.t) v(xdut.xleft.b) v(xdut.xleft.p) v(xdut.xleft.d)
-+ v(xdut.xright.g) v(xdut.xright.t) v(xdut.xright.b) v(xdut.xright.p) v(xdut.xright.d)
+save v(vdd) v(phi1) v(phi1b) v(inp) v(inn) v(sp) v(sn)
++ v(xdut.xleft.g) v(xdut.xleft.t) v(xdut.xleft.b) v(xdut.xleft.p) v(xdut.xleft.d) v(xdut.xleft.kick) v(xdut.xleft.late)
++ v(xdut.xright.g) v(xdut.xright.t) v(xdut.xright.b) v(xdut.xright.p) v(xdut.xright.d) v(xdut.xright.kick) v(xdut.xright.late)
 tran 0.02n 3u
 define mx(x, y) (x + y + abs(x - y))/2
 * gate to body counts only in accumulation (pol 1 nmos, -1 pmos), since an inverted channel carries the rest
 define st(d, g, s, b, pol) vecmax(mx(mx(mx(abs(d - s), abs(g - d)), mx(abs(g - s), abs(d - b))), mx(abs(s - b), pol*(b - g))))
 define fw(d, s, b, pol) vecmax(mx(pol*(b - d), pol*(b - s)))
-let s = vector(20)
-let f = vector(20)
+let s = vector(30)
+let f = vector(30)
 let zero = 0*v(vdd)
 let i = v(inp)
 let o = v(sp)
@@ -32,6 +32,8 @@ let t = v(xdut.xleft.t)
 let b = v(xdut.xleft.b)
 let p = v(xdut.xleft.p)
 let d = v(xdut.xleft.d)
+let kick = v(xdut.xleft.kick)
+let late = v(xdut.xleft.late)
 let k = 0
 while k < 2
   if k = 1
@@ -42,13 +44,15 @@ while k < 2
     let b = v(xdut.xright.b)
     let p = v(xdut.xright.p)
     let d = v(xdut.xright.d)
+    let kick = v(xdut.xright.kick)
+    let late = v(xdut.xright.late)
   end
-  let n = 10*k
+  let n = 15*k
   let s[n] = st(i, g, o, zero, 1)
   let f[n] = fw(i, o, zero, 1)
   let s[n+1] = st(i, g, b, zero, 1)
   let f[n+1] = fw(i, b, zero, 1)
-  let s[n+2] = st(b, v(phi1b), zero, zero, 1)
+  let s[n+2] = st(b, late, zero, zero, 1)
   let f[n+2] = fw(b, zero, zero, 1)
   let s[n+3] = st(g, v(vdd), d, d, 1)
   let f[n+3] = fw(g, d, d, 1)
@@ -64,13 +68,23 @@ while k < 2
   let f[n+8] = fw(p, b, p, -1)
   let s[n+9] = st(d, v(phi1b), v(vdd), v(vdd), -1)
   let f[n+9] = fw(d, v(vdd), v(vdd), -1)
+  let s[n+10] = st(p, v(phi1), v(vdd), v(vdd), -1)
+  let f[n+10] = fw(p, v(vdd), v(vdd), -1)
+  let s[n+11] = st(kick, v(phi1), zero, zero, 1)
+  let f[n+11] = fw(kick, zero, zero, 1)
+  let s[n+12] = st(kick, v(phi1), v(vdd), v(vdd), -1)
+  let f[n+12] = fw(kick, v(vdd), v(vdd), -1)
+  let s[n+13] = st(late, v(phi1), zero, zero, 1)
+  let f[n+13] = fw(late, zero, zero, 1)
+  let s[n+14] = st(late, v(phi1), v(vdd), v(vdd), -1)
+  let f[n+14] = fw(late, v(vdd), v(vdd), -1)
   let k = k + 1
 end
 let stress_max_v = 0
 let stress_device = 0
 let well_forward_v = -10
 let k = 0
-while k < 20
+while k < 30
   if s[k] > stress_max_v
     let stress_max_v = s[k]
     let stress_device = k + 1
@@ -80,8 +94,8 @@ while k < 20
   end
   let k = k + 1
 end
-* stress_device: 1 to 10 left side, 11 to 20 right side, in the order
-* mn7 mn4 mn8 mn5 mn6 mp5 mp2 mp1 mp4 mp3
+* stress_device: 1 to 15 left side, 16 to 30 right side, in the order
+* mn7 mn4 mn8 mn5 mn6 mp5 mp2 mp1 mp4 mp3 mp6 kickn kickp laten latep
 print stress_max_v stress_device well_forward_v
 .endc
 .end

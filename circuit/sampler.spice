@@ -18,15 +18,17 @@ xota xp xn drivep driven outp outn vcm vbn vbncas vbp vbpcas phi1 phi1b phi2 phi
 xbias ibias monitor vbn vbncas vbp vbpcas vdd vss bias_bank
 
 * estimated wiring
-* The MIM model has no bottom-plate parasitic, so about 25 fF of it is in sp and sn.
-cwiresp sp vss 40f
-cwiresn sn vss 40f
+* The switch pair is drawn, and its extraction holds its own wiring: 11 fF on sp and sn, 29 fF
+* on phi1 and 21 fF on phi1b. What stays here is the wiring between blocks, and on sp and sn
+* the 25 fF bottom-plate parasitic of Cs, which the MIM model lacks.
+cwiresp sp vss 30f
+cwiresn sn vss 30f
 cwirexp xp vss 10f
 cwirexn xn vss 10f
 cwireoutp outp vss 40f
 cwireoutn outn vss 40f
-cwirephi1 phi1 vss 30f
-cwirephi1b phi1b vss 30f
+cwirephi1 phi1 vss 10f
+cwirephi1b phi1b vss 10f
 cwirephi1e phi1e vss 20f
 cwirephi1eb phi1eb vss 20f
 cwirephi2 phi2 vss 20f

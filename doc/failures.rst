@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what went wrong while the first circuit was built, its cause and the fix. Its figures come from single-bench `signoff sim` runs on the schematic, at tt unless a corner is named, and the entry on settling and SFDR at 1.62 V from the first whole run.
+Each entry gives what went wrong while the circuit was built and the switch pair drawn, its cause and the fix. Its figures come from single-bench `signoff sim` runs, on the schematic and at tt unless an entry names the extraction or a corner, and the first entry on settling and SFDR at 1.62 V from the first whole run.
 
 Clock generator
 ---------------
@@ -48,6 +48,41 @@ MN5 drain to source 2.01 V at turn-off
 Bottom plate against the switch gate
    At 4 um MN8 let the bottom plate undershoot vss at turn-off (2.001 V against phi1b), and at 8 um the plate fell before the gate and put 2.044 V on MN4. MN8 is 5 um.
 
+Switch overstressed at 1.98 V
+   The first circuit printed 2.176 V on MP4 and a 0.308 V forward junction at ss, 0 C and 1.98 V. At turn-off phi1b kicked p through C4 up to 2.22 V while g was still high, so MP1 was off, and the bottom plate fell at once. The attempts below are single-bench `signoff sim` runs of switch_stress at tt, ss_cold, ss_hot and ff_cold, each at 1.62 and 1.98 V, on the schematic unless the extraction is named.
+
+   1. C4 on a copy of phi1b that falls at once and rises over a few ns (kick, from an inverter on phi1 with a long pMOS): the forward junction fell to 0.27 V, but p then sat above vdd in the off phase and MP2 read 2.06 V.
+   2. MP1 at 1 um held p closer to t: 2.03 V, now on MN8, because the fast fall of g coupled through MN4 and pulled b 20 mV below vss. The stronger MP1 also slowed turn-on at ss_hot, so it went back to 0.42 um.
+   3. A pMOS from p to vdd gated by phi1 (MP6) lifts p as soon as phi1 falls, so MP2 leaves t before g discharges: 2.006 V, still on MN8, and 2.013 V on MN5 at ff_cold, where g and d dipped below vss at turn-on.
+   4. C5 at the kit's smallest MIM (2 x 2 um) and the deep n-well junction on d: 2.001 V. A wider MN8 (7 um) let b fall before g and put 2.08 V on MN4; a narrower MN4 did the same. Faster MN5 and MN6 (10 and 5 um) left 2.005 V.
+   5. MN8 on kick, so b falls only after g: t stayed above vdd while b fell slowly, 2.013 V on MP5.
+   6. MN8 on late, a copy of phi1b delayed by about 0.1 ns: 1.989 V over the ten devices of the first circuit. Turn-on at ss_cold took more than 2 ns, as in the first circuit, so MP2 became a low-Vt device; its faster charge of g then dragged the floating bottom plate 0.5 V below vss at turn-on, so late falls slowly through a weak nMOS and holds b a little longer.
+   7. With the two inverters in the bench, their outputs crossed the rails by the Miller kick of phi1 (late -58 mV, kick +43 mV): 2.04 V. A 3 x 3 um MIM to vss on each holds them: 2.003 V worst on the schematic.
+   8. On the extraction, late rose too slowly against its added wiring and MN8 came on late, 2.030 V on MP5 at tt. A 2 um late pMOS gives 2.012 V worst (MN8 at ss_cold) and 0.271 V forward at most.
+
+   Each step moved the worst device by a few millivolts against a limit only 20 mV above the supply. switch_stress stays in signoff/pending with its best figure.
+
+Switch pair layout
+------------------
+
+Opens at the device strips
+   Cells placed by Magic's bounding box left metal1 stubs 0.06 um short of the device strips. Each cell is now placed by its origin.
+
+Deep n-well not drawn
+   The kit's deep n-well procedure refuses its box in micron units, so the script calls it in internal units.
+
+Guard rings abutting
+   Guard rings of different heights that touched gave 106 licon.2 errors in each deck. The rings are kept apart and joined in local interconnect where needed.
+
+MIM plates too close
+   Rules capm.2b_a and capm.11 failed until the plates were 1.5 um apart and their vias 1.5 um below them.
+
+d and late shorted
+   The two tracks crossed when C5 moved. late runs on another track level.
+
+Ideal junction refused by LVS
+   The schematic carried MN5's p-well to deep n-well junction as an ideal 20 fF capacitor, and LVS refuses ideal elements in a drawn block. The schematic now leaves it out, and the extraction carries it (6.2 fF from d to vdd per side, 3.8 fF of it the p-well's area).
+
 Amplifier and bias bank
 -----------------------
 
@@ -80,6 +115,30 @@ Bench reading no branch current
 
 Benches
 -------
+
+Amplifier gain bench too slow
+   A separate 40-period transient for each of the seven levels took 28 minutes per corner in monitoring mode. One transient now steps the input through the levels, ten periods each.
+
+Levels read as zero
+   Unquoted names such as 0v65 in an ngspice list are read as the number 0. They are quoted.
+
+Transfer function with no data
+   `.tf` after a restricted `save` list printed "no data saved for transfer function analysis". The bench saves all before its operating points.
+
+A reading at the end of the run
+   A transient that stopped exactly at the last reading instant made `meas ... at=` fail silently and keep its old value, so the +0.5 V level printed the +0.45 V figures. The run now ends a quarter period later.
+
+Slew rate from the flip's charge sharing
+   The peak slope between 25 and 75% of the step caught the charge sharing at the flip and read 112 V/us against a 20 V/us slewing plateau (tt, monitoring). The slew rate is now the slope at half the step.
+
+Operating point off the held common mode
+   Pinning only the charge on cmc put the operating point 3.7 mV above the common mode held at the end of the hold, and the end gains read 0.13 dB high at ss_hot. The pin now corrects to the held common mode at DC only.
+
+Mirrored levels 1.4 mV apart
+   With the default reltol the held common mode differed by 1.4 mV between mirrored levels at tt. At 1e-4 they agree within 4 uV, for about 50% more run time.
+
+Gain bandwidth from a series test source
+   The source in series with the outputs distorts the ratio near the amplifier's pole, and gave a 260 MHz unity-gain frequency against 129 MHz from the old bench. The bench prints no bandwidth, and the stability bench's crossover serves.
 
 An alter with two parameters
    The first stability run read a differential phase margin of 360 degrees, with the loop crossing 0 dB at 16 kHz. `alter vbreakn acmag=0.5 acphase=180` set the magnitude and silently dropped the phase, so the differential injection was a common-mode one. Each parameter now has its own alter line.

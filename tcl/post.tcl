@@ -66,9 +66,12 @@ proc settling {} {
     say step_90_ns [expr {1e9 * [measure::step_time $times $output $start $hold_time 0.1]}]
 }
 
+# The record is coherent, so the mean of the held values is the offset.
 proc spectrum {} {
     set samples [measure::last_samples [held_record held.txt] 64]
-    say sfdr_dbc [measure::sfdr [held_values $samples]]
+    set values [held_values $samples]
+    say sfdr_dbc [measure::sfdr $values]
+    say offset_mv [expr {1000.0 * [measure::mean $values]}]
     common_mode_first $samples
 }
 

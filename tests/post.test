@@ -41,6 +41,17 @@ test post-function {the function bench reads its record and prints the held erro
     removeDirectory function_run
 } -match glob -result {0 {{held_error_mv = 1}} {{cm_first_mv = 1}} 1}
 
+test post-spectrum {the spectrum bench reads 64 samples and prints the offset, held 1 mV high} -setup {
+    set folder [makeDirectory spectrum_run]
+    write_record [file join $folder held.txt] 70
+} -body {
+    lassign [run_post $folder spectrum] code output
+    list $code [regexp -line {^offset_mv = (\S+)$} $output -> offset] [format %.3f $offset] \
+        [expr {[regexp -line {^sfdr_dbc = (\S+)$} $output -> sfdr] && $sfdr > 100}]
+} -cleanup {
+    removeDirectory spectrum_run
+} -result {0 1 1.000 1}
+
 test post-missing {a run folder without its record fails with the file's name} -setup {
     set folder [makeDirectory empty_run]
 } -body {

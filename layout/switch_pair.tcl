@@ -1,0 +1,387 @@
+drc off
+units microns
+set schematic circuit/switch_pair.spice
+set output build/gds/switch_pair.gds
+
+# sizes from the schematic
+set inside 0
+set channel [open $schematic]
+foreach line [split [read $channel] \n] {
+    regsub {\$.*} $line {} line
+    if {[regexp {^\.subckt switch_side } $line]} {set inside 1}
+    if {[regexp {^\.ends} $line]} {set inside 0}
+    if {$inside && [regexp {^x(\w+) .*(sky130_fd_pr__\w+)(.*)$} $line -> name model values]} {
+        set nf 1
+        regexp {\mw=(\S+)} $values -> w
+        regexp {\ml=(\S+)} $values -> l
+        regexp {\mnf=(\S+)} $values -> nf
+        set device($name) [list $model $w $l $nf]
+    }
+}
+close $channel
+
+# drawing
+proc grid {value} {expr {round($value * 200) / 200.0}}
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc hwire {layer y x1 x2 width} {rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]}
+proc vwire {layer x y1 y2 width} {rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2}
+proc mcon {x y} {
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    square mcon $x $y 0.17
+}
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    square via1 $x $y 0.26
+}
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    square m3 $x $y 0.4
+    square via2 $x $y 0.28
+}
+proc via3 {x y} {
+    square m3 $x $y 0.42
+    square m4 $x $y 0.42
+    square via3 $x $y 0.32
+}
+
+# a generator cell with its origin at x y
+proc place {name generator parameters x y} {
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::$generator $name {*}$parameters
+    select cell $name
+    set cell [instance list celldef $name]
+    delete
+    box values 0um 0um 0um 0um
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
+# one transistor: row 1 is pmos with its gate contact on top and its bottom at edge,
+# row 2 nmos with its gate contact below and its top at edge; the offsets are the
+# kit generator's, from the cell's origin at the centre of its guard ring
+proc mos {name row edge left} {
+    global device geometry
+    lassign $device($name) model w l nf
+    set finger [expr {$w / $nf}]
+    set parameters [list w $finger l $l nf $nf]
+    set pitch [expr {$l + 0.33}]
+    if {$nf > 1} {
+        set ringx [expr {($nf - 1) * $pitch / 2.0 + $l / 2.0 + 0.735}]
+        set ringy [expr {$finger / 2.0 + 0.785}]
+        set low [expr {-$finger / 2.0}]
+        set gate 0
+    } elseif {$row == 1} {
+        lappend parameters topc 1 botc 0
+        set ringx [expr {$l / 2.0 + 0.715}]
+        set ringy [expr {$finger / 2.0 + 0.655}]
+        set low [expr {-$finger / 2.0 - 0.18}]
+        set gate [expr {$finger / 2.0 + 0.14}]
+    } else {
+        lappend parameters topc 0 botc 1
+        set ringx [expr {$l / 2.0 + 0.715}]
+        set ringy [expr {$finger / 2.0 + 0.63}]
+        set low [expr {-$finger / 2.0 + 0.155}]
+        set gate [expr {-$finger / 2.0 - 0.12}]
+    }
+    # implants reach 0.21 past an nmos guard ring, the well 0.265 past a pmos one
+    set outer [expr {$row == 1 ? 0.265 : 0.21}]
+    set x [expr {$left + $ringx + $outer}]
+    set y [expr {$row == 1 ? $edge + $ringy + $outer : $edge - $ringy - $outer}]
+    place $name $model $parameters $x $y
+    set side [expr {$l / 2.0 + 0.145}]
+    set geometry($name) [dict create x $x y $y ring $ringx \
+        x1 [expr {$x - $ringx - $outer}] x2 [expr {$x + $ringx + $outer}] \
+        y1 [expr {$y - $ringy - $outer}] y2 [expr {$y + $ringy + $outer}] \
+        low [expr {$y + $low}] high [expr {$y + $low + $finger}] gate [expr {$y + $gate}] \
+        left [expr {$x - $side}] right [expr {$x + $side}] l $l pitch $pitch finger $finger nf $nf]
+    return [get $name x2]
+}
+proc get {name key} {
+    global geometry
+    return [dict get $geometry($name) $key]
+}
+
+# the body tied to the source with local interconnect across to the guard ring
+proc tie {name side} {
+    set x [get $name $side]
+    set ring [expr {[get $name x] + ($side eq "left" ? -1 : 1) * [get $name ring]}]
+    set y [expr {([get $name low] + [get $name high]) / 2.0}]
+    rect li $x [expr {$y - 0.085}] $ring [expr {$y + 0.085}]
+}
+
+# channels: each net keeps one metal2 track at a level of a channel
+proc level {channel number} {
+    global base
+    switch $channel {
+        bottom {return [expr {2.3 - 0.6 * $number}]}
+        middle {return [expr {$base(middle) + 0.5 + (5 - $number) * 0.825}]}
+        top {return [expr {$base(top) + 0.5 + ($number - 1) * 0.6}]}
+    }
+}
+proc track {channel net x} {
+    global tracks levels
+    dict lappend tracks $channel,$net $x
+    return [level $channel [dict get $levels $channel $net]]
+}
+# metal1 from a device terminal to its net's track
+proc pin {channel net x y} {
+    set level [track $channel $net $x]
+    vwire m1 $x $y $level 0.23
+    via1 $x $level
+}
+# metal3 between two tracks, or from a track to a height
+proc link {net x channel1 channel2} {
+    set y1 [track $channel1 $net $x]
+    set y2 [track $channel2 $net $x]
+    vwire m3 $x $y1 $y2 0.4
+    via2 $x $y1
+    via2 $x $y2
+}
+proc rise {net x channel y} {
+    set level [track $channel $net $x]
+    vwire m3 $x $level $y 0.4
+    via2 $x $level
+}
+
+# mim capacitor; its top plate reaches down on metal4 to a via at tongue
+proc mim {name x1 y1} {
+    global device capacitor
+    lassign $device($name) model w l
+    set x2 [expr {$x1 + $w + 1.86}]
+    set y2 [expr {$y1 + $l + 0.4}]
+    place $name $model [list w $w l $l] [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    set capacitor($name) [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
+        plate1 [expr {$x1 + 0.395}] plate2 [expr {$x1 + $w + 0.005}]]
+}
+proc plate {name key} {
+    global capacitor
+    return [dict get $capacitor($name) $key]
+}
+proc tongue {name x} {
+    set y [expr {[plate $name y1] - 1.5}]
+    vwire m4 $x $y [expr {[plate $name y1] + 0.6}] 0.42
+    via3 $x $y
+    return $y
+}
+
+set levels {
+    bottom {g 1 late 1 phi1b 2 phi1 3}
+    middle {vdd 1 t 2 p 2 kick 2 b 3 d 3 g 4 late 4 vss 5}
+    top {g 1 p 2 phi1b 2 phi1 3}
+}
+set shared {phi1 phi1b vdd vss}
+set tracks {}
+
+load switch_side
+
+# row 2, nmos, from the outer edge to the axis
+set row2 0
+foreach name {mn7 mn4 mn8 mn5 mn6 kickn laten} {
+    lassign $device($name) model w l nf
+    set row2 [expr {max($row2, $w / $nf)}]
+}
+set base(row2) [expr {2.3 + $row2 + 1.0}]
+set base(middle) $base(row2)
+# wells of one net touch; nmos guard rings keep their taps apart
+proc next {name gap} {expr {[get $name x2] + $gap}}
+mos mn7 2 $base(row2) 0.5
+mos mn4 2 $base(row2) [next mn7 0.1]
+mos mn8 2 $base(row2) [next mn4 0.1]
+
+# mn5 in an isolated p-well of its own, in a deep n-well on vdd
+set well [next mn8 0.6]
+set inner [expr {$base(row2) - 0.4 - 1.33}]
+mos mn5 2 $inner [expr {$well + 0.4 + 1.33}]
+set dnw [list [expr {$well + 0.4}] [expr {[get mn5 y1] - 1.33}] [expr {[get mn5 x2] + 1.33}] [expr {$base(row2) - 0.4}]]
+box values {*}[lmap value $dnw {format %sum [grid $value]}]
+# the kit's procedure reads the box in internal units
+units internal
+sky130::deep_nwell_draw
+units microns
+mos mn6 2 $base(row2) [expr {[lindex $dnw 2] + 0.4 + 0.6}]
+mos kickn 2 $base(row2) [next mn6 0.1]
+mos laten 2 $base(row2) [next kickn 0.1]
+
+# row 1, pmos: wells on t, on p, then on vdd
+set base(row1) [expr {$base(row2) + 4.3}]
+mos mp5 1 $base(row1) 0.5
+mos mp2 1 $base(row1) [next mp5 0]
+mos mp1 1 $base(row1) [next mp2 0]
+mos mp4 1 $base(row1) [next mp1 1.4]
+mos mp3 1 $base(row1) [next mp4 1.4]
+mos mp6 1 $base(row1) [next mp3 0]
+mos kickp 1 $base(row1) [next mp6 0]
+mos latep 1 $base(row1) [next kickp 0]
+set base(top) 0
+foreach name {mp5 mp2 mp1 mp4 mp3 mp6 kickp latep} {
+    set base(top) [expr {max($base(top), [get $name y2])}]
+}
+
+# body ties
+foreach {name side} {
+    mn8 right mn6 right kickn right laten right mn5 right
+    mp5 left mp2 left mp1 left mp4 right mp3 left mp6 left kickp left latep left
+} {
+    tie $name $side
+}
+# mn7 and mn4 reach vss through the guard ring of mn8
+foreach {name other} {mn7 mn4 mn4 mn8} {
+    set y [expr {$base(row2) - 0.21}]
+    rect li [expr {[get $name x] + [get $name ring]}] [expr {$y - 0.085}] [expr {[get $other x] - [get $other ring]}] [expr {$y + 0.085}]
+}
+
+# terminals: left, right and gate nets
+foreach {name left right gate} {
+    mn4 {} b g
+    mn8 b vss late
+    mn5 g d {}
+    mn6 d vss phi1b
+    kickn kick vss phi1
+    laten late vss phi1
+    mp5 t vdd g
+    mp2 t g p
+    mp1 t p g
+    mp4 b p phi1b
+    mp3 vdd d phi1b
+    mp6 vdd p phi1
+    kickp vdd kick phi1
+    latep vdd late phi1
+} {
+    if {[string match mp* $name] || [string match *p $name]} {
+        set strip [get $name low]
+        set gatechannel top
+    } else {
+        set strip [get $name high]
+        set gatechannel bottom
+    }
+    foreach net [list $left $right] side {left right} {
+        if {$net ne ""} {pin middle $net [get $name $side] $strip}
+    }
+    if {$gate ne ""} {pin $gatechannel $gate [get $name x] [get $name gate]}
+}
+
+# mn7: gate contacts alternate above and below, and the input and output
+# join its drains and sources on metal2
+set x [get mn7 x]
+set pitch [get mn7 pitch]
+set span [expr {1.5 * $pitch + 0.145}]
+foreach y [list [expr {[get mn7 high] + 0.275}] [expr {[get mn7 low] - 0.275}]] {
+    hwire m1 $y [expr {$x - $span}] [expr {$x + $span}] 0.23
+}
+pin middle g [expr {$x + 0.5 * $pitch}] [expr {[get mn7 high] + 0.275}]
+pin bottom g [expr {$x - 0.5 * $pitch}] [expr {[get mn7 low] - 0.275}]
+set top [get mn7 high]
+set drains [list [expr {$top - 4.4}] [expr {$top - 0.2}]]
+set sources [list [get mn7 low] [expr {$top - 5.0}]]
+rect m2 0 [lindex $drains 0] [expr {[get mn4 left] + 0.18}] [lindex $drains 1]
+rect m2 0 [lindex $sources 0] [expr {$x + 2 * $pitch + 0.18}] [lindex $sources 1]
+for {set finger 0} {$finger <= [get mn7 nf]} {incr finger} {
+    set strip [expr {$x + ($finger - [get mn7 nf] / 2.0) * $pitch}]
+    set range [expr {$finger % 2 ? $drains : $sources}]
+    for {set y [expr {[lindex $range 0] + 0.4}]} {$y < [lindex $range 1] - 0.3} {set y [expr {$y + 0.8}]} {
+        via1 $strip $y
+    }
+}
+for {set y [expr {max([lindex $drains 0], [get mn4 low]) + 0.4}]} {$y < min([lindex $drains 1], [get mn4 high]) - 0.3} {set y [expr {$y + 0.8}]} {
+    via1 [get mn4 left] $y
+}
+
+# mn5: gate to the deep n-well's ring (vdd), and that ring up to vdd
+set ring [expr {[lindex $dnw 1] - 0.03}]
+vwire m1 [get mn5 x] [get mn5 gate] $ring 0.23
+mcon [get mn5 x] $ring
+set ring [expr {[lindex $dnw 3] + 0.03}]
+mcon [get mp3 left] $ring
+pin middle vdd [get mp3 left] $ring
+
+# capacitors above the top channel: c4 and c5, the hold capacitors, then c3
+set capacitors [expr {[level top 3] + 1.6}]
+set kickline [expr {[get mp6 right] + 0.9}]
+lassign $device(c4) model w
+mim c4 [expr {$kickline + 0.35 - ($w + 1.86)}] $capacitors
+mim c5 [expr {[plate c4 x2] + 1.5}] $capacitors
+set pline [expr {([get mp1 x2] + [get mp4 x1]) / 2.0}]
+set bline [expr {$pline - 1.1}]
+
+# hold capacitors in a row above: latehold clear of the line of b, kickhold
+# with its top plate over the metal4 strip on the bottom plate of c4
+set holds [expr {[plate c4 y2] + 1.5}]
+mim latehold [expr {$bline + 1.6}] $holds
+set strip [expr {[plate c4 x2] - 0.26}]
+mim kickhold [expr {$strip - 1.7}] $holds
+vwire m4 $strip [expr {[plate c4 y2] - 0.3}] [expr {$holds + 0.6}] 0.42
+rect m3 [plate latehold x2] [expr {$holds + 0.5}] [plate kickhold x1] [expr {$holds + 1.5}]
+set x [expr {[plate latehold x1] + 0.3}]
+rise vss $x middle [expr {$holds + 0.5}]
+rise late [expr {$x + 0.8}] bottom [tongue latehold [expr {$x + 0.8}]]
+mim c3 0.3 [expr {[plate kickhold y2] + 1.5}]
+
+# links between channels and to the plates
+link g [expr {[get mn7 x1] + 0.7}] bottom middle
+link g [expr {([get mp5 right] + [get mp2 left]) / 2.0}] middle top
+link p $pline top middle
+rise t [expr {[get mp2 x] + 0.9}] middle [tongue c3 [expr {[get mp2 x] + 0.9}]]
+rise b $bline middle [expr {[plate c3 y1] + 0.5}]
+set x [expr {[plate c4 plate1] + 0.25}]
+rise p $x middle [tongue c4 $x]
+rise kick $kickline middle [expr {[plate c4 y1] + 0.5}]
+set x [expr {[plate c5 plate1] + 0.25}]
+rise d $x middle [tongue c5 $x]
+rise phi1 [expr {[plate c5 x2] - 0.35}] top [expr {[plate c5 y1] + 0.5}]
+set x [get latep x2]
+link late [expr {$x + 0.4}] bottom middle
+link phi1 [expr {$x + 1.2}] bottom top
+link phi1b [expr {$x + 2.0}] bottom top
+
+# tracks; the shared nets run to the axis
+set axis [grid [expr {max([plate c3 x2] + 1.5, $x + 2.6)}]]
+dict for {key xs} $tracks {
+    lassign [split $key ,] channel net
+    set y [level $channel [dict get $levels $channel $net]]
+    set x2 [expr {$net in $shared ? $axis : [tcl::mathfunc::max {*}$xs] + 0.19}]
+    hwire m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] $x2 0.3
+}
+
+# the pair, mirrored about the axis
+load switch_pair
+box values 0um 0um 0um 0um
+getcell switch_side child 0 0 parent 0 0
+identify xleft
+getcell switch_side h child 0 0 parent [expr {2 * $axis}]um 0um
+identify xright
+
+# labels on small patches of the metal under them
+proc tag {text layer x y} {
+    square $layer $x $y 0.3
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $text c $layer
+}
+set in [expr {([lindex $drains 0] + [lindex $drains 1]) / 2.0}]
+set out [expr {([lindex $sources 0] + [lindex $sources 1]) / 2.0}]
+foreach {port x y} [list inp 0.2 $in sp 0.2 $out inn [expr {2 * $axis - 0.2}] $in sn [expr {2 * $axis - 0.2}] $out] {
+    tag $port m2 $x $y
+}
+foreach {port channel} {phi1 top phi1b top vdd middle vss middle} {
+    tag $port m2 [expr {$axis - 0.3}] [level $channel [dict get $levels $channel $port]]
+}
+foreach net {t g p b d kick late} {
+    set key middle,$net
+    set x [expr {[tcl::mathfunc::min {*}[dict get $tracks $key]] + 0.3}]
+    set y [level middle [dict get $levels middle $net]]
+    tag xleft_$net m2 $x $y
+    tag xright_$net m2 [expr {2 * $axis - $x}] $y
+}
+
+file mkdir [file dirname $output]
+gds write $output
+puts "wrote $output, [expr {2 * $axis}] um wide"
+quit -noprompt

@@ -1,0 +1,172 @@
+package require csv
+
+namespace eval record {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc record::read_lines {path} {
+    if {![file exists $path]} {
+        error "record: no file $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text eq ""} {
+        error "record: $path is empty"
+    }
+    return [split $text \n]
+}
+
+# values.csv of a signoff run: one line a row and place, with its value
+proc record::read_values {path} {
+    variable number_pattern
+    set lines [read_lines $path]
+    if {[csv::split [lindex $lines 0]] ne {row where value unit netlist}} {
+        error "record: $path does not start with the columns row,where,value,unit,netlist"
+    }
+    set values {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "record: $path line $line_number has [llength $fields] fields for 5"
+        }
+        lassign $fields row where value unit netlist
+        if {![regexp $number_pattern $value]} {
+            error "record: $path line $line_number: '$value' is not a number"
+        }
+        lappend values [dict create row $row where $where value $value unit $unit netlist $netlist]
+    }
+    if {[llength $values] == 0} {
+        error "record: $path holds no values"
+    }
+    return $values
+}
+
+# table.md of a signoff run, header first
+proc record::read_markdown_table {path} {
+    set rows {}
+    foreach line [read_lines $path] {
+        set line [string trim $line]
+        if {![string match |*| $line]} {
+            error "record: $path has a line outside its table: '$line'"
+        }
+        set cells [lmap cell [split [string range $line 1 end-1] |] {string trim $cell}]
+        if {[regexp {^[-: ]*$} [join $cells ""]]} {
+            continue
+        }
+        if {[llength $rows] > 0 && [llength $cells] != [llength [lindex $rows 0]]} {
+            error "record: $path has a row of [llength $cells] cells under [llength [lindex $rows 0]] names"
+        }
+        lappend rows $cells
+    }
+    if {[llength $rows] < 2} {
+        error "record: $path has no rows under its names"
+    }
+    return $rows
+}
+
+proc record::column {rows name} {
+    set index [lsearch -exact [lindex $rows 0] $name]
+    if {$index < 0} {
+        error "record: no column $name (there are: [lindex $rows 0])"
+    }
+    return [lmap row [lrange $rows 1 end] {lindex $row $index}]
+}
+
+proc record::list_table {rows} {
+    set text ".. list-table::\n   :header-rows: 1\n\n"
+    foreach row $rows {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
+    }
+    return $text
+}
+
+proc record::heading {title mark} {
+    return "$title\n[string repeat $mark [string length $title]]\n"
+}
+
+proc record::summary {folder} {
+    set rows [read_markdown_table [file join $folder table.md]]
+    set table [list {Row Limit Figure Where Status}]
+    foreach about [column $rows Row] limit [column $rows Limit] worst [column $rows Worst] unit [column $rows Unit] \
+            where [column $rows Where] status [column $rows Status] {
+        lappend table [list $about $limit "$worst $unit" $where $status]
+    }
+    return [list_table $table]
+}
+
+# one column a row of the specification, one line a mismatch sample
+proc record::samples {folder} {
+    set names {}
+    foreach value [read_values [file join $folder values.csv]] {
+        if {![regexp {^\S+ sample (\d+)$} [dict get $value where] -> sample]} {
+            continue
+        }
+        set name [dict get $value row]
+        if {$name ni $names} {
+            lappend names $name
+        }
+        dict set figures $sample $name "[dict get $value value] [dict get $value unit]"
+    }
+    if {[llength $names] == 0} {
+        error "record: [file join $folder values.csv] has no mismatch samples"
+    }
+    set table [list [list Sample {*}$names]]
+    foreach sample [lsort -integer [dict keys $figures]] {
+        set line [list $sample]
+        foreach name $names {
+            lappend line [expr {[dict exists $figures $sample $name] ? [dict get $figures $sample $name] : "not run"}]
+        }
+        lappend table $line
+    }
+    return [list_table $table]
+}
+
+proc record::crossings {commit arguments} {
+    if {[llength $arguments] == 0 || [llength $arguments] % 2} {
+        error "record: crossings takes pairs of a run folder and its title"
+    }
+    puts [heading "Crossing runs" =]
+    puts "The tables below were written by tcl/record.tcl from the runs of `make crossings` at commit $commit,\
+        on the schematic. Each run is `signoff sim` of sweeps/crossings.toml at one crossing of the specification's\
+        ranges, with each block's shortest bench. A figure is the worst over the run's conditions, and the status\
+        is signoff's.\n"
+    foreach {folder title} $arguments {
+        puts [heading $title -]
+        puts [summary $folder]
+    }
+}
+
+proc record::mismatch {commit folder} {
+    puts [heading "Mismatch run" =]
+    puts "The tables below were written by tcl/record.tcl from the run of `make mismatch` at commit $commit, on the\
+        schematic. It is `signoff sim` of sweeps/mismatch.toml at the typical corner, with the kit's mismatch drawn\
+        with signoff's fixed seeds. Every sample is listed, misses included.\n"
+    puts [heading "Worst sample of each row" -]
+    puts [summary $folder]
+    puts [heading "Each sample" -]
+    puts [samples $folder]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh record.tcl crossings COMMIT FOLDER TITLE ... | mismatch COMMIT FOLDER"
+    set command [lindex $argv 0]
+    if {$command eq "crossings" && $argc >= 4} {
+        set status [catch {record::crossings [lindex $argv 1] [lrange $argv 2 end]} message]
+    } elseif {$command eq "mismatch" && $argc == 3} {
+        set status [catch {record::mismatch [lindex $argv 1] [lindex $argv 2]} message]
+    } else {
+        puts stderr $usage
+        exit 2
+    }
+    if {$status} {
+        puts stderr "Error: $message"
+        exit 1
+    }
+}

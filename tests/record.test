@@ -1,0 +1,121 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl record.tcl]
+set cases [file join $here cases]
+
+# a run folder as signoff leaves it, from two case files
+proc run_folder {name values table} {
+    set folder [makeDirectory $name]
+    file copy -force [file join $::cases $values] [file join $folder values.csv]
+    file copy -force [file join $::cases $table] [file join $folder table.md]
+    return $folder
+}
+
+test read-values {values are read with a quoted place} -body {
+    lmap value [record::read_values [file join $cases values_samples.csv]] {
+        list [dict get $value row] [dict get $value where] [dict get $value value]
+    }
+} -result {{sfdr_mismatch {tt sample 2} 71.5} {sfdr_mismatch {tt sample 1} 68.25} {offset_mismatch {tt, sigma of 2 samples} 1.5} {settle_20m_mismatch {tt sample 1} 0.125}}
+
+test read-values-missing {a missing file fails} -body {
+    record::read_values [file join $cases no_such_values.csv]
+} -returnCodes error -match glob -result {record: no file *no_such_values.csv}
+
+test read-values-wrong-columns {other columns fail} -body {
+    record::read_values [file join $cases values_wrong_columns.csv]
+} -returnCodes error -match glob -result {record: * does not start with the columns row,where,value,unit,netlist}
+
+test read-values-not-a-number {a value that is no number fails} -body {
+    record::read_values [file join $cases values_not_a_number.csv]
+} -returnCodes error -match glob -result {record: * line 2: 'n/a' is not a number}
+
+test read-values-short-line {a line with a field missing fails} -body {
+    record::read_values [file join $cases values_short_line.csv]
+} -returnCodes error -match glob -result {record: * line 2 has 3 fields for 5}
+
+test read-markdown {the table is read below its names, rule dropped} -body {
+    set rows [record::read_markdown_table [file join $cases table_summary.md]]
+    list [llength $rows] [record::column $rows Worst] [record::column $rows Status]
+} -result {3 {3.25 62.1} {{met on the schematic} {missed on the schematic}}}
+
+test read-markdown-ragged {a short row fails} -body {
+    record::read_markdown_table [file join $cases table_ragged.md]
+} -returnCodes error -match glob -result {record: * has a row of 5 cells under 8 names}
+
+test read-markdown-text {a line outside the table fails} -body {
+    record::read_markdown_table [file join $cases table_with_text.md]
+} -returnCodes error -match glob -result {record: * has a line outside its table: 'no run of this bench finished'}
+
+test read-markdown-no-rows {names with no rows fail} -body {
+    record::read_markdown_table [file join $cases table_header_only.md]
+} -returnCodes error -match glob -result {record: * has no rows under its names}
+
+test read-markdown-empty {an empty file fails} -body {
+    record::read_markdown_table [file join $cases table_empty.txt]
+} -returnCodes error -match glob -result {record: * is empty}
+
+test column-missing {a column that is not there fails} -body {
+    record::column [record::read_markdown_table [file join $cases table_summary.md]] Sigma
+} -returnCodes error -match glob -result {record: no column Sigma *}
+
+test summary {each row keeps its limit, figure with unit, place and status} -setup {
+    set folder [run_folder summary values_samples.csv table_summary.md]
+} -body {
+    record::summary $folder
+} -cleanup {
+    removeDirectory summary
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Status
+   * - held error
+     - at most 5
+     - 3.25 mV
+     - ss_cold
+     - met on the schematic
+   * - sfdr
+     - at least 66
+     - 62.1 dBc
+     - ss_hot
+     - missed on the schematic
+}
+
+test samples {samples are sorted by number, rows keep their order, a missing figure says so, a sigma line is left out} -setup {
+    set folder [run_folder samples values_samples.csv table_summary.md]
+} -body {
+    record::samples $folder
+} -cleanup {
+    removeDirectory samples
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - sfdr_mismatch
+     - settle_20m_mismatch
+   * - 1
+     - 68.25 dBc
+     - 0.125 mV
+   * - 2
+     - 71.5 dBc
+     - not run
+}
+
+test samples-none {a run with no mismatch samples fails} -setup {
+    set folder [run_folder none values_no_samples.csv table_summary.md]
+} -body {
+    record::samples $folder
+} -cleanup {
+    removeDirectory none
+} -returnCodes error -match glob -result {record: * has no mismatch samples}
+
+test crossings-odd {a folder without its title fails} -body {
+    record::crossings abc1234 {build/one}
+} -returnCodes error -result {record: crossings takes pairs of a run folder and its title}
+
+cleanupTests
