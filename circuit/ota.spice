@@ -15,9 +15,13 @@ xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=787.5 l=1.5 nf=112 ad=228.375 as
 xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=787.5 l=1.5 nf=112 ad=228.375 as=228.375 pd=852.46 ps=866.523
 xm5 outp vbpcas foldp vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=24 ad=52.2 as=52.2 pd=193.92 ps=208.92 $ 120 uA at the density of the vbpcas diode
 xm6 outn vbpcas foldn vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=24 ad=52.2 as=52.2 pd=193.92 ps=208.92
+xm11 vdd vbpcas vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ about 1.7 pF on vbpcas
+* Slewing pulls a fold node down by up to 0.6 V, which kicks vbpcas through the cascodes' gates.
+* Before xm11 and the stiffer vbpcas branch, the kick's recovery still moved the output common
+* mode by 7 mV at the end of the hold.
 * nmos cascodes and sinks
-xm7 outp vbncas sinkp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=16 ad=6.96 as=6.96 pd=33.28 ps=36.28
-xm8 outn vbncas sinkn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=16 ad=6.96 as=6.96 pd=33.28 ps=36.28
+xm7 outp vbncas sinkp vss sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=16 ad=13.92 as=13.92 pd=57.28 ps=63.28 $ 0.11 V saturation voltage, so the sinks and their cascodes both keep 0.1 V of margin at a 0.65 V output, ss_hot
+xm8 outn vbncas sinkn vss sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=16 ad=13.92 as=13.92 pd=57.28 ps=63.28
 xm9a sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16 $ 120 uA at about 0.26 V overdrive, low gm for noise; four instances like the replica
 xm9b sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 xm9c sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
@@ -36,15 +40,15 @@ xq1 qfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=196.875 l=1.5 nf=28 ad=57.0937 a
 xq2 vcmfb vbpcas qfold vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=6 ad=13.05 as=13.05 pd=48.48 ps=63.48
 xq3 qfold vcm qtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32 $ at vcm, so the tail finger sees the tail's drain voltage
 xq4 qtail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32
-xq5 vcmfb vbncas qsink vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=4 ad=1.74 as=1.74 pd=8.32 ps=11.32
+xq5 vcmfb vbncas qsink vss sky130_fd_pr__nfet_01v8 w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=14.32 ps=20.32
 xq6 qsink vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 * common-mode feedback
 * It senses the outputs through sensep and sensen, which the top ties to outp and outn, so that
 * a bench can break the hold loops at the amplifier outputs.
-xc1 cmc sensep sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ Cc about 0.1 pF
-xc2 cmc sensen sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc3 crtp crbp sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ Cr about Cc/3 removes a quarter of the error each period
-xc4 crtn crbn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1 cmc sensep sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Cc about 0.52 pF, so 2Cc is 3.1 to 4.3 times the 0.27 to 0.29 pF of sink gates on cmc
+xc2 cmc sensen sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc3 crtp crbp sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ Cr about Cc/3 removes Cr/(Cr + Cc + Cgg/2), a fifth of the error, each period
+xc4 crtn crbn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * refresh: Cr between vcmfb and vcm in hold, across Cc in track
 xs1 crbp phi2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2 crbp phi2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
+The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The first whole circuit was then reviewed device by device, with short runs at the typical and crossing corners, which added cases C1 to C6. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,33 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - serious
      - The function bench runs at 5 MS/s with the tone scaled by four when monitor is high, and the amplifier gain rows run in both modes.
      - Row function_5m at every corner; rows ota_gain_* at monitor 0 and 1.
+   * - C1
+     - At ss, 0 C and 1.98 V the switch put 2.176 V across MP4 and forward-biased a junction by 0.308 V, because C4 kicked p above the top plate at turn-off while g was still high. The locked corners run 1.98 V only at ff_cold.
+     - serious
+     - C4 hangs on kick, a copy of phi1b that falls at once and rises over a few ns. MP6 lifts p to vdd as soon as phi1 falls, so MP2 leaves the top plate before g discharges. MN8 follows late, a copy of phi1b about 0.1 ns behind, so g falls ahead of the bottom plate. Small MIMs hold kick and late against the Miller kick of phi1. The remaining excess (12 mV on MN8 at ss_cold, 1.98 V, extracted) is listed in signoff/pending; the attempts are in doc/failures.rst.
+     - Rows switch_stress and switch_well_forward (bench switch_stress, now over all fifteen devices of each side) at 1.62 and 1.98 V at every corner, on the extracted switch; the crossing runs.
+   * - C2
+     - The common-mode sensing capacitors (2Cc, 0.21 pF) were smaller than the sink gates on cmc (0.27 pF), so a change between track and hold in the sinks' gate voltage was frozen into the output common mode for the whole hold, and the low output sat near 0.64 V at 1.62 V.
+     - serious
+     - See the amplifier entries in doc/failures.rst for the sensing ratio and the output stage's headroom at 1.62 V.
+     - Rows settle_20m, settle_5m, sfdr and the output common-mode rows at every corner; the mismatch run.
+   * - C3
+     - The amplifier gain bench pinned the output common mode with an ideal source and read mirrored levels, so its top row repeated its bottom row and it never saw the real hold state. No bench printed a slew rate.
+     - serious
+     - The ota_gain bench now takes the gain in the real hold state, with the amplifier's own switched-capacitor loop, at seven levels from -0.5 to +0.5 V differential in both modes, and prints the static transfer and a slew rate.
+     - Rows ota_gain_* at every corner in both modes, with ota_gain_output_common_mode and ota_gain_pin_check guarding the bench's operating point; ota_slew is reported.
+   * - C4
+     - C5 was smaller than the kit's MIM minimum, so the drawn capacitor would differ, and MN5's isolated p-well junction was missing from the schematic.
+     - moderate
+     - C5 is 2 x 2 um. LVS refuses an ideal capacitor in a drawn block's schematic, so the junction is carried by the extraction (6.2 fF from d to vdd per side), which every sampler bench now simulates.
+     - LVS of the drawn switch pair (signoff/switch_pair.toml).
+   * - C5
+     - `make sim` ended in a make error at the typical corner when two common-mode rows missed, which read as a failure.
+     - minor
+     - The target prints the held samples and SFDR, ends clean when the rows are met, and names the missed rows otherwise.
+     - `make sim` on a fresh clone.
+   * - C6
+     - The hold loop had 2.2 degrees of margin at ss_cold in imaging mode, and a change for C2 could take it away.
+     - minor
+     - The stability bench was run after each change to the amplifier.
+     - Row stability_dm at every corner in both modes.

@@ -110,6 +110,13 @@ Output common mode several millivolts off vcm
 Settling and SFDR missed at 1.62 V
    settle_20m read 5.46 mV at ss_hot and sfdr 62.1 dBc, with 0.056 mV and 94.4 dBc at tt. Each hold opens with a common-mode step of about -14 mV, the loop has not removed it when the hold ends, the low output sits near 0.64 V at the edge of the sinks' headroom, and the held value creeps up slowly. A first attempt made Cc four times larger (0.4 pF, Cr 0.13 pF): the common-mode error at the end of the hold fell to 8.5 mV, but the settling error stayed at 5.41 mV and the SFDR at 62.0 dBc, so the change was not kept. The rows stay in signoff/pending.
 
+Settling and SFDR at 1.62 V, second round
+   Three attempts on the amplifier, each checked with the settling bench at ss_hot on the schematic:
+
+   1. Cc at 16 x 16 um (0.52 pF, 2Cc three to four times the sink gates on cmc), Cr at 9 x 9 um, nMOS cascodes at 48/0.35 um for a 0.11 V saturation voltage, and the bias triode devices set for 0.1 V of margin on the sinks, the nMOS cascodes, the pMOS sources and their cascodes at the ends of the swing: the common-mode step fell from 13.8 to 8.9 mV, and the settling error stayed at 5.57 mV.
+   2. A 1.7 pF pMOS capacitor on vbpcas and a 20 uA vbpcas branch, because slewing pulls a fold node down by up to 0.6 V and kicks vbpcas through the cascodes' gates, which then took 20 to 25 ns to recover: 5.58 mV and 8.4 mV of common mode. Kept, with the sinks' triode device at L 2.4 um to restore their margin at tt and ff_cold.
+   3. The next stage in benches/fixture.spice had an nMOS alone on each bottom plate, with 0.7 V of drive from a 0.9 V source at 1.62 V. Each hold step lifted one plate to 1.36 V, which drained at about 8.5 uA for 100 ns, and that current through the loop's 500 ohm output resistance was the 5 mV. A next stage would not be built that way: its bottom-plate switches are now transmission gates (4/0.15 um nMOS with a 12/0.35 um pMOS on a local inverter of phi2e).
+
 Bench reading no branch current
    ngspice needs `save ... vsource#branch` before the control section can use `i(vsource)`, and a one-point `.ac` gives a scalar that can't be indexed. The bench saves the branches and reads the scalar directly.
 
