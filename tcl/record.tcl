@@ -91,12 +91,18 @@ proc record::heading {title mark} {
     return "$title\n[string repeat $mark [string length $title]]\n"
 }
 
-proc record::summary {folder} {
+# the rows whose place matches the pattern, each with its limit, figure, place and status
+proc record::summary {folder {pattern .}} {
     set rows [read_markdown_table [file join $folder table.md]]
     set table [list {Row Limit Figure Where Status}]
     foreach about [column $rows Row] limit [column $rows Limit] worst [column $rows Worst] unit [column $rows Unit] \
             where [column $rows Where] status [column $rows Status] {
-        lappend table [list $about $limit "$worst $unit" $where $status]
+        if {[regexp $pattern $where]} {
+            lappend table [list $about $limit "$worst $unit" $where $status]
+        }
+    }
+    if {[llength $table] == 1} {
+        error "record: [file join $folder table.md] has no row at a place matching '$pattern'"
     }
     return [list_table $table]
 }
@@ -105,7 +111,7 @@ proc record::summary {folder} {
 proc record::samples {folder} {
     set names {}
     foreach value [read_values [file join $folder values.csv]] {
-        if {![regexp {^\S+ sample (\d+)$} [dict get $value where] -> sample]} {
+        if {![regexp { sample (\d+)$} [dict get $value where] -> sample]} {
             continue
         }
         set name [dict get $value row]
@@ -149,7 +155,7 @@ proc record::mismatch {commit folder} {
         schematic. It is `signoff sim` of sweeps/mismatch.toml at the typical corner, with the kit's mismatch drawn\
         with signoff's fixed seeds. Every sample is listed, misses included.\n"
     puts [heading "Worst sample of each row" -]
-    puts [summary $folder]
+    puts [summary $folder {sample|sigma}]
     puts [heading "Each sample" -]
     puts [samples $folder]
 }

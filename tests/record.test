@@ -17,7 +17,7 @@ test read-values {values are read with a quoted place} -body {
     lmap value [record::read_values [file join $cases values_samples.csv]] {
         list [dict get $value row] [dict get $value where] [dict get $value value]
     }
-} -result {{sfdr_mismatch {tt sample 2} 71.5} {sfdr_mismatch {tt sample 1} 68.25} {offset_mismatch {tt, sigma of 2 samples} 1.5} {settle_20m_mismatch {tt sample 1} 0.125}}
+} -result {{sfdr_mismatch {tt sample 2} 71.5} {sfdr_mismatch {tt sample 1} 68.25} {offset_mismatch {tt, sigma of 2 samples} 1.5} {settle_20m_mismatch {tt monitor=0 sample 1} 0.125}}
 
 test read-values-missing {a missing file fails} -body {
     record::read_values [file join $cases no_such_values.csv]
@@ -105,6 +105,23 @@ test samples {samples are sorted by number, rows keep their order, a missing fig
      - 71.5 dBc
      - not run
 }
+
+test summary-pattern {only the rows at a matching place are kept, after the names} -setup {
+    set folder [run_folder pattern values_samples.csv table_summary.md]
+} -body {
+    set text [record::summary $folder ss_hot]
+    list [regexp -all {\* - } $text] [string match "*62.1 dBc*" $text] [string match "*3.25 mV*" $text]
+} -cleanup {
+    removeDirectory pattern
+} -result {2 1 0}
+
+test summary-pattern-none {a pattern that no row matches fails} -setup {
+    set folder [run_folder nomatch values_samples.csv table_summary.md]
+} -body {
+    record::summary $folder sample
+} -cleanup {
+    removeDirectory nomatch
+} -returnCodes error -match glob -result {record: * has no row at a place matching 'sample'}
 
 test samples-none {a run with no mismatch samples fails} -setup {
     set folder [run_folder none values_no_samples.csv table_summary.md]
