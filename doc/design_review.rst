@@ -70,13 +70,13 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - C2
      - The common-mode sensing capacitors (2Cc, 0.21 pF) were smaller than the sink gates on cmc (0.27 pF), so a change between track and hold in the sinks' gate voltage was frozen into the output common mode for the whole hold, and the low output sat near 0.64 V at 1.62 V.
      - serious
-     - See the amplifier entries in doc/failures.rst for the sensing ratio and the output stage's headroom at 1.62 V.
+     - 2Cc is 1.04 pF, three to four times the sink gates on cmc. The nMOS cascodes run at a 0.11 V saturation voltage and the bias bank's triode devices give the sinks, the cascodes and the pMOS sources 0.1 V of margin at the ends of the swing at ss_hot. vbpcas is decoupled and stiffened against the kick of slewing. The benches' next stage had an nMOS alone on each bottom plate, which held one output 5 mV off through the hold; it now has transmission gates. What remains is a hold-start common-mode step of up to 6.85 mV from slewing with the tail above each pMOS source, listed in signoff/pending; the differential rows are met.
      - Rows settle_20m, settle_5m, sfdr and the output common-mode rows at every corner; the mismatch run.
    * - C3
      - The amplifier gain bench pinned the output common mode with an ideal source and read mirrored levels, so its top row repeated its bottom row and it never saw the real hold state. No bench printed a slew rate.
      - serious
      - The ota_gain bench now takes the gain in the real hold state, with the amplifier's own switched-capacitor loop, at seven levels from -0.5 to +0.5 V differential in both modes, and prints the static transfer and a slew rate.
-     - Rows ota_gain_* at every corner in both modes, with ota_gain_output_common_mode and ota_gain_pin_check guarding the bench's operating point; ota_slew is reported.
+     - Rows ota_gain_* at every corner in both modes, with ota_gain_output_common_mode and ota_gain_pin_check guarding the bench's operating point; ota_slew is reported. At 1.98 V the pinned operating point fails, and those rows are listed in signoff/pending.
    * - C4
      - C5 was smaller than the kit's MIM minimum, so the drawn capacitor would differ, and MN5's isolated p-well junction was missing from the schematic.
      - moderate

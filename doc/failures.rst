@@ -147,6 +147,12 @@ Mirrored levels 1.4 mV apart
 Gain bandwidth from a series test source
    The source in series with the outputs distorts the ratio near the amplifier's pole, and gave a 260 MHz unity-gain frequency against 129 MHz from the old bench. The bench prints no bandwidth, and the stability bench's crossover serves.
 
+Gain bench operating point at 1.98 V
+   In the whole run at ff_cold the gain bench read 10.3 dB at the 0 V level in imaging mode, and at the 1.98 V crossings its pinned operating point landed 0.9 V from the common mode held in the transient (op_cm_out_delta_mv 915), while the function and settling benches met their rows there. The pinned operating point finds another solution at 1.98 V. It is not mended yet, and the rows stand in signoff/pending.
+
+Settling runs cut at 30 minutes
+   With the crossing and mismatch runs sharing the machine, the monitoring-mode settling runs of the whole run (16 us simulated, twice) passed signoff's 30-minute limit and were cut. The settling bench now has 60 minutes.
+
 An alter with two parameters
    The first stability run read a differential phase margin of 360 degrees, with the loop crossing 0 dB at 16 kHz. `alter vbreakn acmag=0.5 acphase=180` set the magnitude and silently dropped the phase, so the differential injection was a common-mode one. Each parameter now has its own alter line.
 
