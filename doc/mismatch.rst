@@ -1,7 +1,7 @@
 Mismatch run
 ============
 
-The tables below were written by tcl/record.tcl from the run of `make mismatch` at commit 6a33797, on the schematic. It is `signoff sim` of sweeps/mismatch.toml at the typical corner, with the kit's mismatch drawn with signoff's fixed seeds. Every sample is listed, misses included.
+The tables below were written by tcl/record.tcl from the run of `make mismatch` at commit 6a33797. It is `signoff sim` of sweeps/mismatch.toml at the typical corner, with the kit's mismatch drawn with signoff's fixed seeds, on the extraction of the drawn switch pair and the schematics of the other blocks. Every sample is listed, misses included.
 
 Worst sample of each row
 ------------------------

@@ -139,10 +139,10 @@ proc record::crossings {commit arguments} {
         error "record: crossings takes pairs of a run folder and its title"
     }
     puts [heading "Crossing runs" =]
-    puts "The tables below were written by tcl/record.tcl from the runs of `make crossings` at commit $commit,\
-        on the schematic. Each run is `signoff sim` of sweeps/crossings.toml at one crossing of the specification's\
-        ranges, with each block's shortest bench. A figure is the worst over the run's conditions, and the status\
-        is signoff's.\n"
+    puts "The tables below were written by tcl/record.tcl from the runs of `make crossings` at commit $commit.\
+        Each run is `signoff sim` of sweeps/crossings.toml at one crossing of the specification's ranges, with each\
+        block's shortest bench. A figure is the worst over the run's conditions, and the status is signoff's, which\
+        says where a figure comes from the schematic; the others come from the extraction of the drawn switch pair.\n"
     foreach {folder title} $arguments {
         puts [heading $title -]
         puts [summary $folder]
@@ -151,9 +151,10 @@ proc record::crossings {commit arguments} {
 
 proc record::mismatch {commit folder} {
     puts [heading "Mismatch run" =]
-    puts "The tables below were written by tcl/record.tcl from the run of `make mismatch` at commit $commit, on the\
-        schematic. It is `signoff sim` of sweeps/mismatch.toml at the typical corner, with the kit's mismatch drawn\
-        with signoff's fixed seeds. Every sample is listed, misses included.\n"
+    puts "The tables below were written by tcl/record.tcl from the run of `make mismatch` at commit $commit. It is\
+        `signoff sim` of sweeps/mismatch.toml at the typical corner, with the kit's mismatch drawn with signoff's\
+        fixed seeds, on the extraction of the drawn switch pair and the schematics of the other blocks. Every\
+        sample is listed, misses included.\n"
     puts [heading "Worst sample of each row" -]
     puts [summary $folder {sample|sigma}]
     puts [heading "Each sample" -]
