@@ -21,14 +21,14 @@ The sampler tracks while `clk` is high and holds while it is low. Each input pas
 Results
 -------
 
-Every figure below comes from `signoff run signoff/sampler.toml` (the run of `make signoff`) on a clean clone of commit 6a33797, the circuit of this release, except where a row names another run. Every sampler bench simulates the C-only extraction of the drawn switch pair and the schematics of the other blocks; the block benches of the switch pair simulate its extraction, and the other block benches their schematic. Each figure is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold) and conditions; the typical figure follows where the worst is elsewhere. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. That run was stopped after its benches, before the faults: its monitoring-mode settling runs had passed the 30-minute limit of a run on a loaded machine, so the settling bench now has 60 minutes, and settle_5m here comes from a single-bench run. Every row that is not met stands in `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/sampler.toml` (the run of `make signoff`) on a clean clone of commit 6a33797, the circuit of this release, except where a row names another run. Every sampler bench simulates the C-only extraction of the drawn switch pair and the schematics of the other blocks; the block benches of the switch pair simulate its extraction, and the other block benches their schematic. Each figure is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold) and conditions; the typical figure follows where the worst is elsewhere. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. That run was stopped after its benches, before the faults: its monitoring-mode settling runs had passed the 30-minute limit of a run on a loaded machine, so the settling bench now has 60 minutes, and settle_5m here comes from the CI run of `.ci/run` on a clean clone of commit 13a6822, which differs from 6a33797 only in that limit. Every row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_tt: held output against the sampled input, 20 MS/s | at most 5 mV | 0.81 mV | tt | met |
 | function: the same at every corner | at most 5 mV | 1.88 mV (0.81 at tt) | ss_cold | met |
 | settle_20m: settling error against an eight times longer hold, 20 MS/s | at most 0.5 mV | 0.236 mV (0.024 at tt) | ss_cold | met |
-| settle_5m: the same at 5 MS/s in monitoring mode | at most 0.5 mV | 0.0095 mV | ss_cold, single-bench run | met at ss_cold |
+| settle_5m: the same at 5 MS/s in monitoring mode | at most 0.5 mV | 0.011 mV (0.002 at tt) | ss_hot, run at 13a6822 | met |
 | sfdr: 0.9 Vpp at 9.6875 MHz, 64-sample record, 20 MS/s | at least 66 dBc | 74.5 dBc (90.9 at tt) | ss_cold | met |
 | psrr: 50 mVpp supply tone, worst of 8 mismatch samples | at least 50 dB | 53.0 dB | tt, sample 4 | met |
 | noise: input-referred, an estimate | at most 200 uV | 144 uV (134 at tt) | ss_hot | met |
