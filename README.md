@@ -118,7 +118,7 @@ To run the tests, which is what CI runs (`.ci/run` installs the Debian packages 
 
     make test
 
-`make test` runs the tcltest suite of the procedures in `tcl/`, draws the switch pair, runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), and prints `signoff/pending`.
+`make test` runs the tcltest suite of the procedures in `tcl/`, draws the switch pair, runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), and prints `signoff/pending`. The last whole run of `.ci/run`, on a clean clone of commit 13a6822, took 2736 s on 8 cores, with another run sharing the machine for its first 20 minutes; it is longer than the 30 minutes that CI aims at, mostly because of the monitoring-mode settling runs and the gain bench.
 
 Two runs are too long for CI. Each is a make target that writes its record into doc/ with the commit that made it, misses included:
 
