@@ -21,7 +21,7 @@ xmn5 g vdd d d sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.
 xmn6 d phi1b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ g falls ahead of b
 xmp3 d phi1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow, so d follows g up through mn5
 xc5 d phi1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ cancels the kick of phi1b into d; the kit's smallest mim
-* late lags phi1b by about 0.1 ns at turn-off and more at turn-on
+* late lags phi1b a little at turn-off, and more at turn-on through its weak nmos
 xlaten late phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlatep late phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatehold late vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ same for late, whose nmos is weak

@@ -153,6 +153,9 @@ Gain bench operating point at 1.98 V
 Settling runs cut at 30 minutes
    With the crossing and mismatch runs sharing the machine, the monitoring-mode settling runs of the whole run (16 us simulated, twice) passed signoff's 30-minute limit and were cut. The settling bench now has 60 minutes.
 
+Settling samples missing from the mismatch record
+   The first record of the mismatch run listed no settling figure per sample, because the record step matched places of the form "tt sample N" and the settling rows' places read "tt monitor=0 sample N". It now matches any place ending in "sample N", and lists only the rows that have samples. A tcltest case holds both.
+
 An alter with two parameters
    The first stability run read a differential phase margin of 360 degrees, with the loop crossing 0 dB at 16 kHz. `alter vbreakn acmag=0.5 acphase=180` set the magnitude and silently dropped the phase, so the differential injection was a common-mode one. Each parameter now has its own alter line.
 
