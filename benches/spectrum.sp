@@ -4,6 +4,9 @@ spectrum of a coherent 64-sample record near Nyquist
 .param tone={31/(64*period)}
 .param warmup=40
 .param records=64
+* At the default tolerance the record's floor at ss_cold lay at -75 to -85 dBc, in spurs that
+* moved with the order of the elements; 1e-4 puts it near -97 dBc.
+.options reltol=1e-4
 
 .include fixture.spice
 xdut inp inn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler
