@@ -23,8 +23,8 @@ module sampler_model #(
     localparam real unit = 1.0e-12;
     localparam real pi = 3.141592653589793;
     localparam int most_values = 64;
-    localparam int shared_count = 4;
-    localparam int per_mode_count = 10;
+    localparam int shared_count = 5;
+    localparam int per_mode_count = 12;
     localparam int name_count = shared_count + 2 * per_mode_count;
 
     // shared names
@@ -32,6 +32,7 @@ module sampler_model #(
     localparam int switch_input_name = 1;
     localparam int switch_resistance_name = 2;
     localparam int aperture_name = 3;
+    localparam int aperture_input_name = 4;
 
     // names per mode, offset from the mode's first
     localparam int transfer_input_name = 0;
@@ -44,6 +45,8 @@ module sampler_model #(
     localparam int early_gap_name = 7;
     localparam int nonoverlap_gap_name = 8;
     localparam int clock_delay_name = 9;
+    localparam int step_name = 10;
+    localparam int step_error_name = 11;
 
     string parameter_file;
     string name [0:name_count-1];
@@ -55,12 +58,13 @@ module sampler_model #(
 
     // parameters
     real capacitance;
-    real aperture;
     int switch_count;
     real switch_input [0:most_values-1];
     real switch_resistance [0:most_values-1];
-    real transfer_scale [0:1];
-    real coefficient [0:1][0:3];
+    // cubic fits: the transfer of each mode, then the aperture
+    localparam int aperture_fit = 2;
+    real fit_scale [0:2];
+    real coefficient [0:2][0:3];
     real bandwidth [0:1];
     real feedback [0:1];
     real slew [0:1];
@@ -69,6 +73,9 @@ module sampler_model #(
     real early_gap [0:1];
     real nonoverlap_gap [0:1];
     real clock_delay [0:1];
+    int step_count [0:1];
+    real step_size [0:1][0:most_values-1];
+    real step_error [0:1][0:most_values-1];
     bit given [0:1];
     bit noise_on = 1'b1;
     integer seed = 1;
@@ -88,6 +95,8 @@ module sampler_model #(
     real vcs_negative;
     real sampled_input;
     real held;
+    real previous_sample = 0.0;
+    real step_residual;
     real time_now;
     int steps_read = 0;
     real oldest_positive;
@@ -149,6 +158,16 @@ module sampler_model #(
         tracking = 1'b1;
     endtask
 
+    // The sample is taken at the aperture of zero input, and moved along the input's slope to
+    // the aperture of its own level; the aperture moves by picoseconds, where the slope is straight.
+    function real slope_at(input real oldest, input real previous, input real latest, input real at);
+        return (latest - oldest) / (2.0 * time_step) + (latest - 2.0 * previous + oldest) / (time_step * time_step) * at;
+    endfunction
+
+    function real aperture_at(input real level);
+        return cubic(aperture_fit, level);
+    endfunction
+
     // Each step reads the input at its end, so the step is taken from the grid point before.
     task advance;
         real grid_start;
@@ -176,6 +195,9 @@ module sampler_model #(
             end
             if (track_ending && track_end <= time_now) begin
                 sampled_input = vcs_positive - vcs_negative;
+                sampled_input = sampled_input + (aperture_at(sampled_input) - aperture_at(0.0))
+                    * (slope_at(oldest_positive, previous_positive, latest_positive, to)
+                    - slope_at(oldest_negative, previous_negative, latest_negative, to));
                 sample_taken = 1'b1;
                 tracking = 1'b0;
             end
@@ -183,10 +205,14 @@ module sampler_model #(
     endtask
 
     // hold
-    function real transfer(input int which, input real sampled);
+    function real cubic(input int fit, input real input_value);
         real level;
-        level = sampled / transfer_scale[which];
-        return coefficient[which][0] + level * (coefficient[which][1] + level * (coefficient[which][2] + level * coefficient[which][3]));
+        level = input_value / fit_scale[fit];
+        return coefficient[fit][0] + level * (coefficient[fit][1] + level * (coefficient[fit][2] + level * coefficient[fit][3]));
+    endfunction
+
+    function real transfer(input int which, input real sampled);
+        return cubic(which, sampled);
     endfunction
 
     function real held_at(input real elapsed);
@@ -212,6 +238,21 @@ module sampler_model #(
         return final_value - direction * settling_distance * $exp(-(elapsed - slew_time) / time_constant);
     endfunction
 
+    // The load keeps the previous sample, and the hold's residual after a step from it, at the
+    // hold's own length, comes from the step table; a mode without one has none.
+    function real step_error_at(input int which, input real step);
+        real fraction;
+        if (step_count[which] == 0) return 0.0;
+        if (step <= step_size[which][0]) return step_error[which][0];
+        for (int point = 1; point < step_count[which]; point++) begin
+            if (step <= step_size[which][point]) begin
+                fraction = (step - step_size[which][point - 1]) / (step_size[which][point] - step_size[which][point - 1]);
+                return step_error[which][point - 1] + fraction * (step_error[which][point] - step_error[which][point - 1]);
+            end
+        end
+        return step_error[which][step_count[which] - 1];
+    endfunction
+
     function real gaussian();
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
@@ -229,7 +270,7 @@ module sampler_model #(
             mode = monitor === 1'b1 ? 1 : 0;
             if (!given[mode]) stop($sformatf("%s gives no %s parameters, and the clock runs in that mode", parameter_file, mode ? "monitoring." : "imaging."));
             sampling_edge = now() + clock_delay[mode];
-            track_end = sampling_edge + aperture;
+            track_end = sampling_edge + aperture_at(0.0);
             track_ending = 1'b1;
             #(clock_delay[mode] / unit) phi1e = 1'b0;
             #(early_gap[mode] / unit) phi1 = 1'b0;
@@ -237,6 +278,8 @@ module sampler_model #(
             #((nonoverlap_gap[mode] - early_rise_delay(mode)) / unit) phi2 = 1'b1;
             hold_begin = now();
             drive(hold_start[mode] * transfer(mode, sampled_input));
+            step_residual = step_error_at(mode, sampled_input - previous_sample);
+            previous_sample = sampled_input;
             settling = 1'b1;
         end
     end
@@ -245,7 +288,7 @@ module sampler_model #(
         if (settling) begin
             #(clock_delay[mode] / unit);
             if (!sample_taken) stop($sformatf("the hold ended at %g s before its sample was taken", now()));
-            held = held_at(now() - hold_begin);
+            held = held_at(now() - hold_begin) + step_residual;
             if (noise_on) held = held + noise[mode] * gaussian();
             settling = 1'b0;
             drive(held);
@@ -281,6 +324,7 @@ module sampler_model #(
         name[switch_input_name] = "switch_input_v";
         name[switch_resistance_name] = "switch_resistance_ohm";
         name[aperture_name] = "aperture_s";
+        name[aperture_input_name] = "aperture_input_v";
         for (int which = 0; which < 2; which++) begin
             prefix = which == 0 ? "imaging." : "monitoring.";
             name[mode_name(which, transfer_input_name)] = {prefix, "transfer_input_v"};
@@ -293,6 +337,8 @@ module sampler_model #(
             name[mode_name(which, early_gap_name)] = {prefix, "early_gap_s"};
             name[mode_name(which, nonoverlap_gap_name)] = {prefix, "nonoverlap_gap_s"};
             name[mode_name(which, clock_delay_name)] = {prefix, "clock_delay_s"};
+            name[mode_name(which, step_name)] = {prefix, "step_v"};
+            name[mode_name(which, step_error_name)] = {prefix, "step_error_v"};
         end
     endtask
 
@@ -417,7 +463,13 @@ module sampler_model #(
         return 1'b0;
     endfunction
 
+    function bit is_step_name(input int index);
+        return index == mode_name(0, step_name) || index == mode_name(0, step_error_name)
+            || index == mode_name(1, step_name) || index == mode_name(1, step_error_name);
+    endfunction
+
     function bit name_needed(input int index);
+        if (index == aperture_input_name || is_step_name(index)) return 1'b0;
         if (index < shared_count) return 1'b1;
         return given[(index - shared_count) / per_mode_count];
     endfunction
@@ -428,7 +480,7 @@ module sampler_model #(
         for (int index = 0; index < name_count; index++) begin
             if (name_needed(index)) begin
                 if (stored_line[index] == 0) stop($sformatf("%s: no line gives %s", parameter_file, name[index]));
-                if (index != switch_input_name && index != switch_resistance_name
+                if (index != switch_input_name && index != switch_resistance_name && index != aperture_name
                         && index != mode_name(0, transfer_input_name) && index != mode_name(0, transfer_held_name)
                         && index != mode_name(1, transfer_input_name) && index != mode_name(1, transfer_held_name)
                         && stored_count[index] != 1) begin
@@ -481,21 +533,17 @@ module sampler_model #(
         return value < 0.0 ? -value : value;
     endfunction
 
-    // least-squares cubic through the transfer table, in the input scaled by its largest level
-    task fit_transfer(input int which);
-        int inputs;
-        int outputs;
+    // least-squares cubic through a table, in the input scaled by its largest level
+    task fit_cubic(input int fit, input int inputs, input int outputs);
         int count;
-        int pivot;
         real scale;
+        int pivot;
         real level;
         real power;
         real largest;
         real factor;
         real swap;
         real system [0:3][0:4];
-        inputs = mode_name(which, transfer_input_name);
-        outputs = mode_name(which, transfer_held_name);
         count = stored_count[inputs];
         scale = 0.0;
         for (int point = 0; point < count; point++) begin
@@ -539,13 +587,29 @@ module sampler_model #(
             end
         end
         for (int row = 3; row >= 0; row--) begin
-            coefficient[which][row] = system[row][4];
+            coefficient[fit][row] = system[row][4];
             for (int column = row + 1; column < 4; column++) begin
-                coefficient[which][row] -= system[row][column] * coefficient[which][column];
+                coefficient[fit][row] -= system[row][column] * coefficient[fit][column];
             end
-            coefficient[which][row] = coefficient[which][row] / system[row][row];
+            coefficient[fit][row] = coefficient[fit][row] / system[row][row];
         end
-        transfer_scale[which] = scale;
+        fit_scale[fit] = scale;
+    endtask
+
+    // One aperture serves every level, or a table of five or more levels gives its cubic.
+    task fit_aperture;
+        if (stored_line[aperture_input_name] == 0) begin
+            if (stored_count[aperture_name] != 1) begin
+                stop($sformatf("%s: %s takes one value without %s, not %0d", where(stored_line[aperture_name]),
+                    name[aperture_name], name[aperture_input_name], stored_count[aperture_name]));
+            end
+            fit_scale[aperture_fit] = 1.0;
+            coefficient[aperture_fit][0] = stored[aperture_name][0];
+            for (int power = 1; power < 4; power++) coefficient[aperture_fit][power] = 0.0;
+        end else begin
+            require_pair(aperture_input_name, aperture_name, 5);
+            fit_cubic(aperture_fit, aperture_input_name, aperture_name);
+        end
     endtask
 
     task read_parameters;
@@ -564,7 +628,6 @@ module sampler_model #(
                 require_above(mode_name(which, noise_name), 0.0, 1'b1);
                 require_above(mode_name(which, early_gap_name), 0.0, 1'b1);
                 require_above(mode_name(which, nonoverlap_gap_name), 0.0, 1'b1);
-                require_above(mode_name(which, clock_delay_name), -stored[aperture_name][0], 1'b1);
             end
         end
 
@@ -578,12 +641,13 @@ module sampler_model #(
             end
         end
         capacitance = stored[capacitance_name][0];
-        aperture = stored[aperture_name][0];
+        fit_aperture;
 
         for (int which = 0; which < 2; which++) begin
             if (given[which]) begin
                 sort_pair(mode_name(which, transfer_input_name), mode_name(which, transfer_held_name));
-                fit_transfer(which);
+                fit_cubic(which, mode_name(which, transfer_input_name), mode_name(which, transfer_held_name));
+                require_above(mode_name(which, clock_delay_name), -aperture_at(0.0), 1'b1);
                 bandwidth[which] = stored[mode_name(which, bandwidth_name)][0];
                 feedback[which] = stored[mode_name(which, feedback_name)][0];
                 slew[which] = stored[mode_name(which, slew_name)][0];
@@ -592,6 +656,29 @@ module sampler_model #(
                 early_gap[which] = stored[mode_name(which, early_gap_name)][0];
                 nonoverlap_gap[which] = stored[mode_name(which, nonoverlap_gap_name)][0];
                 clock_delay[which] = stored[mode_name(which, clock_delay_name)][0];
+                read_steps(which);
+            end
+        end
+    endtask
+
+    task read_steps(input int which);
+        int steps;
+        int errors;
+        steps = mode_name(which, step_name);
+        errors = mode_name(which, step_error_name);
+        step_count[which] = 0;
+        if (stored_line[steps] == 0 && stored_line[errors] == 0) return;
+        if (stored_line[steps] == 0 || stored_line[errors] == 0) begin
+            stop($sformatf("%s: %s and %s are given together or not at all", parameter_file, name[steps], name[errors]));
+        end
+        require_pair(steps, errors, 2);
+        sort_pair(steps, errors);
+        step_count[which] = stored_count[steps];
+        for (int point = 0; point < step_count[which]; point++) begin
+            step_size[which][point] = stored[steps][point];
+            step_error[which][point] = stored[errors][point];
+            if (point > 0 && step_size[which][point] == step_size[which][point - 1]) begin
+                stop($sformatf("%s: %s repeats %g", where(stored_line[steps]), name[steps], step_size[which][point]));
             end
         end
     endtask

@@ -112,7 +112,7 @@ proc deck::figure {figures name source} {
 
 # One thread per run, as signoff's own runs have. ngspice reads .spiceinit from the folder
 # it runs in.
-proc deck::run {folder text} {
+proc deck::start {folder text} {
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $text
@@ -125,8 +125,17 @@ proc deck::run {folder text} {
     }
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b run.sp >& run.log} message]
+    set failed [catch {open "|ngspice -b run.sp >& run.log" w} run]
     cd $here
+    if {$failed} {
+        error "deck: ngspice did not start in $folder: $run"
+    }
+    return $run
+}
+
+# Closing the run's channel waits for it to end.
+proc deck::finish {folder run} {
+    set failed [catch {close $run} message]
     set channel [open [file join $folder run.log] r]
     set log [read $channel]
     close $channel
@@ -139,4 +148,8 @@ proc deck::run {folder text} {
         }
     }
     return $log
+}
+
+proc deck::run {folder text} {
+    return [finish $folder [start $folder $text]]
 }

@@ -8,6 +8,9 @@ namespace eval bench {
     variable levels {-0.5 -0.45 -0.25 0 0.25 0.45 0.5}
     variable level_names {0v65 0v675 0v775 0v9 1v025 1v125 1v15}
     variable source_resistance 50.0
+    # the levels of benches/aperture.sp
+    variable aperture_levels {-0.45 -0.3 -0.15 0 0.15 0.3 0.45}
+    variable running [dict create]
 }
 
 proc bench::environment {name} {
@@ -21,13 +24,37 @@ proc bench::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# One block run in its own folder, from the corner's header and the cells' netlist.
-proc bench::block {name deck {parameters {}}} {
+# Each block runs in its own folder, from the corner's header and the cells' netlist, and
+# the blocks that need nothing from another run at once.
+proc bench::start {name deck {parameters {}}} {
     variable root
+    variable running
     set folder [file join [environment SIGNOFF_DIR] $name]
     set text [deck::assemble [file join $root benches $deck] [environment SIGNOFF_HEADER] \
         [environment SIGNOFF_NETLIST] $parameters]
-    return [deck::figures [deck::run $folder $text]]
+    dict set running $name [deck::start $folder $text]
+}
+
+proc bench::finish {name} {
+    variable running
+    set run [dict get $running $name]
+    dict unset running $name
+    return [deck::figures [deck::finish [file join [environment SIGNOFF_DIR] $name] $run]]
+}
+
+# A failed block leaves the others nothing to serve.
+proc bench::stop_all {} {
+    variable running
+    dict for {name run} $running {
+        catch {exec kill {*}[pid $run]}
+        catch {close $run}
+    }
+    set running [dict create]
+}
+
+proc bench::block {name deck {parameters {}}} {
+    start $name $deck $parameters
+    return [finish $name]
 }
 
 proc bench::level_name {input} {
@@ -80,6 +107,62 @@ proc bench::phase_delay {samples frequency} {
     return [expr {atan2($b, $a) / (2.0 * $pi * $frequency)}]
 }
 
+# Each level of the aperture block takes three periods, still, then ramps rising and falling
+# through the level at the expected edge at the same slope. Half the ramps' held difference
+# over the slope is the delay of the real sampling instant at that level.
+proc bench::ramp_delays {table slope levels} {
+    set held [indexed_samples $table]
+    set delays {}
+    for {set level 0} {$level < $levels} {incr level} {
+        set rising [expr {3 * $level + 1}]
+        set falling [expr {3 * $level + 2}]
+        foreach position [list $rising $falling] {
+            if {![dict exists $held $position]} {
+                error "model: the aperture record has no held sample for period $position"
+            }
+        }
+        lappend delays [expr {([dict get $held $rising] - [dict get $held $falling]) / (2.0 * $slope)}]
+    }
+    return $delays
+}
+
+# held values by the period the deck's index names at each sampling edge
+proc bench::indexed_samples {table} {
+    set times [measure::column $table time]
+    set index [measure::column $table v(index)]
+    set held [dict create]
+    foreach sample [measure::held_samples $table $measure::sampler_columns [expr {[environment SIGNOFF_VDD] / 2.0}]] {
+        set position [expr {int(floor([measure::value_at $times $index [dict get $sample sample_time]] + 1e-6))}]
+        if {$position >= 0} {
+            dict set held $position [dict get $sample held]
+        }
+    }
+    return $held
+}
+
+# In the hold-step block each level takes fourteen periods: the fourth and eighth samples hold
+# +L and -L still, and the last two follow steps of +2L and -2L. The error of each step is its
+# held value less the same level held still.
+proc bench::step_errors {table levels} {
+    set held [indexed_samples $table]
+    set steps {}
+    set errors {}
+    for {set level 0} {$level < $levels} {incr level} {
+        set base [expr {14 * $level}]
+        foreach offset {3 7 12 13} {
+            if {![dict exists $held [expr {$base + $offset}]]} {
+                error "model: the hold-step record has no held sample for period [expr {$base + $offset}]"
+            }
+        }
+        set still_high [dict get $held [expr {$base + 3}]]
+        set still_low [dict get $held [expr {$base + 7}]]
+        set size [expr {2.0 * (0.05 + 0.1 * $level)}]
+        lappend steps $size [expr {-$size}]
+        lappend errors [expr {[dict get $held [expr {$base + 12}]] - $still_high}] [expr {[dict get $held [expr {$base + 13}]] - $still_low}]
+    }
+    return [list $steps $errors]
+}
+
 proc bench::interpolate {xs ys x} {
     foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
         if {$x >= $x1 && $x <= $x2} {
@@ -107,85 +190,140 @@ proc bench::hold_start {table samples level delay} {
     return [measure::mean $shares]
 }
 
-proc bench::main {} {
+# the clock's delay to each sample: clk falls half way through its edge at 5.1 ns plus half a period
+proc bench::clock_delay {samples period} {
+    measure::mean [lmap sample $samples {
+        set delay [expr {fmod([dict get $sample sample_time] - 5.1e-9 - $period / 2.0, $period)}]
+        expr {$delay < 0 ? $delay + $period : $delay}
+    }]
+}
+
+# hold: the amplifier in the hold state with its own common-mode loop
+proc bench::hold_parameters {mode suffix} {
     variable levels
     variable level_names
+    set gain [finish ota_gain$suffix]
+    set held {}
+    foreach level $levels name $level_names {
+        lappend held [expr {$level + 1e-6 * [deck::figure $gain held_error_${name}_uv ota_gain]}]
+    }
+    set amplifier [expr {pow(10, [deck::figure $gain gain_0v9_db ota_gain] / 20.0)}]
+    set loop [finish stability$suffix]
+    set crossover [expr {1e6 * [deck::figure $loop dm_crossover_middle_mhz stability]}]
+    set loop_10k [expr {pow(10, [deck::figure $loop dm_loop_10k_db stability] / 20.0)}]
+    set feedback [expr {[dc_loop_gain $loop_10k $crossover] / $amplifier}]
+    return [dict create $mode.transfer_input_v $levels $mode.transfer_held_v $held \
+        $mode.bandwidth_hz [expr {$crossover / $feedback}] $mode.feedback $feedback \
+        $mode.slew_v_per_s [expr {1e6 * [deck::figure $gain slew_vus ota_gain]}] \
+        $mode.noise_v [expr {1e-6 * [deck::figure [finish noise$suffix] input_uv noise]}]]
+}
+
+proc bench::main {} {
     variable source_resistance
+    variable aperture_levels
     set folder [environment SIGNOFF_DIR]
     set vdd [environment SIGNOFF_VDD]
     set period 50e-9
     set tone [expr {31.0 / (64 * $period)}]
 
-    # track: the switch, the benches' 50 ohm source in series, and the capacitance it charges
-    lassign [switch_table [block switch_resistance switch_resistance.sp]] inputs switch
-    set track [lmap resistance $switch {expr {$resistance + $source_resistance}}]
-    set capacitance [deck::figure [block track_capacitance track_capacitance.sp] track_capacitance_f track_capacitance]
-
-    # hold: the amplifier in the hold state with its own common-mode loop
-    set gain [block ota_gain ota_gain.sp {monitor 0}]
-    set held {}
-    foreach level $levels name $level_names {
-        lappend held [expr {$level + 1e-6 * [deck::figure $gain held_error_${name}_uv ota_gain]}]
+    start spectrum spectrum.sp {monitor 0}
+    start hold_steps hold_steps.sp {monitor 0}
+    foreach monitor {0 1} suffix {"" _monitoring} {
+        start ota_gain$suffix ota_gain.sp [list monitor $monitor]
+        start stability$suffix stability.sp [list monitor $monitor]
+        start noise$suffix noise.sp [list monitor $monitor]
     }
-    set slew [expr {1e6 * [deck::figure $gain slew_vus ota_gain]}]
-    set amplifier [expr {pow(10, [deck::figure $gain gain_0v9_db ota_gain] / 20.0)}]
-    set loop [block stability stability.sp {monitor 0}]
-    set crossover [expr {1e6 * [deck::figure $loop dm_crossover_middle_mhz stability]}]
-    set loop_10k [expr {pow(10, [deck::figure $loop dm_loop_10k_db stability] / 20.0)}]
-    set feedback [expr {[dc_loop_gain $loop_10k $crossover] / $amplifier}]
-    set bandwidth [expr {$crossover / $feedback}]
-    set noise [expr {1e-6 * [deck::figure [block noise noise.sp {monitor 0}] input_uv noise]}]
-    set gaps [block clock_gaps clock_gaps.sp]
+    start switch_resistance switch_resistance.sp
+    start track_capacitance track_capacitance.sp
+    start clock_gaps clock_gaps.sp
+
+    # track: the switch, the benches' 50 ohm source in series, and the capacitance it charges
+    lassign [switch_table [finish switch_resistance]] inputs switch
+    set track [lmap resistance $switch {expr {$resistance + $source_resistance}}]
+    set capacitance [deck::figure [finish track_capacitance] track_capacitance_f track_capacitance]
+    set parameters [dict create capacitance_f $capacitance switch_input_v $inputs switch_resistance_ohm $track]
+
+    # The clock generator's gaps do not depend on the mode.
+    set gaps [finish clock_gaps]
+    foreach mode {imaging monitoring} suffix {"" _monitoring} {
+        set parameters [dict merge $parameters [hold_parameters $mode $suffix]]
+        dict set parameters $mode.early_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1e_phi1_ns clock_gaps]}]
+        dict set parameters $mode.nonoverlap_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1_phi2_ns clock_gaps]}]
+    }
 
     # the transistors on the spectrum bench's record
-    block spectrum spectrum.sp {monitor 0}
+    finish spectrum
     set table [measure::read_table [file join $folder spectrum held.txt]]
     set samples [measure::last_samples [measure::held_samples $table $measure::sampler_columns [expr {$vdd / 2.0}]] 64]
     set transistor_sfdr [measure::sfdr [lmap sample $samples {dict get $sample held}]]
-    # clk falls half way through its edge at 5.1 ns plus half a period
-    set delays [lmap sample $samples {
-        set delay [expr {fmod([dict get $sample sample_time] - 5.1e-9 - $period / 2.0, $period)}]
-        expr {$delay < 0 ? $delay + $period : $delay}
-    }]
-    set clock_delay [measure::mean $delays]
-    set lag [expr {[interpolate $inputs $track 0.9] * $capacitance}]
-    set aperture [expr {[phase_delay $samples $tone] + $lag}]
-    set start [hold_start $table $samples [expr {$vdd / 2.0}] 0.2e-9]
+    set clock_delay [clock_delay $samples $period]
+    # The clock generator and the flip's charge sharing do not depend on the mode: a run of the
+    # function bench in monitoring mode at tt gave the same clock delay within 2 ps and a hold
+    # start under 0.5% in both modes.
+    foreach mode {imaging monitoring} {
+        dict set parameters $mode.clock_delay_s $clock_delay
+        dict set parameters $mode.hold_start_fraction [hold_start $table $samples [expr {$vdd / 2.0}] 0.2e-9]
+    }
+    set record_aperture [expr {[phase_delay $samples $tone] + [interpolate $inputs $track 0.9] * $capacitance}]
 
-    set parameters [dict create capacitance_f $capacitance switch_input_v $inputs \
-        switch_resistance_ohm $track aperture_s $aperture \
-        imaging.transfer_input_v $levels imaging.transfer_held_v $held imaging.bandwidth_hz $bandwidth \
-        imaging.feedback $feedback imaging.slew_v_per_s $slew imaging.hold_start_fraction $start \
-        imaging.noise_v $noise imaging.early_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1e_phi1_ns clock_gaps]}] \
-        imaging.nonoverlap_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1_phi2_ns clock_gaps]}] \
-        imaging.clock_delay_s $clock_delay]
+    # sampling instant against the level, from ramps through the edge the record gave
+    start aperture aperture.sp [list monitor 0 edge_delay $clock_delay]
+
+    # The model samples the capacitor, which lags the input by the track's time constant, so
+    # its aperture is the ramps' delay plus that lag at each level.
+    finish aperture
+    set ramp_table [measure::read_table [file join $folder aperture held.txt]]
+    set slope [expr {2.0 * acos(-1) * $tone * 0.45}]
+    set delays [ramp_delays $ramp_table $slope [llength $aperture_levels]]
+    set aperture [lmap level $aperture_levels delay $delays {
+        expr {$delay + $capacitance * ([interpolate $inputs $track [expr {0.9 + $level / 2.0}]]
+            + [interpolate $inputs $track [expr {0.9 - $level / 2.0}]]) / 2.0}
+    }]
+    dict set parameters aperture_input_v $aperture_levels
+    dict set parameters aperture_s $aperture
+
+    # the hold after a step from the load's previous sample, imaging mode
+    finish hold_steps
+    lassign [step_errors [measure::read_table [file join $folder hold_steps held.txt]] 5] steps errors
+    dict set parameters imaging.step_v [concat $steps 0]
+    dict set parameters imaging.step_error_v [concat $errors 0]
+
     set file [model::write_parameters [file join $folder parameters.txt] $parameters]
     set compiled [model::compile [file join $folder model]]
     set record [model::run $compiled $file [file join $folder model record_64.txt] {monitor 0 samples 64 bin 31 amplitude 0.45 warmup 4 noise 0}]
     set model_sfdr [measure::sfdr [measure::column $record held]]
     set long [model::run $compiled $file [file join $folder model record_1024.txt] {monitor 0 samples 1024 bin 511 amplitude 0.45 warmup 4 noise 0}]
+    set monitoring [model::run $compiled $file [file join $folder model record_monitoring.txt] {monitor 1 samples 64 bin 31 amplitude 0.45 warmup 4 noise 0}]
 
     puts "model parameters, from the block runs at this corner:"
     say track_resistance_min_ohm [tcl::mathfunc::min {*}$track]
     say track_resistance_max_ohm [tcl::mathfunc::max {*}$track]
     say capacitance_pf [expr {1e12 * $capacitance}]
-    say aperture_ps [expr {1e12 * $aperture}]
+    say aperture_ps [expr {1e12 * [lindex $aperture [lsearch -exact $aperture_levels 0]]}]
+    say aperture_spread_ps [expr {1e12 * ([tcl::mathfunc::max {*}$aperture] - [tcl::mathfunc::min {*}$aperture])}]
+    say aperture_record_ps [expr {1e12 * $record_aperture}]
+    say step_error_largest_uv [expr {1e6 * [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]}]
     say clock_delay_ns [expr {1e9 * $clock_delay}]
-    say bandwidth_mhz [expr {1e-6 * $bandwidth}]
-    say feedback $feedback
-    say slew_vus [expr {1e-6 * $slew}]
-    say hold_start_fraction $start
-    say noise_uv [expr {1e6 * $noise}]
+    say hold_start_fraction [dict get $parameters imaging.hold_start_fraction]
+    foreach mode {imaging monitoring} {
+        say ${mode}_bandwidth_mhz [expr {1e-6 * [dict get $parameters $mode.bandwidth_hz]}]
+        say ${mode}_feedback [dict get $parameters $mode.feedback]
+        say ${mode}_slew_vus [expr {1e-6 * [dict get $parameters $mode.slew_v_per_s]}]
+        say ${mode}_noise_uv [expr {1e6 * [dict get $parameters $mode.noise_v]}]
+    }
     puts "figures: transistors on the spectrum bench's 64-sample record, and the model on the same record"
     say sfdr_transistor_dbc $transistor_sfdr
     say sfdr_model_dbc $model_sfdr
     say sfdr_gap_db [expr {abs($model_sfdr - $transistor_sfdr)}]
     puts "figure: the model on a coherent 1024-sample record"
     say sfdr_1024_dbc [measure::sfdr [measure::column $long held]]
+    puts "figure: the model in monitoring mode on a coherent 64-sample record at 5 MS/s"
+    say sfdr_monitoring_dbc [measure::sfdr [measure::column $monitoring held]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch bench::main message]} {
+        bench::stop_all
         puts stderr "model: $message"
         exit 1
     }

@@ -42,4 +42,21 @@ test deck-figure-missing {a figure that was not printed fails with its name and 
     deck::figure {gain_db 66.5} slew_vus ota_gain
 } -returnCodes error -result "deck: ota_gain printed no slew_vus"
 
+set runs [makeDirectory deck_runs]
+
+proc divider {top} {
+    return "divider\nv1 a 0 $top\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"half_v = \$&v(b)\"\n.endc\n.end\n"
+}
+
+test deck-parallel {two runs started together each give their own figure} -body {
+    set first [deck::start [file join $runs first] [divider 2]]
+    set second [deck::start [file join $runs second] [divider 4]]
+    list [deck::figures [deck::finish [file join $runs second] $second]] \
+        [deck::figures [deck::finish [file join $runs first] $first]]
+} -result {{half_v 2} {half_v 1}}
+
+test deck-run-error {a deck that ngspice can't read fails with its folder} -body {
+    deck::run [file join $runs broken] "broken\nv1 a 0 1\nq1 a b\n.op\n.end\n"
+} -returnCodes error -match glob -result "deck: ngspice * in */deck_runs/broken*"
+
 cleanupTests

@@ -153,6 +153,73 @@ test model-switch {a flat switch table gives the first-order lag of the track, a
         [expr {[worst_error $table] > 1e-3}]
 } -result {1 1 1}
 
+# A differential input A sin(wt) sampled late by c2 x^2 is off by c2 w A^3 sin^2 cos, whose
+# third harmonic is c2 w A^3 / 4.
+test model-aperture-table {an aperture c2 x^2 over the level gives c2 w A^2 / 4 at three times the tone} -body {
+    set square 1e-9
+    set amplitude 0.45
+    set levels {-0.5 -0.25 0 0.25 0.5}
+    set parameters [ideal]
+    dict set parameters aperture_input_v $levels
+    dict set parameters aperture_s [lmap x $levels {expr {$square * $x ** 2}}]
+    set magnitudes [measure::spectrum [measure::column [run_model aperture_table $parameters {bin 7 amplitude 0.45}] held]]
+    set third [expr {20.0 * log10($square * 2.0 * $pi * 7.0 / 64.0 * 20e6 * $amplitude ** 2 / 4.0)}]
+    set flat [measure::spectrum [measure::column [run_model aperture_flat [ideal] {bin 7 amplitude 0.45}] held]]
+    list [expr {abs(20.0 * log10([lindex $magnitudes 21] / [lindex $magnitudes 7]) - $third) <= 0.5}] \
+        [expr {20.0 * log10([lindex $flat 21] / [lindex $flat 7]) < $third - 40.0}]
+} -result {1 1}
+
+test model-aperture-order {an aperture table in descending order gives the same record} -body {
+    set parameters [model::read_parameters $example]
+    set levels {-0.45 -0.3 -0.15 0 0.15 0.3 0.45}
+    set delays {-12e-12 -14e-12 -15e-12 -15.5e-12 -15e-12 -13.5e-12 -11e-12}
+    dict set parameters aperture_input_v $levels
+    dict set parameters aperture_s $delays
+    run_model aperture_ascending $parameters
+    dict set parameters aperture_input_v [lreverse $levels]
+    dict set parameters aperture_s [lreverse $delays]
+    run_model aperture_descending $parameters
+    expr {[record_text aperture_ascending] eq [record_text aperture_descending]}
+} -result 1
+
+test model-aperture-values {an aperture of two values without its levels fails} -body {
+    set parameters [model::read_parameters $example]
+    dict set parameters aperture_s {-15e-12 -14e-12}
+    run_error aperture_values $parameters
+} -match glob -result {1 {*aperture_values.txt line 4: aperture_s takes one value without aperture_input_v, not 2*}}
+
+test model-aperture-points {an aperture table of four levels fails} -body {
+    set parameters [model::read_parameters $example]
+    dict set parameters aperture_input_v {-0.45 -0.15 0.15 0.45}
+    dict set parameters aperture_s {-15e-12 -14e-12 -14e-12 -15e-12}
+    run_error aperture_points $parameters
+} -match glob -result {1 {*aperture_points.txt line *: aperture_input_v has 4 points, fewer than 5*}}
+
+test model-step-table {a step table adds its error after the step from the previous sample, in either order} -body {
+    set parameters [ideal]
+    dict set parameters imaging.step_v {-1 0 0.5 1}
+    dict set parameters imaging.step_error_v {-2e-3 0 0.5e-3 3e-3}
+    set table [run_model step_table $parameters {samples 16 bin 3}]
+    set inputs [measure::column $table input]
+    set expected {}
+    foreach previous [lrange $inputs 0 end-1] input [lrange $inputs 1 end] {
+        set step [expr {$input - $previous}]
+        set error [expr {$step < 0 ? 2e-3 * $step : ($step < 0.5 ? 1e-3 * $step : 0.5e-3 + 5e-3 * ($step - 0.5))}]
+        lappend expected [expr {$input + $error}]
+    }
+    dict set parameters imaging.step_v {1 0.5 0 -1}
+    dict set parameters imaging.step_error_v {3e-3 0.5e-3 0 -2e-3}
+    run_model step_table_descending $parameters {samples 16 bin 3}
+    list [expr {[measure::largest_difference $expected [lrange [measure::column $table held] 1 end]] <= 1e-9}] \
+        [expr {[record_text step_table] eq [record_text step_table_descending]}]
+} -result {1 1}
+
+test model-step-alone {a step table without its errors fails} -body {
+    set parameters [model::read_parameters $example]
+    dict set parameters imaging.step_v {-1 0 1}
+    run_error step_alone $parameters
+} -match glob -result {1 {*step_alone.txt: imaging.step_v and imaging.step_error_v are given together or not at all*}}
+
 test model-table-order {tables in descending order give the same record as in ascending order, in both modes} -body {
     set ascending [model::read_parameters $example]
     set descending $ascending
