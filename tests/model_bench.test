@@ -54,6 +54,64 @@ test bench-hold-start {the output just after phi2e rises, as a share of the held
     expr {abs([bench::hold_start $table $samples 0.9 1e-9] - 0.375) < 1e-12}
 } -result 1
 
+# A record of one held value a period: phi1e falls 20 ns and phi2e 45 ns into each 50 ns
+# period, and the deck's index names the period.
+proc record_of {held} {
+    set columns {time v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e) v(index)}
+    set table [dict create]
+    foreach column $columns {
+        dict set table $column {}
+    }
+    set period 0
+    foreach value $held {
+        set start [expr {$period * 50e-9}]
+        foreach offset {0 20e-9 20.1e-9 22e-9 22.1e-9 45e-9 45.1e-9 49.9e-9} \
+                sample {1.8 1.8 0 0 0 0 0 1.8} hold {0 0 0 0 1.8 1.8 0 0} {
+            foreach column $columns \
+                    entry [list [expr {$start + $offset}] 0.9 0.9 [expr {0.9 + $value / 2.0}] [expr {0.9 - $value / 2.0}] \
+                    0.9 $sample $hold [expr {$period + 0.5}]] {
+                dict lappend table $column $entry
+            }
+        }
+        incr period
+    }
+    return $table
+}
+
+test bench-ramp-delays {rising and falling ramps held 2 mV apart at 20 V/us are 50 ps late} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    set held {}
+    foreach level {-0.3 0 0.3} delay {40e-12 50e-12 60e-12} {
+        lappend held $level [expr {$level + 2e7 * $delay}] [expr {$level - 2e7 * $delay}]
+    }
+    lmap delay [bench::ramp_delays [record_of $held] 2e7 3] {format %.1f [expr {1e12 * $delay}]}
+} -result {40.0 50.0 60.0}
+
+test bench-ramp-delays-missing {a level without its falling ramp fails with the period} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    bench::ramp_delays [record_of {0 0.01 -0.01 0.3 0.31}] 2e7 2
+} -returnCodes error -result {model: the aperture record has no held sample for period 5}
+
+test bench-step-errors {steps of +2L and -2L against the level held still, at each level} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    set held {}
+    foreach level {0.05 0.15} error {10e-6 30e-6} {
+        lappend held {*}[lrepeat 4 $level] {*}[lrepeat 4 [expr {-$level}]]
+        lappend held {*}[lrepeat 2 $level [expr {-$level}]] [expr {$level - $error}] [expr {-$level + 2 * $error}]
+    }
+    lassign [bench::step_errors [record_of $held] 2] steps errors
+    list $steps [lmap error $errors {format %.1f [expr {1e6 * $error}]}]
+} -result {{0.1 -0.1 0.30000000000000004 -0.30000000000000004} {-10.0 20.0 -30.0 60.0}}
+
+test bench-step-errors-missing {a level cut short fails with the period} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    bench::step_errors [record_of [lrepeat 13 0.05]] 1
+} -returnCodes error -result {model: the hold-step record has no held sample for period 13}
+
 test bench-environment {a missing variable fails with its name} -setup {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
