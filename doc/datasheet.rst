@@ -104,11 +104,37 @@ Supply power in both modes at tt.
 Model
 -----
 
-model/sampler_model.sv is a real-number SystemVerilog model of the sampler for Icarus Verilog 13, with the transistor top's ports (real values on the analog ones). While tracking, each side charges its sampling capacitance through the switch resistance at the present input, interpolated from a table over 0.55 to 1.25 V; the sample is taken at phi1e falling plus the aperture delay. In hold the final value is a least-squares cubic through the amplifier's held output at seven differential levels from -0.5 to +0.5 V, reached by slewing from the hold-start value and then settling with a time constant of 1/(2 pi f_u beta) over the hold time. Each hold-side parameter has a value for each mode, chosen by the monitor pin, and a seeded Gaussian noise term can be added to each held sample. model/sampler_bench.sv drives it with a coherent sine and writes the held samples.
+model/sampler_model.sv is a real-number SystemVerilog model of the sampler for Icarus Verilog 13, with the transistor top's ports (real values on the analog ones). While tracking, each side charges its sampling capacitance through the switch resistance at the present input, interpolated from a table over 0.55 to 1.25 V. The sample is taken at phi1e falling plus the aperture delay of zero input, and moved along the input's slope to the aperture at its own level, a least-squares cubic through a table of levels. In hold the final value is a least-squares cubic through the amplifier's held output at seven differential levels from -0.5 to +0.5 V, reached by slewing from the hold-start value and then settling with a time constant of 1/(2 pi f_u beta) over the hold time. The load keeps the previous sample, and the hold's error after the step from it, at the hold's own length, is added from a table over the step. Each hold-side parameter has a value for each mode, chosen by the monitor pin, and a seeded Gaussian noise term can be added to each held sample. model/sampler_bench.sv drives it with a coherent sine and writes the held samples.
 
-The model bench (tcl/model_bench.tcl, the command bench model) runs the block decks at the corner being judged, through signoff's header and the cells' netlists (the extracted switch pair included): the switch resistance at fifteen inputs (benches/switch_resistance.sp), the capacitance that the input charges in track (benches/track_capacitance.sp), the gain bench in the real hold state, the stability bench's crossover and low-frequency loop gain, the noise bench, and the clock gaps. It then runs the transistors on the spectrum bench's record, takes the aperture delay and the hold-start value from that record, writes the parameters into its own run folder, runs the model on the same record with noise off, and prints sfdr_gap_db and sfdr_model_dbc, then sfdr_1024_dbc on a coherent 1024-sample record. The bench measures the imaging mode; the model runs in monitoring mode only from a parameter file that gives that mode, which no bench writes yet.
+The model bench (tcl/model_bench.tcl, the command bench model) runs its block decks at once at the corner being judged, each in its own folder through signoff's header and the cells' netlists (the extracted switch pair included):
 
-The model's procedures are tested in tests/model.test: ideal parameters give the input back within its own arithmetic, a known cubic term its known harmonics, a short hold its known settling error, tables in either order the same record, and a missing or garbled parameter file a clear message.
+.. list-table::
+   :header-rows: 1
+
+   * - Block deck
+     - Parameters
+   * - benches/switch_resistance.sp
+     - switch resistance at fifteen inputs from 0.55 to 1.25 V, with the benches' 50 ohm source added
+   * - benches/track_capacitance.sp
+     - the capacitance that the input charges in track
+   * - benches/ota_gain.sp, both modes
+     - held output at seven levels in the real hold state, slew rate, gain
+   * - benches/stability.sp, both modes
+     - crossover and low-frequency loop gain, so bandwidth and feedback factor
+   * - benches/noise.sp, both modes
+     - input-referred noise
+   * - benches/clock_gaps.sp
+     - the early and non-overlap gaps
+   * - benches/spectrum.sp
+     - the transistors on the spectrum bench's record; the clock delay and the hold-start value
+   * - benches/aperture.sp
+     - the sampling instant at seven levels from -0.45 to +0.45 V, from ramps of both signs at the tone's largest slope through the edge that the record gave
+   * - benches/hold_steps.sp
+     - the held error after steps of 0.1 to 0.9 V of both signs from the previous sample, against the same level held still, imaging mode
+
+It writes the parameters into its run folder, runs the model on the spectrum record with noise off, and prints sfdr_gap_db and sfdr_model_dbc, then sfdr_1024_dbc on a coherent 1024-sample record and sfdr_monitoring_dbc on a 64-sample record in monitoring mode. The clock delay and the hold start serve both modes, since the clock generator and the flip's charge sharing do not depend on the mode. The hold-step table is measured in imaging mode alone, so the model has no step error in monitoring mode.
+
+The model's procedures are tested in tests/model.test: ideal parameters give the input back within its own arithmetic, a known cubic term its known harmonics, a known quadratic aperture its known third harmonic, a step table its known errors, a short hold its known settling error, tables in either order the same record, and a missing or garbled parameter file a clear message. tests/model_bench.test tests the bench's own measurements on made-up records.
 
 Layout
 ------

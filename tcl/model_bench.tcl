@@ -237,20 +237,6 @@ proc bench::main {} {
     start track_capacitance track_capacitance.sp
     start clock_gaps clock_gaps.sp
 
-    # track: the switch, the benches' 50 ohm source in series, and the capacitance it charges
-    lassign [switch_table [finish switch_resistance]] inputs switch
-    set track [lmap resistance $switch {expr {$resistance + $source_resistance}}]
-    set capacitance [deck::figure [finish track_capacitance] track_capacitance_f track_capacitance]
-    set parameters [dict create capacitance_f $capacitance switch_input_v $inputs switch_resistance_ohm $track]
-
-    # The clock generator's gaps do not depend on the mode.
-    set gaps [finish clock_gaps]
-    foreach mode {imaging monitoring} suffix {"" _monitoring} {
-        set parameters [dict merge $parameters [hold_parameters $mode $suffix]]
-        dict set parameters $mode.early_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1e_phi1_ns clock_gaps]}]
-        dict set parameters $mode.nonoverlap_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1_phi2_ns clock_gaps]}]
-    }
-
     # the transistors on the spectrum bench's record
     finish spectrum
     set table [measure::read_table [file join $folder spectrum held.txt]]
@@ -260,14 +246,29 @@ proc bench::main {} {
     # The clock generator and the flip's charge sharing do not depend on the mode: a run of the
     # function bench in monitoring mode at tt gave the same clock delay within 2 ps and a hold
     # start under 0.5% in both modes.
-    foreach mode {imaging monitoring} {
-        dict set parameters $mode.clock_delay_s $clock_delay
-        dict set parameters $mode.hold_start_fraction [hold_start $table $samples [expr {$vdd / 2.0}] 0.2e-9]
-    }
-    set record_aperture [expr {[phase_delay $samples $tone] + [interpolate $inputs $track 0.9] * $capacitance}]
+    set share [hold_start $table $samples [expr {$vdd / 2.0}] 0.2e-9]
 
     # sampling instant against the level, from ramps through the edge the record gave
     start aperture aperture.sp [list monitor 0 edge_delay $clock_delay]
+
+    # track: the switch, the benches' 50 ohm source in series, and the capacitance it charges
+    lassign [switch_table [finish switch_resistance]] inputs switch
+    set track [lmap resistance $switch {expr {$resistance + $source_resistance}}]
+    set capacitance [deck::figure [finish track_capacitance] track_capacitance_f track_capacitance]
+    set parameters [dict create capacitance_f $capacitance switch_input_v $inputs switch_resistance_ohm $track]
+    foreach mode {imaging monitoring} {
+        dict set parameters $mode.clock_delay_s $clock_delay
+        dict set parameters $mode.hold_start_fraction $share
+    }
+    set record_aperture [expr {[phase_delay $samples $tone] + [interpolate $inputs $track 0.9] * $capacitance}]
+
+    # The clock generator's gaps do not depend on the mode.
+    set gaps [finish clock_gaps]
+    foreach mode {imaging monitoring} suffix {"" _monitoring} {
+        set parameters [dict merge $parameters [hold_parameters $mode $suffix]]
+        dict set parameters $mode.early_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1e_phi1_ns clock_gaps]}]
+        dict set parameters $mode.nonoverlap_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1_phi2_ns clock_gaps]}]
+    }
 
     # The model samples the capacitor, which lags the input by the track's time constant, so
     # its aperture is the ramps' delay plus that lag at each level.
@@ -304,7 +305,7 @@ proc bench::main {} {
     say aperture_record_ps [expr {1e12 * $record_aperture}]
     say step_error_largest_uv [expr {1e6 * [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]}]
     say clock_delay_ns [expr {1e9 * $clock_delay}]
-    say hold_start_fraction [dict get $parameters imaging.hold_start_fraction]
+    say hold_start_fraction $share
     foreach mode {imaging monitoring} {
         say ${mode}_bandwidth_mhz [expr {1e-6 * [dict get $parameters $mode.bandwidth_hz]}]
         say ${mode}_feedback [dict get $parameters $mode.feedback]
