@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim clean crossings mismatch datasheet
+.PHONY: test unit signoff sim clean crossings mismatch datasheet warmup warmup_runs
 
 # The pending list is printed whatever the verdicts; a FAIL or ERROR verdict, or a test
 # that fails and is not a listed miss, fails the target.
@@ -78,6 +78,33 @@ mismatch: layout
 	@$(SIGNOFF) sim sweeps/mismatch.toml spectrum settling --corner tt -j 6 --out build/mismatch; \
 	tclsh tcl/record.tcl mismatch $$(git describe --always --dirty) build/mismatch/spec \
 		> doc/mismatch.rst.new && mv doc/mismatch.rst.new doc/mismatch.rst
+
+# The spectrum bench at each corner with its warm-up of 40 periods and with 80, three runs at a
+# time. signoff appends --at parameters after the deck, and ngspice keeps the last .param of a
+# name, so the deck itself is unchanged. signoff sim exits 1 where a row of the bench is missed
+# (the common-mode rows); the record needs each run's sfdr and fails where one is missing.
+WARMUP_CORNERS := tt ss_cold ss_hot ff_cold
+WARMUP_SHORT := $(foreach corner,$(WARMUP_CORNERS),build/warmup/$(corner)/40)
+WARMUP_LONG := $(foreach corner,$(WARMUP_CORNERS),build/warmup/$(corner)/80)
+
+warmup: layout
+	@rm -rf build/warmup
+	@$(MAKE) --no-print-directory -j3 warmup_runs
+	tclsh tcl/record.tcl warmup $$(git describe --always --dirty) \
+		$(foreach corner,$(WARMUP_CORNERS),$(corner) build/warmup/$(corner)/40/spec build/warmup/$(corner)/80/spec) \
+		> doc/warmup.rst.new && mv doc/warmup.rst.new doc/warmup.rst
+
+warmup_runs: $(WARMUP_SHORT) $(WARMUP_LONG)
+
+$(WARMUP_SHORT): build/warmup/%/40:
+	@mkdir -p $(@D)
+	@$(SIGNOFF) sim signoff/sampler.toml spectrum --corner $* --out $@ >$@.log 2>&1 \
+		|| echo "warmup: signoff sim exited $$? at $*, 40 periods (see $@.log)"
+
+$(WARMUP_LONG): build/warmup/%/80:
+	@mkdir -p $(@D)
+	@$(SIGNOFF) sim signoff/sampler.toml spectrum --corner $* --at warmup=80 --out $@ >$@.log 2>&1 \
+		|| echo "warmup: signoff sim exited $$? at $*, 80 periods (see $@.log)"
 
 # The datasheet's plots and its table of rows come from the last whole run of the sampler's
 # configuration (make signoff or .ci/run), named by the commit checked out unless RUN_COMMIT

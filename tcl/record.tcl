@@ -2,6 +2,8 @@ package require csv
 
 namespace eval record {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    # design review, finding R3
+    variable warmup_tolerance_db 0.5
 }
 
 proc record::read_lines {path} {
@@ -258,8 +260,63 @@ proc record::datasheet {commit folder corners paths} {
         no limit), and the status is signoff's over every corner.\n\n[list_table $lines]"
 }
 
+# the one figure of a row at a corner in a run's values.csv, with its unit and netlist
+proc record::figure_at {folder row corner} {
+    set path [file join $folder values.csv]
+    set found {}
+    foreach value [read_values $path] {
+        if {[dict get $value row] eq $row && [regexp {^(\S+)} [dict get $value where] -> place] && $place eq $corner} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] == 0} {
+        error "record: $path has no $row at $corner"
+    }
+    if {[llength $found] > 1} {
+        error "record: $path has [llength $found] figures of $row at $corner for one"
+    }
+    return [lindex $found 0]
+}
+
+# each corner's SFDR with the spectrum bench's warm-up of 40 periods and with 80
+proc record::warmup {commit runs} {
+    variable warmup_tolerance_db
+    if {[llength $runs] == 0 || [llength $runs] % 3} {
+        error "record: warmup takes a corner and its runs at 40 and 80 periods, for each corner"
+    }
+    set table [list {Corner {SFDR at 40 periods} {SFDR at 80 periods} Difference Status Source}]
+    foreach {corner short long} $runs {
+        set first [figure_at $short sfdr $corner]
+        set second [figure_at $long sfdr $corner]
+        set sources [lsort -unique [lmap {folder figure} [list $short $first $long $second] {
+            source_of $folder spectrum [dict get $figure netlist]
+        }]]
+        if {[llength $sources] != 1} {
+            error "record: the runs at $corner simulated different netlists: [join $sources {; }]"
+        }
+        # The figures are printed to six digits, so the difference is kept to a micro-decibel
+        # and a difference of exactly 0.5 dB is not lost to rounding.
+        set difference [expr {round(([dict get $second value] - [dict get $first value]) * 1e6) / 1e6}]
+        set status [expr {abs($difference) <= $warmup_tolerance_db ? "met" : "missed"}]
+        lappend table [list $corner "[dict get $first value] [dict get $first unit]" \
+            "[dict get $second value] [dict get $second unit]" [format "%+.6g dB" $difference] $status [lindex $sources 0]]
+    }
+    return "[heading "Warm-up run" =]
+The table below was written by tcl/record.tcl from the runs of `make warmup` at commit $commit.\
+        The spectrum bench, benches/spectrum.sp, holds a 0.9 Vpp differential tone near Nyquist and takes a coherent\
+        64-sample record at 20 MS/s, at reltol 1e-4, after a warm-up of 40 clock periods. At each corner it was run\
+        twice through `signoff sim signoff/sampler.toml spectrum`, once as it is and once with `--at warmup=80`,\
+        which doubles the warm-up. The longer run's record starts at another phase of the tone; the record holds\
+        the same 64 phases in a rotated order, which leaves its spectrum's magnitudes unchanged. The design review\
+        (doc/design_review.rst), finding R3, asks that the two give the same SFDR within $warmup_tolerance_db dB. The\
+        difference is the SFDR at 80 periods less the SFDR at 40, and the source names the netlists that both runs\
+        simulated. Every corner is listed, misses included.
+
+[list_table $table]"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh record.tcl crossings COMMIT FOLDER TITLE ... | mismatch COMMIT FOLDER | datasheet COMMIT FOLDER CORNERS CONFIGURATION ..."
+    set usage "usage: tclsh record.tcl crossings COMMIT FOLDER TITLE ... | mismatch COMMIT FOLDER | datasheet COMMIT FOLDER CORNERS CONFIGURATION ... | warmup COMMIT CORNER FOLDER FOLDER ..."
     set command [lindex $argv 0]
     if {$command eq "crossings" && $argc >= 4} {
         set status [catch {record::crossings [lindex $argv 1] [lrange $argv 2 end]} message]
@@ -267,6 +324,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set status [catch {record::mismatch [lindex $argv 1] [lindex $argv 2]} message]
     } elseif {$command eq "datasheet" && $argc >= 5} {
         set status [catch {puts [record::datasheet [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] [lrange $argv 4 end]]} message]
+    } elseif {$command eq "warmup" && $argc >= 5} {
+        set status [catch {puts [record::warmup [lindex $argv 1] [lrange $argv 2 end]]} message]
     } else {
         puts stderr $usage
         exit 2

@@ -178,4 +178,105 @@ test datasheet-source {the source names the model, the extracted switch alone, o
     removeDirectory source_run
 } -result {model {extracted switch} {extracted switch, other blocks schematic} schematic}
 
+# a spectrum run folder from a values case, with the extracted switch among its cells
+proc spectrum_folder {name values corners} {
+    set folder [makeDirectory $name]
+    file copy -force [file join $::cases $values] [file join $folder values.csv]
+    foreach corner $corners {
+        file mkdir [file join $folder spectrum $corner]
+        set channel [open [file join $folder spectrum $corner cells.spice] w]
+        puts $channel "* switch_pair, extracted by Magic\n.subckt switch_pair inp inn sp sn phi1 phi1b vdd vss\n.ends"
+        close $channel
+    }
+    return $folder
+}
+
+# the cells after the corner's own in the record's table
+proc warmup_row {text corner} {
+    set lines [split $text \n]
+    set index [lsearch -exact $lines "   * - $corner"]
+    if {$index < 0} {
+        return "no row for $corner"
+    }
+    return [lmap line [lrange $lines $index+1 $index+5] {string range $line 7 end}]
+}
+
+proc warmup_runs {long} {
+    set corners {tt ss_cold ss_hot ff_cold}
+    set short [spectrum_folder warmup_short warmup_40.csv $corners]
+    set long [spectrum_folder warmup_long $long $corners]
+    return [concat {*}[lmap corner $corners {list $corner $short $long}]]
+}
+
+proc warmup_cleanup {} {
+    removeDirectory warmup_short
+    removeDirectory warmup_long
+}
+
+test warmup-equal {equal figures differ by nothing and meet} -setup {
+    set runs [warmup_runs warmup_80.csv]
+} -body {
+    warmup_row [record::warmup abc1234 $runs] tt
+} -cleanup warmup_cleanup -result {{94.8123 dBc} {94.8123 dBc} {+0 dB} met {extracted switch, other blocks schematic}}
+
+test warmup-over-rising {0.51 dB more at 80 periods misses} -setup {
+    set runs [warmup_runs warmup_80.csv]
+} -body {
+    warmup_row [record::warmup abc1234 $runs] ss_cold
+} -cleanup warmup_cleanup -result {{75 dBc} {75.51 dBc} {+0.51 dB} missed {extracted switch, other blocks schematic}}
+
+test warmup-over-falling {0.51 dB less at 80 periods misses} -setup {
+    set runs [warmup_runs warmup_80.csv]
+} -body {
+    warmup_row [record::warmup abc1234 $runs] ss_hot
+} -cleanup warmup_cleanup -result {{80.51 dBc} {80 dBc} {-0.51 dB} missed {extracted switch, other blocks schematic}}
+
+test warmup-exactly-half {0.5 dB, whose floating-point difference is 0.5000000000000142, meets} -setup {
+    set runs [warmup_runs warmup_80.csv]
+} -body {
+    warmup_row [record::warmup abc1234 $runs] ff_cold
+} -cleanup warmup_cleanup -result {{127.8 dBc} {128.3 dBc} {+0.5 dB} met {extracted switch, other blocks schematic}}
+
+test warmup-text {the record names its commit, its maker and every corner in order} -setup {
+    set runs [warmup_runs warmup_80.csv]
+} -body {
+    set text [record::warmup abc1234 $runs]
+    list [string match "*written by tcl/record.tcl*`make warmup` at commit abc1234.*" $text] \
+        [regexp -all -inline -line {^   \* - (\S+)$} $text]
+} -cleanup warmup_cleanup -result {1 {{   * - Corner} Corner {   * - tt} tt {   * - ss_cold} ss_cold {   * - ss_hot} ss_hot {   * - ff_cold} ff_cold}}
+
+test warmup-missing-corner {a corner missing from a run fails} -setup {
+    set runs [warmup_runs warmup_80_missing_corner.csv]
+} -body {
+    record::warmup abc1234 $runs
+} -cleanup warmup_cleanup -returnCodes error -match glob -result {record: *warmup_long*values.csv has no sfdr at ss_hot}
+
+test warmup-garbled {a figure that is no number fails} -setup {
+    set runs [warmup_runs warmup_80_garbled.csv]
+} -body {
+    record::warmup abc1234 $runs
+} -cleanup warmup_cleanup -returnCodes error -match glob -result {record: *warmup_long*values.csv line 5: '8O.0' is not a number}
+
+test warmup-missing-run {a run that left no values fails} -setup {
+    set runs [warmup_runs warmup_80.csv]
+    file delete [file join [lindex $runs 2] values.csv]
+} -body {
+    record::warmup abc1234 $runs
+} -cleanup warmup_cleanup -returnCodes error -match glob -result {record: no file *warmup_long*values.csv}
+
+test warmup-other-netlist {runs of one corner on different netlists fail} -setup {
+    set runs [warmup_runs warmup_80.csv]
+    foreach cells [glob [file join [lindex $runs 2] spectrum * cells.spice]] {
+        set channel [open $cells w]
+        puts $channel "* ota\n.subckt ota xp xn\n.ends"
+        close $channel
+    }
+} -body {
+    record::warmup abc1234 [lrange $runs 6 8]
+} -cleanup warmup_cleanup -returnCodes error -result {record: the runs at ss_hot simulated different netlists: extracted switch, other blocks schematic; schematic}
+
+test warmup-odd {a corner without both runs fails} -body {
+    record::warmup abc1234 {tt build/one}
+} -returnCodes error -result {record: warmup takes a corner and its runs at 40 and 80 periods, for each corner}
+
 cleanupTests

@@ -127,12 +127,13 @@ The datasheet's plots (doc/*.png but the layout) and its table of rows (doc/data
 
     make datasheet
 
-Two runs are too long for CI. Each is a make target that writes its record into doc/ with the commit that made it, misses included:
+Three runs are too long for CI. Each is a make target that writes its record into doc/ with the commit that made it, misses included:
 
 | Target | Run | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench, and the function bench, at the crossings of the specification's ranges (sweeps/crossings.toml) | doc/crossings.rst |
 | `make mismatch` | the spectrum and settling benches on 16 fixed-seed mismatch samples at tt (sweeps/mismatch.toml) | doc/mismatch.rst |
+| `make warmup` | the spectrum bench at each corner with its warm-up of 40 periods and with 80 (`--at warmup=80`), three runs at a time; the SFDR must agree within 0.5 dB | doc/warmup.rst |
 
 Files
 -----
@@ -142,9 +143,9 @@ Files
 | circuit/ | the blocks and the top, one subcircuit a file |
 | layout/ | the Magic script of the switch pair and the script of its picture |
 | benches/ | one ngspice deck a bench; fixture.spice holds the sources and the next-stage replica that the whole-sampler decks share, and conventional_switch.spice the conventional bootstrapped switch that the datasheet compares, which is not part of the IP |
-| tcl/ | measurement procedures (measure.tcl), the step that turns a bench's record into figures (post.tcl), the writer of the crossing, mismatch and datasheet records (record.tcl), the deck assembler of command benches (deck.tcl), the model's runner (model.tcl) and the model bench (model_bench.tcl) |
+| tcl/ | measurement procedures (measure.tcl), the step that turns a bench's record into figures (post.tcl), the writer of the crossing, mismatch, warm-up and datasheet records (record.tcl), the deck assembler of command benches (deck.tcl), the model's runner (model.tcl) and the model bench (model_bench.tcl) |
 | tests/ | tcltest cases of the procedures, with their inputs in tests/cases/, and the planted faults in tests/faults/; a case that fails is kept and named in tests/misses, which does not exist while none fails |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the configurations of the crossing and mismatch runs, kept out of signoff/ so that CI does not run them |
 | model/ | the real-number model, its test bench and an example parameter file for the tests |
-| doc/ | the datasheet with its generated table and plots and their generator (plots.tcl, plots.gp), the design review table, the failure notes, the crossing and mismatch records and the layout picture |
+| doc/ | the datasheet with its generated table and plots and their generator (plots.tcl, plots.gp), the design review table, the failure notes, the crossing, mismatch and warm-up records and the layout picture |
