@@ -26,7 +26,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - The first operating point leaves the common-mode feedback capacitors far from their settled charge, and a few warm-up periods leave tens of millivolts.
      - serious
      - Every transient bench warms up for 40 periods before its record.
-     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the first recorded sample within 2 mV of vcm, and the rows ending in _settled hold it within 2 mV of the record's mean, which shows whether the loop has settled. The loop has settled in every bench but the spectrum bench at ss_hot; the common mode against vcm misses in five rows and is listed in signoff/pending. The spectrum run with its warm-up doubled is not built yet and is listed too.
+     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the first recorded sample within 2 mV of vcm, and the rows ending in _settled hold it within 2 mV of the record's mean, which shows whether the loop has settled. The loop has settled in every bench but the spectrum bench at ss_hot; the common mode against vcm misses in five rows and is listed in signoff/pending. The spectrum run with its warm-up doubled (`make warmup`, doc/warmup.rst) gives the same SFDR within 0.5 dB at tt and ss_cold and misses at ss_hot and ff_cold, where the bench's tolerance moves the third harmonic by more than that; it is listed too.
    * - R4
      - The boosted gate reaches about 2.9 V at ff_cold, so a thin-oxide device tied to it and gated by a grounded phase, or a boosted pMOS with its well on vdd, is overstressed or clamps the boost.
      - serious
