@@ -121,6 +121,9 @@ Settling and SFDR at 1.62 V, second round
    2. A 1.7 pF pMOS capacitor on vbpcas and a 20 uA vbpcas branch, because slewing pulls a fold node down by up to 0.6 V and kicks vbpcas through the cascodes' gates, which then took 20 to 25 ns to recover: 5.58 mV and 8.4 mV of common mode. Kept, with the sinks' triode device at L 2.4 um to restore their margin at tt and ff_cold.
    3. The next stage in benches/fixture.spice had an nMOS alone on each bottom plate, with 0.7 V of drive from a 0.9 V source at 1.62 V. Each hold step lifted one plate to 1.36 V, which drained at about 8.5 uA for 100 ns, and that current through the loop's 500 ohm output resistance was the 5 mV. A next stage would not be built that way: its bottom-plate switches are now transmission gates (4/0.15 um nMOS with a 12/0.35 um pMOS on a local inverter of phi2e).
 
+Hold-start common-mode step, sources above the tail
+   Not kept yet. In single-bench runs on branch common (commit 995a4f4), the pMOS sources went from 280 to 400 uA, 1.25 times the 320 uA tail, with 240 uA cascode branches, eight sinks a side and two in the replica, nMOS cascodes at 96/0.5 um to keep the gain, and the vbncas diode at 3.15/0.5 um. A fold node then moves by 0.1 V in place of 0.6 V at ss_hot, but function_common_mode still read 2.34 mV at ss_cold and settling_common_mode 2.11 mV, and the settling error rose to 0.30 mV, over the 0.25 mV stretch row. Each common-mode figure is the outputs against v(vcm) at the falling edge of phi2e, where the next stage's bottom-plate switches of benches/fixture.spice, opening, pull vcm down by 3.1 mV through its 100 ohm source. A second try added a 3.3 pF nMOS capacitor on vcm inside ota, 0.5 pF in place of 0.73 pF across the outputs, and Cr at 0.29 pF for the doubled sink gates on cmc: settling_common_mode 1.65 mV at ss_hot and 0.79 mV at ss_cold, function_common_mode 0.36 mV at ss_cold (0.12 mV in monitoring mode), settling error 0.19 and 0.20 mV, ota_gain 66.72 dB at the middle level at ff_cold (0.72 dB over its row), noise 174 uV at ss_hot, power 1.81 and 0.46 mW, phase margins 79.2 and 99.3 deg at tt. The spectrum, supply-rejection and start-up benches, the monitoring-mode settling run and most corners were not run on it, so it did not go into the whole run of this round; it is the next change for the common-mode rows.
+
 Bench reading no branch current
    ngspice needs `save ... vsource#branch` before the control section can use `i(vsource)`, and a one-point `.ac` gives a scalar that can't be indexed. The bench saves the branches and reads the scalar directly.
 
@@ -169,6 +172,12 @@ Pinned benches slowed by their inductors
 Power from a netlist measure
    A `.meas ... param=` that used the supply parameter, and then a control-section `let` on the netlist measures, gave no value. The bench now averages the supply power in the control section, over a window carried in as node voltages.
 
+Common-mode figures moved by the tolerance
+   The common-mode rows read the outputs against v(vcm) within a 0.1 ns kick that the next stage's bottom-plate switches put on vcm, so they depend on where ngspice's time points fall. function_common_mode at ss_cold read 2.71 mV at the default tolerance, 6.01 mV at reltol 1e-4 and 6.41 mV at 1e-5; settling_common_mode at ss_hot read 6.85 mV at the default tolerance and 1.96 mV at 1e-4; spectrum_common_mode at ss_hot read 4.93 mV at the default tolerance, 0.42 mV at 1e-4, and 3.72 mV with its warm-up doubled, which only moves the record's first sample. The function, settling and supply-rejection benches still run at the default tolerance, and the reading instant is not changed yet.
+
+Spectrum record at the default tolerance
+   At ss_cold the spectrum bench's largest spurs lay at bins that are no harmonic of the tone, at -75 to -85 dBc, and two runs of the same circuit with its elements in another order read 75.1 and 84.4 dBc. The bench now runs at reltol 1e-4, where ss_cold reads 82.7 dBc with the third harmonic largest. 1e-4 is not enough near -95 dBc: with its warm-up doubled (doc/warmup.rst) the SFDR moved by 0.78 dB at ss_hot and 0.56 dB at ff_cold, 64-sample windows of one 120-period run moved the third harmonic by 1.0 and 1.3 dB, and at reltol 1e-5 the windows at 40 and 80 periods agree within 0.06 dB (96.06 dBc at ss_hot, against 93.1 dBc at 1e-4). The bench is left at 1e-4, since 1e-5 doubles its run time; spectrum_warmup_doubled stands in signoff/pending.
+
 Sampling network
 ----------------
 
@@ -195,3 +204,9 @@ Both modes required by the model
 
 Model agreement, first attempt
    The model from the static transfer (a least-squares cubic through the gain bench's seven held levels), slewing at the gain bench's slew rate from the output at the start of the hold, linear settling at the stability bench's crossover, and the track RC from the switch resistance over 0.55 to 1.25 V, read 103.2, 100.2, 93.6 and 107.8 dBc at tt, ss_cold, ss_hot and ff_cold, against the transistors' 96.1, 84.4, 96.5 and 90.8 dBc on the same record: gaps of 7.1, 15.8, 2.9 and 17.0 dB, in single-bench runs of the model bench. At tt the transistors' largest spur is the third harmonic over non-harmonic spurs at -98 to -100 dBc. At ss_cold the spurs lay at odd bins that are no harmonic of the tone, and the same circuit in the spectrum bench's own run, with its elements in another order, read 75.1 dBc with spurs at other bins: at ngspice's default tolerance the record's floor is -75 to -85 dBc there. A run at reltol 1e-4 reads 82.7 dBc at ss_cold, with the third harmonic at -83.1 and the fifth at -88.0 dBc over a -97 dBc floor, while the gain bench's held transfer at DC, with every hold starting from zero and so with its slewing and settling in it, gives -100 dBc there. The same run, reading the charge on the sampling capacitors 0.2 ns after phi1 falls, puts the third harmonic at -88.4 dBc already there, and the hold adds to it and brings the fifth at -87.6 dBc: both terms appear at the tone's frequency and not at DC. The model carries the sampling phase only as a linear RC with the switch's DC on-resistance and a fixed capacitance, and the hold only as the DC transfer with slewing and one time constant; the next attempts are a block run of the sampling phase at the tone's frequency over the input range, and a hold that starts from the charge the load kept from the previous sample. model_agreement stays in signoff/pending.
+
+Model agreement, second attempt
+   A block run, benches/aperture.sp, crosses seven levels from -0.45 to +0.45 V at the expected sampling edge with ramps of both signs at the tone's largest slope; half the ramps' held difference over the slope is the delay of the real sampling instant at each level, and the track's lag added to it gives the model's aperture there. The model takes the sample at the aperture of zero input and moves it along the input's slope to the aperture at its own level, a least-squares cubic through the seven. At ss_cold the aperture is -552.7 ps against -553.8 ps from the phase of the spectrum record, and it spreads by only 1.4 ps over the levels; the model's SFDR there moved from 100.2 to 97.6 dBc against the transistors' 82.2 dBc, a gap of 15.5 dB. Two faults of the first version were found on the way: the lag was subtracted where it adds, which put the aperture 290 ps early, and each ramp followed the previous level's, so the hold's error after that step (the third attempt) read as up to 2.7 ps of spread; each level now starts with a period held still.
+
+Model agreement, third attempt
+   The load keeps the previous sample, so each hold starts from the charge of the sample before, which the gain bench's levels, held still, never see. A block run, benches/hold_steps.sp, holds each of five levels still and then alternates its sign, so that the last two samples follow steps of +2L and -2L; their difference from the same level held still is the hold's error after the step. At ss_cold it grows from 24 uV after a 0.1 V step to 91 uV after 0.9 V, a compressive curve whose odd part the spectrum record's tone near Nyquist, stepping by nearly twice the input each sample, meets in full. The model adds it to each held value, interpolated over the step from its previous sample. At ss_cold the model reads 89.1 dBc against the transistors' 82.2 dBc, a gap of 7.0 dB; the other corners are in the CI run. An ideal switch that froze the spectrum bench's input through each hold left the transistors at 82.2 dBc, so the input's movement past the open switch is not what remains. The transistors' own figure is not settled either: at ss_hot, reltol 1e-5 reads 96.1 dBc where the bench's 1e-4 reads 93.1 dBc. model_agreement stays in signoff/pending with these three attempts.
