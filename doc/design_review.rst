@@ -35,8 +35,8 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - R5
      - A model with one gain figure per corner has no static nonlinearity and cannot agree with the transistors' SFDR.
      - serious
-     - The model is to take the amplifier's static transfer at five or more levels and the switch resistance over the input range, and to run without noise on the agreement record.
-     - Not built yet: the model, its bench and the planted fault that flattens its gain curve are listed in signoff/pending.
+     - The model takes the amplifier's static transfer at seven levels, the switch resistance at fifteen inputs, the aperture at seven levels and the hold's error after a step from the previous sample, and runs without noise on the agreement record.
+     - Rows model_agreement (the model bench), model_sfdr and sfdr_model_1024; the planted fault tests/faults/cascode_gate_on_tail_bias.patch flattens the gain at one end and fails model_sfdr. model_agreement misses and stands in signoff/pending with three recorded attempts (doc/failures.rst).
    * - R6
      - With the output at 1.125 V and a 1.62 V supply two pMOS share 0.495 V, so the gain falls near 45 dB at the top of the swing.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - The amplifier gain bench pinned the output common mode with an ideal source and read mirrored levels, so its top row repeated its bottom row and it never saw the real hold state. No bench printed a slew rate.
      - serious
      - The ota_gain bench now takes the gain in the real hold state, with the amplifier's own switched-capacitor loop, at seven levels from -0.5 to +0.5 V differential in both modes, and prints the static transfer and a slew rate.
-     - Rows ota_gain_* at every corner in both modes, with ota_gain_output_common_mode and ota_gain_pin_check guarding the bench's operating point (its pin is bounded, so it holds at 1.98 V); ota_slew is reported. The model bench takes its static transfer and slew rate from this bench at each corner, and model_agreement compares the model with the transistors; it misses at three corners and stands in signoff/pending.
+     - Rows ota_gain_* at every corner in both modes, with ota_gain_output_common_mode and ota_gain_pin_check guarding the bench's operating point (its pin is bounded, so it holds at 1.98 V); ota_slew is reported. The model bench takes its static transfer and slew rate from this bench at each corner, in both modes, and model_agreement compares the model with the transistors; it misses and stands in signoff/pending.
    * - C4
      - C5 was smaller than the kit's MIM minimum, so the drawn capacitor would differ, and MN5's isolated p-well junction was missing from the schematic.
      - moderate

@@ -65,7 +65,7 @@ The drawn switch pair has its own configuration, signoff/switch_pair.toml, at tt
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. The layout script that leaves out MN5's deep n-well fails LVS of the switch pair; the flip switch whose pMOS is gated by phi2 in place of phi2b fails flip_switch_resistance; and the nMOS cascode of the positive output gated by the tail's bias in place of vbncas moves the model's SFDR from above 93 dBc to 53.4 to 68.4 dBc, under 66 dBc at three corners, and fails model_sfdr.
 
-switch_stress and switch_well_forward hold at 1.62 and 1.98 V at every corner and at every crossing (doc/crossings.rst, run at commit e3ca35b), where only the function bench's common mode misses, by 0.04 and 0.11 mV. Each hold still opens with a common-mode step of up to 7 mV at ss_hot, from slewing with a tail current above each pMOS source, so six common-mode rows stay open; the differential rows are met. The 16-sample mismatch run (doc/mismatch.rst) was made at commit 6a33797, before this round's switch change; it met sfdr (73.96 dBc worst) and settle_20m (0.045 mV worst) in every sample, with an offset sigma of 1.05 mV. The model agrees with the transistors within 3 dB only at ss_hot: it carries the amplifier's transfer, its slewing and settling and the track RC, and the transistors' third harmonic grows with the input frequency in the sampling phase, which the model does not carry yet (doc/failures.rst).
+switch_stress and switch_well_forward hold at 1.62 and 1.98 V at every corner and at every crossing (doc/crossings.rst, run at commit e3ca35b), where only the function bench's common mode misses, by 0.04 and 0.11 mV. Each hold still opens with a common-mode step of up to 7 mV at ss_hot, from slewing with a tail current above each pMOS source, so six common-mode rows stay open; the differential rows are met. The 16-sample mismatch run (doc/mismatch.rst) was made at commit 6a33797, before this round's switch change; it met sfdr (73.96 dBc worst) and settle_20m (0.045 mV worst) in every sample, with an offset sigma of 1.05 mV. The model carries the track RC, the aperture at each level, the amplifier's transfer, slewing and settling, and the hold's error after a step from the previous sample, which the load keeps; with that last term the gap to the transistors at ss_cold fell from 15.5 to 7.0 dB, and model_agreement still misses after three recorded attempts (doc/failures.rst).
 
 Ports
 -----
