@@ -87,7 +87,7 @@ The held differential output against the sampled input at tt, 20 MS/s, from the 
 
 .. image:: spectrum_worst.png
 
-The spectrum of the spectrum bench's 64-sample record at tt and at the corner of lowest SFDR. Spurs that lie at no harmonic of the tone are of the order of the simulation's tolerance; see doc/failures.rst.
+The spectrum of the spectrum bench's 64-sample record at tt and at the corner of lowest SFDR. The bench runs at reltol 1e-4, where the third harmonic is the largest spur at every corner; near -95 dBc it still moves by about 1 dB with the record's start, and reltol 1e-5 reads up to 3 dB lower there (doc/warmup.rst and doc/failures.rst).
 
 .. image:: settling.png
 
