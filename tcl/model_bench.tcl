@@ -11,6 +11,9 @@ namespace eval bench {
     # the levels of benches/aperture.sp
     variable aperture_levels {-0.45 -0.3 -0.15 0 0.15 0.3 0.45}
     variable running [dict create]
+    variable queued {}
+    variable finished [dict create]
+    variable most_running 3
 }
 
 proc bench::environment {name} {
@@ -24,32 +27,61 @@ proc bench::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Each block runs in its own folder, from the corner's header and the cells' netlist, and
-# the blocks that need nothing from another run at once.
+# Each block runs in its own folder, from the corner's header and the cells' netlist. Blocks
+# are queued in the order given and run at most three at once, since signoff runs other
+# benches beside this one.
 proc bench::start {name deck {parameters {}}} {
     variable root
-    variable running
+    variable queued
     set folder [file join [environment SIGNOFF_DIR] $name]
     set text [deck::assemble [file join $root benches $deck] [environment SIGNOFF_HEADER] \
         [environment SIGNOFF_NETLIST] $parameters]
-    dict set running $name [deck::start $folder $text]
+    lappend queued [list $name $folder $text]
+    launch
 }
 
-proc bench::finish {name} {
+proc bench::launch {} {
+    variable queued
     variable running
-    set run [dict get $running $name]
-    dict unset running $name
-    return [deck::figures [deck::finish [file join [environment SIGNOFF_DIR] $name] $run]]
+    variable most_running
+    while {[llength $queued] > 0 && [dict size $running] < $most_running} {
+        lassign [lindex $queued 0] name folder text
+        set queued [lrange $queued 1 end]
+        dict set running $name [list $folder [deck::start $folder $text]]
+    }
+}
+
+# The oldest run ends first, to free its place for the next in the queue.
+proc bench::finish {name} {
+    variable queued
+    variable running
+    variable finished
+    while {![dict exists $finished $name]} {
+        if {[dict size $running] == 0} {
+            error "model: no block named $name was started"
+        }
+        set oldest [lindex [dict keys $running] 0]
+        lassign [dict get $running $oldest] folder run
+        dict unset running $oldest
+        dict set finished $oldest [deck::figures [deck::finish $folder $run]]
+        launch
+    }
+    set figures [dict get $finished $name]
+    dict unset finished $name
+    return $figures
 }
 
 # A failed block leaves the others nothing to serve.
 proc bench::stop_all {} {
     variable running
-    dict for {name run} $running {
+    variable queued
+    dict for {name entry} $running {
+        set run [lindex $entry 1]
         catch {exec kill {*}[pid $run]}
         catch {close $run}
     }
     set running [dict create]
+    set queued {}
 }
 
 proc bench::block {name deck {parameters {}}} {
@@ -226,13 +258,15 @@ proc bench::main {} {
     set period 50e-9
     set tone [expr {31.0 / (64 * $period)}]
 
+    # longest first, after the record that the aperture ramps wait for
     start spectrum spectrum.sp {monitor 0}
+    start stability_monitoring stability.sp {monitor 1}
+    start ota_gain_monitoring ota_gain.sp {monitor 1}
+    start ota_gain ota_gain.sp {monitor 0}
     start hold_steps hold_steps.sp {monitor 0}
-    foreach monitor {0 1} suffix {"" _monitoring} {
-        start ota_gain$suffix ota_gain.sp [list monitor $monitor]
-        start stability$suffix stability.sp [list monitor $monitor]
-        start noise$suffix noise.sp [list monitor $monitor]
-    }
+    start stability stability.sp {monitor 0}
+    start noise_monitoring noise.sp {monitor 1}
+    start noise noise.sp {monitor 0}
     start switch_resistance switch_resistance.sp
     start track_capacitance track_capacitance.sp
     start clock_gaps clock_gaps.sp

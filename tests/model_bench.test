@@ -112,6 +112,38 @@ test bench-step-errors-missing {a level cut short fails with the period} -setup 
     bench::step_errors [record_of [lrepeat 13 0.05]] 1
 } -returnCodes error -result {model: the hold-step record has no held sample for period 13}
 
+test bench-queue {blocks run at most the set number at once, and each gives its own figures in any order} -setup {
+    set saved [list $bench::root $bench::most_running [array get ::env SIGNOFF_*]]
+    set place [makeDirectory queue_runs]
+    file mkdir [file join $place benches]
+    foreach top {1 2 3 4 5} {
+        set channel [open [file join $place benches divider$top.sp] w]
+        puts $channel "divider\nv1 a 0 $top\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"half_v = \$&v(b)\"\n.endc\n.end"
+        close $channel
+    }
+    set channel [open [file join $place header.spice] w]
+    puts $channel "* no models"
+    close $channel
+    set channel [open [file join $place netlist.spice] w]
+    puts $channel ".subckt unused a\nr1 a 0 1\n.ends unused"
+    close $channel
+    set ::env(SIGNOFF_DIR) $place
+    set ::env(SIGNOFF_HEADER) [file join $place header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $place netlist.spice]
+    set bench::root $place
+    set bench::most_running 2
+} -body {
+    foreach top {1 2 3 4 5} {
+        bench::start divider$top divider$top.sp
+    }
+    set counts [list [dict size $bench::running] [llength $bench::queued]]
+    list $counts [lmap top {5 1 3 2 4} {deck::figure [bench::finish divider$top] half_v divider$top}]
+} -cleanup {
+    lassign $saved bench::root bench::most_running environment
+    array set ::env $environment
+    bench::stop_all
+} -result {{2 3} {2.5 0.5 1.5 1 2}}
+
 test bench-environment {a missing variable fails with its name} -setup {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
