@@ -192,6 +192,8 @@ proc record::spec_rows {paths} {
 # signoff's netlist column reads configured where every cell is its configured view (the drawn
 # switch pair's extraction) and schematic where any cell is a schematic; a bench's cells show
 # whether the extracted pair is among them.
+# Every corner of a run simulates the same netlists. The switch pair's C-only extraction
+# carries plain capacitors, which its schematic has none of.
 proc record::source_of {folder bench netlist} {
     if {$bench eq "model"} {
         return "model"
@@ -203,8 +205,15 @@ proc record::source_of {folder bench netlist} {
         set channel [open $cells r]
         set text [read $channel]
         close $channel
-        if {[regexp -line -nocase {^\s*\.subckt\s+switch_pair\M} $text]} {
-            return "extracted switch, other blocks schematic"
+        set inside 0
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+switch_pair\M} $line]} {
+                set inside 1
+            } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+                set inside 0
+            } elseif {$inside && [regexp -nocase {^\s*c\S*\s} $line]} {
+                return "extracted switch, other blocks schematic"
+            }
         }
         return "schematic"
     }

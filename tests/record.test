@@ -163,9 +163,11 @@ test datasheet-unknown-row {a row in the run that table.md lacks fails} -setup {
     removeDirectory datasheet_unknown
 } -returnCodes error -match glob -result {record: * has no row 'spurious-free dynamic range'}
 
-test datasheet-source {the source names the model, the extracted switch alone, or the switch with schematic blocks} -setup {
+test datasheet-source {the source names the model, the extracted switch alone, the switch with schematic blocks, or schematics} -setup {
     set folder [makeDirectory source_run]
-    foreach {bench text} {spectrum ".SUBCKT switch_pair inp inn" network_switches ".subckt sampling_network sp"} {
+    foreach {bench text} {spectrum ".SUBCKT switch_pair inp inn\nX0 t b sky130_fd_pr__cap_mim_m3_1 l=22 w=22\nC0 t vss 1.2f"
+            function ".subckt switch_pair inp inn\nxc3 t b sky130_fd_pr__cap_mim_m3_1 w=22 l=22\n.ends\n.subckt ota a\nC1 a vss 1f"
+            network_switches ".subckt sampling_network sp"} {
         file mkdir [file join $folder $bench tt]
         set channel [open [file join $folder $bench tt cells.spice] w]
         puts $channel "* cells\n$text\n.ends"
@@ -173,10 +175,11 @@ test datasheet-source {the source names the model, the extracted switch alone, o
     }
 } -body {
     list [record::source_of $folder model schematic] [record::source_of $folder input_switch configured] \
-        [record::source_of $folder spectrum schematic] [record::source_of $folder network_switches schematic]
+        [record::source_of $folder spectrum schematic] [record::source_of $folder function schematic] \
+        [record::source_of $folder network_switches schematic]
 } -cleanup {
     removeDirectory source_run
-} -result {model {extracted switch} {extracted switch, other blocks schematic} schematic}
+} -result {model {extracted switch} {extracted switch, other blocks schematic} schematic schematic}
 
 # a spectrum run folder from a values case, with the extracted switch among its cells
 proc spectrum_folder {name values corners} {
@@ -185,7 +188,7 @@ proc spectrum_folder {name values corners} {
     foreach corner $corners {
         file mkdir [file join $folder spectrum $corner]
         set channel [open [file join $folder spectrum $corner cells.spice] w]
-        puts $channel "* switch_pair, extracted by Magic\n.subckt switch_pair inp inn sp sn phi1 phi1b vdd vss\n.ends"
+        puts $channel "* switch_pair, extracted by Magic\n.subckt switch_pair inp inn sp sn phi1 phi1b vdd vss\nC0 t vss 1.2f\n.ends"
         close $channel
     }
     return $folder
