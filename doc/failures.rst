@@ -209,4 +209,4 @@ Model agreement, second attempt
    A block run, benches/aperture.sp, crosses seven levels from -0.45 to +0.45 V at the expected sampling edge with ramps of both signs at the tone's largest slope; half the ramps' held difference over the slope is the delay of the real sampling instant at each level, and the track's lag added to it gives the model's aperture there. The model takes the sample at the aperture of zero input and moves it along the input's slope to the aperture at its own level, a least-squares cubic through the seven. At ss_cold the aperture is -552.7 ps against -553.8 ps from the phase of the spectrum record, and it spreads by only 1.4 ps over the levels; the model's SFDR there moved from 100.2 to 97.6 dBc against the transistors' 82.2 dBc, a gap of 15.5 dB. Two faults of the first version were found on the way: the lag was subtracted where it adds, which put the aperture 290 ps early, and each ramp followed the previous level's, so the hold's error after that step (the third attempt) read as up to 2.7 ps of spread; each level now starts with a period held still.
 
 Model agreement, third attempt
-   The load keeps the previous sample, so each hold starts from the charge of the sample before, which the gain bench's levels, held still, never see. A block run, benches/hold_steps.sp, holds each of five levels still and then alternates its sign, so that the last two samples follow steps of +2L and -2L; their difference from the same level held still is the hold's error after the step. At ss_cold it grows from 24 uV after a 0.1 V step to 91 uV after 0.9 V, a compressive curve whose odd part the spectrum record's tone near Nyquist, stepping by nearly twice the input each sample, meets in full. The model adds it to each held value, interpolated over the step from its previous sample. At ss_cold the model reads 89.1 dBc against the transistors' 82.2 dBc, a gap of 7.0 dB; the other corners are in the CI run. An ideal switch that froze the spectrum bench's input through each hold left the transistors at 82.2 dBc, so the input's movement past the open switch is not what remains. The transistors' own figure is not settled either: at ss_hot, reltol 1e-5 reads 96.1 dBc where the bench's 1e-4 reads 93.1 dBc. model_agreement stays in signoff/pending with these three attempts.
+   The load keeps the previous sample, so each hold starts from the charge of the sample before, which the gain bench's levels, held still, never see. A block run, benches/hold_steps.sp, holds each of five levels still and then alternates its sign, so that the last two samples follow steps of +2L and -2L; their difference from the same level held still is the hold's error after the step. At ss_cold it grows from 24 uV after a 0.1 V step to 91 uV after 0.9 V, a compressive curve whose odd part the spectrum record's tone near Nyquist, stepping by nearly twice the input each sample, meets in full. The model adds it to each held value, interpolated over the step from its previous sample. At ss_cold the model then read 89.1 dBc against the transistors' 82.2 dBc in single-bench runs. In the CI run at bbb05ec the gap is 8.6 dB at tt, 6.2 dB at ss_cold, 0.5 dB at ss_hot and 7.8 dB at ff_cold, against 7.1, 15.8, 2.9 and 17.0 dB before the second and third attempts; the model's third harmonic stays 6 to 9 dB under the transistors' at the three corners that miss. An ideal switch that froze the spectrum bench's input through each hold left the transistors at 82.2 dBc, so the input's movement past the open switch is not what remains. The transistors' own figure is not settled either: at ss_hot, reltol 1e-5 reads 96.1 dBc where the bench's 1e-4 reads 93.1 dBc. model_agreement stays in signoff/pending with these three attempts.
