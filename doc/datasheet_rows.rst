@@ -1,4 +1,4 @@
-The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit 1733f15. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
+The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit bbb05ec. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +45,10 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - sfdr
      - at least 66
-     - 94.81 dBc
-     - 75.09 dBc
-     - 83.44 dBc
-     - 96.19 dBc
+     - 90.08 dBc
+     - 82.74 dBc
+     - 93.12 dBc
+     - 97.25 dBc
      - met on the schematic
      - extracted switch, other blocks schematic
    * - psrr
@@ -109,10 +109,10 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - model_agreement
      - at most 3
-     - 7.099 dB
-     - 15.82 dB
-     - 2.885 dB
-     - 17.01 dB
+     - 8.555 dB
+     - 6.192 dB
+     - 0.4987 dB
+     - 7.828 dB
      - missed on the schematic
      - model
    * - offset
@@ -125,10 +125,10 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - sfdr_model_1024
      - at least 72
-     - 103.2 dBc
-     - 100.2 dBc
-     - 93.6 dBc
-     - 107.8 dBc
+     - 98.47 dBc
+     - 88.71 dBc
+     - 96.96 dBc
+     - 104.8 dBc
      - met on the schematic (stretch)
      - model
    * - settle_20m_stretch
@@ -197,18 +197,18 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - spectrum_common_mode
      - at most 2
-     - 1.361 mV
-     - 0.6835 mV
-     - 4.925 mV
-     - 0.5555 mV
+     - 6.832 mV
+     - 2.471 mV
+     - 0.4235 mV
+     - 10.48 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - spectrum_common_mode_settled
      - at most 2
-     - 0.4462 mV
-     - 0.8892 mV
-     - 2.417 mV
-     - 0.01374 mV
+     - 0.2527 mV
+     - 1.211 mV
+     - 2.282 mV
+     - 0.05225 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - supply_rejection_common_mode
@@ -421,10 +421,10 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch
    * - model_sfdr
      - at least 66
-     - 103.2 dBc
-     - 100.2 dBc
-     - 93.6 dBc
-     - 107.8 dBc
+     - 98.44 dBc
+     - 88.35 dBc
+     - 95.59 dBc
+     - 104.8 dBc
      - met on the schematic
      - model
    * - gap_phi1e_phi1

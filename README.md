@@ -21,7 +21,7 @@ The sampler tracks while `clk` is high and holds while it is low. Each input pas
 Results
 -------
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 1733f15, which runs `signoff run` on every configuration. Every sampler bench simulates the C-only extraction of the drawn switch pair with the schematics of the other blocks; the switch pair's own benches simulate its extraction, and the clock and network benches their schematics. Each figure is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold) and conditions; the typical figure follows where the worst is elsewhere. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. doc/datasheet.rst gives every row at each corner. Every row that is not met stands in `signoff/pending` with its reason.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit bbb05ec, which runs `signoff run` on every configuration. Every sampler bench simulates the C-only extraction of the drawn switch pair with the schematics of the other blocks; the switch pair's own benches simulate its extraction, and the clock and network benches their schematics. Each figure is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold) and conditions; the typical figure follows where the worst is elsewhere. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. doc/datasheet.rst gives every row at each corner. Every row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 17
 | function: the same at every corner | at most 5 mV | 1.88 mV (0.81 at tt) | ss_cold | met |
 | settle_20m: settling error against an eight times longer hold, 20 MS/s | at most 0.5 mV | 0.237 mV (0.024 at tt) | ss_cold | met |
 | settle_5m: the same at 5 MS/s in monitoring mode | at most 0.5 mV | 0.010 mV (0.002 at tt) | ss_hot | met |
-| sfdr: 0.9 Vpp at 9.6875 MHz, 64-sample record, 20 MS/s | at least 66 dBc | 75.1 dBc (94.8 at tt) | ss_cold | met |
+| sfdr: 0.9 Vpp at 9.6875 MHz, 64-sample record, 20 MS/s, reltol 1e-4 | at least 66 dBc | 82.7 dBc (90.1 at tt) | ss_cold | met |
 | psrr: 50 mVpp supply tone, worst of 8 mismatch samples | at least 50 dB | 60.5 dB | tt, sample 4 | met |
 | noise: input-referred, an estimate | at most 200 uV | 144 uV (134 at tt) | ss_hot | met |
 | power_20m: supply power at 20 MS/s | at most 2.5 mW | 1.33 mW | tt | met |
@@ -37,9 +37,9 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 17
 | stability_dm: hold-loop phase margin, both modes | at least 60 deg | 73.7 deg (77.1 at tt) | ss_cold, imaging | met |
 | stability_cm: common-mode loop phase margin, both modes | at least 45 deg | 92.5 deg | ff_cold, monitoring | met |
 | startup: ready after a 1 us supply ramp | at most 5 us | 1.91 us (1.46 at tt) | ss_cold | met |
-| model_agreement: model SFDR against the transistors', same record | at most 3 dB | 17.0 dB (7.1 at tt, 15.8 at ss_cold, 2.9 at ss_hot) | ff_cold | missed at three corners, pending |
+| model_agreement: model SFDR against the transistors', same record | at most 3 dB | 8.6 dB (6.2 at ss_cold, 0.5 at ss_hot, 7.8 at ff_cold) | tt | missed at three corners, pending |
 | offset (reported): sigma over 8 mismatch samples | none | 1.81 mV | tt | reported |
-| sfdr_model_1024 (stretch): the model on a 1024-sample record | at least 72 dBc | 93.6 dBc (103.2 at tt) | ss_hot | met |
+| sfdr_model_1024 (stretch): the model on a 1024-sample record | at least 72 dBc | 88.7 dBc (98.5 at tt) | ss_cold | met |
 | settle_20m_stretch (stretch) | at most 0.25 mV | 0.237 mV | ss_cold | met |
 
 The project's own rows back the reviews (doc/design_review.rst). From the same run:
@@ -54,18 +54,18 @@ The project's own rows back the reviews (doc/design_review.rst). From the same r
 | switch_well_forward: forward voltage of any switch junction, 1.62 and 1.98 V | at most 0.3 V | 0.275 V at ff_cold, 1.98 V | extracted switch | met |
 | ota_gain_* in the hold state, seven levels, both modes | at least 60 dB, 66 dB at 0 V | 66.7 dB at ss_hot, -0.5 V; 68.2 dB at 0 V, ff_cold | extracted switch, other blocks schematic | met |
 | ota_slew (reported): differential slope at half a full-scale step | none | 96.8 V/us imaging, 18.1 V/us monitoring, tt | extracted switch, other blocks schematic | reported |
-| model_sfdr: the model's own SFDR on the 64-sample record | at least 66 dBc | 93.6 dBc at ss_hot (103.2 at tt) | model | met |
+| model_sfdr: the model's own SFDR on the 64-sample record | at least 66 dBc | 88.3 dBc at ss_cold (98.4 at tt) | model | met |
 | gap_phi1e_phi1, gap_phi2e_phi2 | 0.2 to 1.5 ns | 0.286 and 0.263 ns at ff_cold | schematic | met |
 | gap_phi1_phi2, gap_phi2_phi1 | 0.5 to 1.5 ns | 0.598 and 0.585 ns at ff_cold | schematic | met |
 | noise and stability pinned common modes against the transient | at most 10 mV | 0.31 mV | extracted switch | met |
-| output common mode at the first recorded sample, per bench | at most 2 mV | 6.85 mV at ss_hot (settling) | extracted switch | missed in five rows, pending |
-| the same against the record's mean (the loop has settled) | at most 2 mV | 2.42 mV at ss_hot (spectrum) | extracted switch | missed in one row, pending |
+| output common mode at the first recorded sample, per bench | at most 2 mV | 10.48 mV at ff_cold (spectrum), 6.85 mV at ss_hot (settling) | extracted switch | missed in five rows, pending |
+| the same against the record's mean (the loop has settled) | at most 2 mV | 2.28 mV at ss_hot (spectrum) | extracted switch | missed in one row, pending |
 
 The drawn switch pair has its own configuration, signoff/switch_pair.toml, at tt, ss_hot and ff_cold: zero DRC errors in KLayout's and Magic's decks, an LVS match (netgen: circuits match uniquely, 52 devices on each side), and input_switch_resistance of at most 37.5 ohm on its extraction, in the same run.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. The layout script that leaves out MN5's deep n-well fails LVS of the switch pair; the flip switch whose pMOS is gated by phi2 in place of phi2b fails flip_switch_resistance; and the nMOS cascode of the positive output gated by the tail's bias in place of vbncas moves the model's SFDR from above 93 dBc to 53.4 to 68.4 dBc, under 66 dBc at three corners, and fails model_sfdr.
 
-switch_stress and switch_well_forward hold at 1.62 and 1.98 V at every corner and at every crossing (doc/crossings.rst, run at commit e3ca35b), where only the function bench's common mode misses, by 0.04 and 0.11 mV. Each hold still opens with a common-mode step of up to 7 mV at ss_hot, from slewing with a tail current above each pMOS source, so six common-mode rows stay open; the differential rows are met. The 16-sample mismatch run (doc/mismatch.rst) was made at commit 6a33797, before this round's switch change; it met sfdr (73.96 dBc worst) and settle_20m (0.045 mV worst) in every sample, with an offset sigma of 1.05 mV. The model carries the track RC, the aperture at each level, the amplifier's transfer, slewing and settling, and the hold's error after a step from the previous sample, which the load keeps; with that last term the gap to the transistors at ss_cold fell from 15.5 to 7.0 dB, and model_agreement still misses after three recorded attempts (doc/failures.rst).
+switch_stress and switch_well_forward hold at 1.62 and 1.98 V at every corner and at every crossing (doc/crossings.rst, run at commit e3ca35b), where only the function bench's common mode misses, by 0.04 and 0.11 mV. Each hold still opens with a common-mode step of several millivolts, from slewing with a tail current above each pMOS source, and every common-mode row reads the outputs against vcm within a kick that the next stage's bottom-plate switches put on vcm, so its figure moves with the simulator's tolerance; six common-mode rows stay open, and the differential rows are met. An amplifier with its pMOS sources at 1.25 times the tail and a capacitor on vcm met the common-mode rows in the benches it was run on, and is the next change (doc/failures.rst). The spectrum bench with its warm-up doubled (doc/warmup.rst) agrees within 0.5 dB at tt and ss_cold and misses by 0.78 and 0.56 dB at ss_hot and ff_cold, where reltol 1e-4 does not fix the third harmonic near -95 dBc to that. The 16-sample mismatch run (doc/mismatch.rst) was made at commit 6a33797, before the last switch change; it met sfdr (73.96 dBc worst) and settle_20m (0.045 mV worst) in every sample, with an offset sigma of 1.05 mV. The model carries the track RC, the aperture at each level, the amplifier's transfer, slewing and settling, and the hold's error after a step from the previous sample, which the load keeps; with that last term the gap to the transistors at ss_cold fell from 15.5 to 7.0 dB, and model_agreement still misses after three recorded attempts (doc/failures.rst).
 
 Ports
 -----
