@@ -10,7 +10,7 @@ The sampler tracks while clk is high and holds while it is low. Each input passe
 
 The input switch is the improved low constant-impedance bootstrapped switch of Long Shanli, Shi Longxing, Wu Jianhui and Wang Pei, "A 1.8V 10bit 100Msps Pipelined Analog to Digital Converter" (Chinese Journal of Semiconductors, 2008), section 3.1. A 1 pF capacitor, charged to the supply while the switch is off, is put between the input and the gate of a low-Vt 36/0.15 um sampling device while tracking, so the gate follows the input at about one supply above it. In place of the conventional switch's transistor that pulls the control node of the gate's pass device down, a capacitor from that node to a copy of the opposite phase kicks it down; a pMOS gated by that phase holds the node at the capacitor's bottom plate while tracking, so that nothing but the bootstrapped devices loads the gate; and the discharge path of the gate sits in its own p-well, switched off while tracking. The drawn switch adds what the runs at 1.98 V asked for: a pMOS that lifts the control node as soon as phi1 falls, a bottom-plate discharge on a copy of phi1b that lags by about 0.1 ns, and small gates that give back to that copy the charge the edges of phi1 put on it. Every device stays within 2.0 V between any two terminals at 1.98 V.
 
-The reference for the improved switch is a conventional bootstrapped switch of the same sizes (benches/conventional_switch.spice), kept with the benches and not part of the IP. It keeps the improved switch's devices wherever one has the same job, and the fixes that its own runs at 1.98 V needed. As the runs measure it, the improved switch gains almost nothing in on-resistance here. In the CI run at commit 1733f15, over inputs of 0.55 to 1.25 V, the improved switch on its extraction spreads by 5.3 to 9.2% and the conventional one on its schematic by 4.5 to 7.5%, and the improved switch is 0.1 to 1.1 ohm higher (26.1 to 28.4 against 25.7 to 27.5 ohm at tt, 1.62 V). With both on their schematics, in single-bench runs, the improved switch is about 1% lower with the same spread. That comparison is not like for like, because only the improved switch is drawn, and its extraction adds the wiring of its gate and boost nodes. The spread that both keep is mostly the sampling device's body effect, which bootstrapping does not remove.
+The reference for the improved switch is a conventional bootstrapped switch of the same sizes (benches/conventional_switch.spice), kept with the benches and not part of the IP. It keeps the improved switch's devices wherever one has the same job, and the fixes that its own runs at 1.98 V needed. As the runs measure it, the improved switch gains almost nothing in on-resistance here. In the CI run at commit bbb05ec, over inputs of 0.55 to 1.25 V, the improved switch on its extraction spreads by 5.3 to 9.2% and the conventional one on its schematic by 4.5 to 7.5%, and the improved switch is 0.1 to 1.1 ohm higher (26.1 to 28.4 against 25.7 to 27.5 ohm at tt, 1.62 V). With both on their schematics, in single-bench runs, the improved switch is about 1% lower with the same spread. That comparison is not like for like, because only the improved switch is drawn, and its extraction adds the wiring of its gate and boost nodes. The spread that both keep is mostly the sampling device's body effect, which bootstrapping does not remove.
 
 Ports
 -----
