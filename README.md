@@ -63,7 +63,7 @@ The project's own rows back the reviews (doc/design_review.rst). From the same r
 
 The drawn switch pair has its own configuration, signoff/switch_pair.toml, at tt, ss_hot and ff_cold: zero DRC errors in KLayout's and Magic's decks, an LVS match (netgen: circuits match uniquely, 52 devices on each side), and input_switch_resistance of at most 37.5 ohm on its extraction, in the same run.
 
-The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. The layout script that leaves out MN5's deep n-well fails LVS of the switch pair; the flip switch whose pMOS is gated by phi2 in place of phi2b fails flip_switch_resistance; and the nMOS cascode of the positive output gated by the tail's bias in place of vbncas moves the model's SFDR from above 93 dBc to 53.4 to 68.4 dBc, under 66 dBc at three corners, and fails model_sfdr.
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. The layout script that leaves out MN5's deep n-well fails LVS of the switch pair; the flip switch whose pMOS is gated by phi2 in place of phi2b fails flip_switch_resistance; and the nMOS cascode of the positive output gated by the tail's bias in place of vbncas moves the model's SFDR from 88.3 dBc or more to 35.5 to 58.8 dBc, under 66 dBc at every corner, and fails model_sfdr.
 
 switch_stress and switch_well_forward hold at 1.62 and 1.98 V at every corner and at every crossing (doc/crossings.rst, run at commit e3ca35b), where only the function bench's common mode misses, by 0.04 and 0.11 mV. Each hold still opens with a common-mode step of several millivolts, from slewing with a tail current above each pMOS source, and every common-mode row reads the outputs against vcm within a kick that the next stage's bottom-plate switches put on vcm, so its figure moves with the simulator's tolerance; six common-mode rows stay open, and the differential rows are met. An amplifier with its pMOS sources at 1.25 times the tail and a capacitor on vcm met the common-mode rows in the benches it was run on, and is the next change (doc/failures.rst). The spectrum bench with its warm-up doubled (doc/warmup.rst) agrees within 0.5 dB at tt and ss_cold and misses by 0.78 and 0.56 dB at ss_hot and ff_cold, where reltol 1e-4 does not fix the third harmonic near -95 dBc to that. The 16-sample mismatch run (doc/mismatch.rst) was made at commit 6a33797, before the last switch change; it met sfdr (73.96 dBc worst) and settle_20m (0.045 mV worst) in every sample, with an offset sigma of 1.05 mV. The model carries the track RC, the aperture at each level, the amplifier's transfer, slewing and settling, and the hold's error after a step from the previous sample, which the load keeps; with that last term the gap to the transistors at ss_cold fell from 15.5 to 7.0 dB, and model_agreement still misses after three recorded attempts (doc/failures.rst).
 
@@ -121,7 +121,7 @@ To run the tests, which is what CI runs (`.ci/run` installs the Debian packages 
 
     make test
 
-`make test` runs the tcltest suite of the procedures in `tcl/` and of the model, draws the switch pair, runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), and prints `signoff/pending`. The last whole run of `.ci/run`, on a clean clone of commit 1733f15, took 4777 s on 8 cores; it is longer than the 30 minutes that CI aims at, mostly because of the model bench, which runs seven block decks and the transistors' spectrum record at each corner, and again at each corner under the planted amplifier fault, and of the monitoring-mode settling runs.
+`make test` runs the tcltest suite of the procedures in `tcl/` and of the model, draws the switch pair, runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), and prints `signoff/pending`. The last whole run of `.ci/run`, on a clean clone of commit bbb05ec, took 7258 s on 8 cores, far longer than the 30 minutes that CI aims at: the model bench runs twelve block decks, at most three at once, and the transistors' spectrum record at each corner, and again at each corner under the planted amplifier fault (about 50 and 30 minutes of the run), the spectrum record runs at reltol 1e-4, and the monitoring-mode settling runs are long.
 
 The datasheet's plots (doc/*.png but the layout) and its table of rows (doc/datasheet_rows.rst) are made from the records of the last whole run in build/signoff/sampler by
 
