@@ -202,6 +202,15 @@ Static transfer read against the next level
 Both modes required by the model
    The model bench measures the imaging mode only, and the first model stopped because the parameter file had no monitoring set. A mode may now be left out whole, and a clock in that mode stops the model with a message.
 
+Table arguments refused by Icarus
+   The first shared least-squares fit passed each coefficient table to a task as an unpacked array, which Icarus 13 refuses ("subroutine ports with unpacked dimensions are not yet supported"). The fits now share one two-dimensional coefficient array, indexed by the fit: each mode's transfer, then the aperture.
+
+Block runs all at once
+   The model bench first started all its twelve block decks together. Four corners of it beside other runs put some thirty ngspice runs on the machine, each got a fraction of a core, and one corner took 55 minutes, against the bench's 60-minute time-out; in CI the other benches, whose time-out is 30 minutes, would have slowed as much. The blocks now queue, longest first, and run at most three at once, and the bench's time-out is 150 minutes; in the CI run at bbb05ec it took about 50 minutes at each corner.
+
+A deck parameter named pi
+   ngspice's parameter expressions do not know pi, and the aperture deck's slope failed to parse; it is written out as a number.
+
 Model agreement, first attempt
    The model from the static transfer (a least-squares cubic through the gain bench's seven held levels), slewing at the gain bench's slew rate from the output at the start of the hold, linear settling at the stability bench's crossover, and the track RC from the switch resistance over 0.55 to 1.25 V, read 103.2, 100.2, 93.6 and 107.8 dBc at tt, ss_cold, ss_hot and ff_cold, against the transistors' 96.1, 84.4, 96.5 and 90.8 dBc on the same record: gaps of 7.1, 15.8, 2.9 and 17.0 dB, in single-bench runs of the model bench. At tt the transistors' largest spur is the third harmonic over non-harmonic spurs at -98 to -100 dBc. At ss_cold the spurs lay at odd bins that are no harmonic of the tone, and the same circuit in the spectrum bench's own run, with its elements in another order, read 75.1 dBc with spurs at other bins: at ngspice's default tolerance the record's floor is -75 to -85 dBc there. A run at reltol 1e-4 reads 82.7 dBc at ss_cold, with the third harmonic at -83.1 and the fifth at -88.0 dBc over a -97 dBc floor, while the gain bench's held transfer at DC, with every hold starting from zero and so with its slewing and settling in it, gives -100 dBc there. The same run, reading the charge on the sampling capacitors 0.2 ns after phi1 falls, puts the third harmonic at -88.4 dBc already there, and the hold adds to it and brings the fifth at -87.6 dBc: both terms appear at the tone's frequency and not at DC. The model carries the sampling phase only as a linear RC with the switch's DC on-resistance and a fixed capacitance, and the hold only as the DC transfer with slewing and one time constant; the next attempts are a block run of the sampling phase at the tone's frequency over the input range, and a hold that starts from the charge the load kept from the previous sample. model_agreement stays in signoff/pending.
 

@@ -58,9 +58,12 @@ module sampler_model #(
 
     // parameters
     real capacitance;
-    int switch_count;
-    real switch_input [0:most_values-1];
-    real switch_resistance [0:most_values-1];
+    // interpolated tables: the switch resistance, then the step error of each mode
+    localparam int switch_table = 0;
+    localparam int step_table = 1;
+    int table_count [0:2];
+    real table_input [0:2][0:most_values-1];
+    real table_output [0:2][0:most_values-1];
     // cubic fits: the transfer of each mode, then the aperture
     localparam int aperture_fit = 2;
     real fit_scale [0:2];
@@ -73,9 +76,6 @@ module sampler_model #(
     real early_gap [0:1];
     real nonoverlap_gap [0:1];
     real clock_delay [0:1];
-    int step_count [0:1];
-    real step_size [0:1][0:most_values-1];
-    real step_error [0:1][0:most_values-1];
     bit given [0:1];
     bit noise_on = 1'b1;
     integer seed = 1;
@@ -110,17 +110,22 @@ module sampler_model #(
         return $realtime * unit;
     endfunction
 
-    // switch resistance, its end values beyond the table
-    function real resistance_at(input real voltage);
+    // a table read between its points, its end values beyond them; an empty table gives zero
+    function real interpolated(input int listed, input real value);
         real fraction;
-        if (voltage <= switch_input[0]) return switch_resistance[0];
-        for (int point = 1; point < switch_count; point++) begin
-            if (voltage <= switch_input[point]) begin
-                fraction = (voltage - switch_input[point - 1]) / (switch_input[point] - switch_input[point - 1]);
-                return switch_resistance[point - 1] + fraction * (switch_resistance[point] - switch_resistance[point - 1]);
+        if (table_count[listed] == 0) return 0.0;
+        if (value <= table_input[listed][0]) return table_output[listed][0];
+        for (int point = 1; point < table_count[listed]; point++) begin
+            if (value <= table_input[listed][point]) begin
+                fraction = (value - table_input[listed][point - 1]) / (table_input[listed][point] - table_input[listed][point - 1]);
+                return table_output[listed][point - 1] + fraction * (table_output[listed][point] - table_output[listed][point - 1]);
             end
         end
-        return switch_resistance[switch_count - 1];
+        return table_output[listed][table_count[listed] - 1];
+    endfunction
+
+    function real resistance_at(input real voltage);
+        return interpolated(switch_table, voltage);
     endfunction
 
     // The input between grid points is the parabola through the last three values read. Once
@@ -241,16 +246,7 @@ module sampler_model #(
     // The load keeps the previous sample, and the hold's residual after a step from it, at the
     // hold's own length, comes from the step table; a mode without one has none.
     function real step_error_at(input int which, input real step);
-        real fraction;
-        if (step_count[which] == 0) return 0.0;
-        if (step <= step_size[which][0]) return step_error[which][0];
-        for (int point = 1; point < step_count[which]; point++) begin
-            if (step <= step_size[which][point]) begin
-                fraction = (step - step_size[which][point - 1]) / (step_size[which][point] - step_size[which][point - 1]);
-                return step_error[which][point - 1] + fraction * (step_error[which][point] - step_error[which][point - 1]);
-            end
-        end
-        return step_error[which][step_count[which] - 1];
+        return interpolated(step_table + which, step);
     endfunction
 
     function real gaussian();
@@ -631,15 +627,7 @@ module sampler_model #(
             end
         end
 
-        sort_pair(switch_input_name, switch_resistance_name);
-        switch_count = stored_count[switch_input_name];
-        for (int point = 0; point < switch_count; point++) begin
-            switch_input[point] = stored[switch_input_name][point];
-            switch_resistance[point] = stored[switch_resistance_name][point];
-            if (point > 0 && switch_input[point] == switch_input[point - 1]) begin
-                stop($sformatf("%s: %s repeats %g", where(stored_line[switch_input_name]), name[switch_input_name], switch_input[point]));
-            end
-        end
+        load_table(switch_table, switch_input_name, switch_resistance_name);
         capacitance = stored[capacitance_name][0];
         fit_aperture;
 
@@ -666,19 +654,23 @@ module sampler_model #(
         int errors;
         steps = mode_name(which, step_name);
         errors = mode_name(which, step_error_name);
-        step_count[which] = 0;
+        table_count[step_table + which] = 0;
         if (stored_line[steps] == 0 && stored_line[errors] == 0) return;
         if (stored_line[steps] == 0 || stored_line[errors] == 0) begin
             stop($sformatf("%s: %s and %s are given together or not at all", parameter_file, name[steps], name[errors]));
         end
         require_pair(steps, errors, 2);
-        sort_pair(steps, errors);
-        step_count[which] = stored_count[steps];
-        for (int point = 0; point < step_count[which]; point++) begin
-            step_size[which][point] = stored[steps][point];
-            step_error[which][point] = stored[errors][point];
-            if (point > 0 && step_size[which][point] == step_size[which][point - 1]) begin
-                stop($sformatf("%s: %s repeats %g", where(stored_line[steps]), name[steps], step_size[which][point]));
+        load_table(step_table + which, steps, errors);
+    endtask
+
+    task load_table(input int listed, input int inputs, input int outputs);
+        sort_pair(inputs, outputs);
+        table_count[listed] = stored_count[inputs];
+        for (int point = 0; point < table_count[listed]; point++) begin
+            table_input[listed][point] = stored[inputs][point];
+            table_output[listed][point] = stored[outputs][point];
+            if (point > 0 && table_input[listed][point] == table_input[listed][point - 1]) begin
+                stop($sformatf("%s: %s repeats %g", where(stored_line[inputs]), name[inputs], table_input[listed][point]));
             end
         end
     endtask

@@ -53,7 +53,6 @@ proc bench::launch {} {
 
 # The oldest run ends first, to free its place for the next in the queue.
 proc bench::finish {name} {
-    variable queued
     variable running
     variable finished
     while {![dict exists $finished $name]} {
@@ -82,11 +81,6 @@ proc bench::stop_all {} {
     }
     set running [dict create]
     set queued {}
-}
-
-proc bench::block {name deck {parameters {}}} {
-    start $name $deck $parameters
-    return [finish $name]
 }
 
 proc bench::level_name {input} {

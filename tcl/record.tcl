@@ -191,9 +191,8 @@ proc record::spec_rows {paths} {
 
 # signoff's netlist column reads configured where every cell is its configured view (the drawn
 # switch pair's extraction) and schematic where any cell is a schematic; a bench's cells show
-# whether the extracted pair is among them.
-# Every corner of a run simulates the same netlists. The switch pair's C-only extraction
-# carries plain capacitors, which its schematic has none of.
+# whether the extracted pair is among them: its C-only extraction carries plain capacitors,
+# which its schematic has none of. Every corner of a run simulates the same netlists.
 proc record::source_of {folder bench netlist} {
     if {$bench eq "model"} {
         return "model"
