@@ -25,5 +25,6 @@ xn8 n3 monitorb n32 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * monitor inverted
 xi1 monitorb monitor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2 monitorb monitor vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* vbncas diode
 xn4 vbncas vbncas n3 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.35 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ the cascodes' current density
 .ends bias_bank

@@ -11,6 +11,7 @@ xnand1_na start1 clk_track nand1_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad
 xnand1_nb nand1_stack phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnand1_pa start1 clk_track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnand1_pb start1 phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lead delay
 xlead1_1_n lead1_1 start1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlead1_1_p lead1_1 start1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlead1_2_n lead1_2 lead1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delay ahead of the early tap
@@ -57,6 +58,7 @@ xnand2_na start2 clk_hold nand2_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=
 xnand2_nb nand2_stack phi1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnand2_pa start2 clk_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnand2_pb start2 phi1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lead delay
 xlead2_1_n lead2_1 start2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlead2_1_p lead2_1 start2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlead2_2_n lead2_2 lead2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shorter than lead1_2, as this gap also runs through the delay chain

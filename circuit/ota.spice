@@ -15,10 +15,11 @@ xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=787.5 l=1.5 nf=112 ad=228.375 as
 xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=787.5 l=1.5 nf=112 ad=228.375 as=228.375 pd=852.46 ps=866.523
 xm5 outp vbpcas foldp vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=24 ad=52.2 as=52.2 pd=193.92 ps=208.92 $ 120 uA at the density of the vbpcas diode
 xm6 outn vbpcas foldn vdd sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=24 ad=52.2 as=52.2 pd=193.92 ps=208.92
-xm11 vdd vbpcas vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ about 1.7 pF on vbpcas
+* vbpcas decoupling
 * Slewing pulls a fold node down by up to 0.6 V, which kicks vbpcas through the cascodes' gates.
 * Before xm11 and the stiffer vbpcas branch, the kick's recovery still moved the output common
 * mode by 7 mV at the end of the hold.
+xm11 vdd vbpcas vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ about 1.7 pF on vbpcas
 * nmos cascodes and sinks
 xm7 outp vbncas sinkp vss sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=16 ad=13.92 as=13.92 pd=57.28 ps=63.28 $ 0.11 V saturation voltage, so the sinks and their cascodes both keep 0.1 V of margin at a 0.65 V output, ss_hot
 xm8 outn vbncas sinkn vss sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=16 ad=13.92 as=13.92 pd=57.28 ps=63.28

@@ -3,6 +3,61 @@ units microns
 set schematic circuit/switch_pair.spice
 set output build/gds/switch_pair.gds
 
+# the kit's rules and its generators' offsets, in um
+set rules [dict create]
+
+# grid, contacts and vias
+dict set rules grid             0.005  ;# manufacturing grid
+dict set rules li               0.17   ;# local interconnect strips
+dict set rules mcon             0.17   ;# mcon (mcon.1)
+dict set rules mcon_side        0.03   ;# metal1 past mcon (met1.4)
+dict set rules mcon_end         0.06   ;# metal1 past mcon at two ends (met1.5)
+dict set rules via1             0.26   ;# via1 as magic draws it
+dict set rules via2             0.28   ;# via2 as magic draws it
+dict set rules via3             0.32   ;# via3 as magic draws it
+dict set rules via_end          0.05   ;# metal past via1 and via2 at two ends
+
+# wire widths
+dict set rules metal1           0.23   ;# metal1 wires
+dict set rules metal2           0.3    ;# metal2 tracks
+dict set rules metal3           0.4    ;# metal3 wires and their pads on via2
+dict set rules metal4           0.42   ;# metal4 wires and both pads on via3
+
+# transistor generator, from the cell's origin at the centre of its guard ring
+dict set rules finger_pitch     0.33   ;# finger pitch past the gate length
+dict set rules gate_to_contact  0.145  ;# gate edge to diffusion contact centre
+dict set rules gate_to_poly     0.275  ;# diffusion edge to poly contact centre
+dict set rules ring_x           0.735  ;# outer gate edge to guard ring, nf > 1
+dict set rules ring_y           0.785  ;# half a finger to guard ring, nf > 1
+dict set rules single_ring_x    0.715  ;# gate edge to guard ring, nf = 1
+dict set rules pmos_ring_y      0.655  ;# half the finger to guard ring, pmos, nf = 1
+dict set rules nmos_ring_y      0.63   ;# half the finger to guard ring, nmos, nf = 1
+dict set rules pmos_shift       0.18   ;# pmos diffusion below the centre, nf = 1
+dict set rules nmos_shift       0.155  ;# nmos diffusion above the centre, nf = 1
+dict set rules pmos_gate        0.14   ;# half the finger to the pmos gate contact, nf = 1
+dict set rules nmos_gate        0.12   ;# half the finger to the nmos gate contact, nf = 1
+dict set rules pmos_well        0.265  ;# n-well past a pmos guard ring
+dict set rules nmos_implant     0.21   ;# implant past an nmos guard ring
+
+# mim capacitor generator, from the cell's lower left corner
+dict set rules mim_width        1.86   ;# cell past the capacitor's width
+dict set rules mim_length       0.4    ;# cell past the capacitor's length
+dict set rules mim_plate        0.395  ;# top plate's left edge
+dict set rules mim_plate_end    0.005  ;# top plate's right edge past the width
+dict set rules mim_bottom_strip 0.26   ;# cell's right edge to the bottom plate's metal4 centre
+
+# deep n-well
+dict set rules dnw_ring         0.4    ;# kit's n-well ring past the deep n-well (nwell.5a)
+dict set rules dnw_tap          0.03   ;# kit's ring contacts past the deep n-well
+dict set rules dnw_inside       1.33   ;# deep n-well edge to the implant edge inside
+
+# spacings between devices
+dict set rules nmos_gap         0.1    ;# nmos implant edges
+dict set rules well_gap         1.4    ;# pmos wells on different nets (nwell.2a is 1.27)
+dict set rules dnw_gap          0.6    ;# nmos implant edge to the deep n-well's ring
+
+proc rule {name} {dict get $::rules $name}
+
 # sizes from the schematic
 set inside 0
 set channel [open $schematic]
@@ -21,7 +76,10 @@ foreach line [split [read $channel] \n] {
 close $channel
 
 # drawing
-proc grid {value} {expr {round($value * 200) / 200.0}}
+proc grid {value} {
+    set steps [expr {round(1 / [rule grid])}]
+    expr {round($value * $steps) / double($steps)}
+}
 proc rect {layer x1 y1 x2 y2} {
     box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
         [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
@@ -34,23 +92,29 @@ proc square {layer x y size} {
 proc hwire {layer y x1 x2 width} {rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]}
 proc vwire {layer x y1 y2 width} {rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2}
 proc mcon {x y} {
-    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    square mcon $x $y 0.17
+    set side [expr {[rule mcon] / 2.0 + [rule mcon_side]}]
+    set end [expr {[rule mcon] / 2.0 + [rule mcon_end]}]
+    rect m1 [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+    square mcon $x $y [rule mcon]
 }
 proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
+    set side [expr {[rule via1] / 2.0}]
+    set end [expr {$side + [rule via_end]}]
+    rect m1 [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+    rect m2 [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+    square via1 $x $y [rule via1]
 }
 proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    square m3 $x $y 0.4
-    square via2 $x $y 0.28
+    set side [expr {[rule via2] / 2.0}]
+    set end [expr {$side + [rule via_end]}]
+    rect m2 [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+    square m3 $x $y [rule metal3]
+    square via2 $x $y [rule via2]
 }
 proc via3 {x y} {
-    square m3 $x $y 0.42
-    square m4 $x $y 0.42
-    square via3 $x $y 0.32
+    square m3 $x $y [rule metal4]
+    square m4 $x $y [rule metal4]
+    square via3 $x $y [rule via3]
 }
 
 # a generator cell with its origin at x y
@@ -66,38 +130,36 @@ proc place {name generator parameters x y} {
 }
 
 # one transistor: row 1 is pmos with its gate contact on top and its bottom at edge,
-# row 2 nmos with its gate contact below and its top at edge; the offsets are the
-# kit generator's, from the cell's origin at the centre of its guard ring
+# row 2 nmos with its gate contact below and its top at edge
 proc mos {name row edge left} {
     global device geometry
     lassign $device($name) model w l nf
     set finger [expr {$w / $nf}]
     set parameters [list w $finger l $l nf $nf]
-    set pitch [expr {$l + 0.33}]
+    set pitch [expr {$l + [rule finger_pitch]}]
     if {$nf > 1} {
-        set ringx [expr {($nf - 1) * $pitch / 2.0 + $l / 2.0 + 0.735}]
-        set ringy [expr {$finger / 2.0 + 0.785}]
+        set ringx [expr {($nf - 1) * $pitch / 2.0 + $l / 2.0 + [rule ring_x]}]
+        set ringy [expr {$finger / 2.0 + [rule ring_y]}]
         set low [expr {-$finger / 2.0}]
         set gate 0
     } elseif {$row == 1} {
         lappend parameters topc 1 botc 0
-        set ringx [expr {$l / 2.0 + 0.715}]
-        set ringy [expr {$finger / 2.0 + 0.655}]
-        set low [expr {-$finger / 2.0 - 0.18}]
-        set gate [expr {$finger / 2.0 + 0.14}]
+        set ringx [expr {$l / 2.0 + [rule single_ring_x]}]
+        set ringy [expr {$finger / 2.0 + [rule pmos_ring_y]}]
+        set low [expr {-$finger / 2.0 - [rule pmos_shift]}]
+        set gate [expr {$finger / 2.0 + [rule pmos_gate]}]
     } else {
         lappend parameters topc 0 botc 1
-        set ringx [expr {$l / 2.0 + 0.715}]
-        set ringy [expr {$finger / 2.0 + 0.63}]
-        set low [expr {-$finger / 2.0 + 0.155}]
-        set gate [expr {-$finger / 2.0 - 0.12}]
+        set ringx [expr {$l / 2.0 + [rule single_ring_x]}]
+        set ringy [expr {$finger / 2.0 + [rule nmos_ring_y]}]
+        set low [expr {-$finger / 2.0 + [rule nmos_shift]}]
+        set gate [expr {-$finger / 2.0 - [rule nmos_gate]}]
     }
-    # implants reach 0.21 past an nmos guard ring, the well 0.265 past a pmos one
-    set outer [expr {$row == 1 ? 0.265 : 0.21}]
+    set outer [expr {$row == 1 ? [rule pmos_well] : [rule nmos_implant]}]
     set x [expr {$left + $ringx + $outer}]
     set y [expr {$row == 1 ? $edge + $ringy + $outer : $edge - $ringy - $outer}]
     place $name $model $parameters $x $y
-    set side [expr {$l / 2.0 + 0.145}]
+    set side [expr {$l / 2.0 + [rule gate_to_contact]}]
     set geometry($name) [dict create x $x y $y ring $ringx \
         x1 [expr {$x - $ringx - $outer}] x2 [expr {$x + $ringx + $outer}] \
         y1 [expr {$y - $ringy - $outer}] y2 [expr {$y + $ringy + $outer}] \
@@ -115,7 +177,8 @@ proc tie {name side} {
     set x [get $name $side]
     set ring [expr {[get $name x] + ($side eq "left" ? -1 : 1) * [get $name ring]}]
     set y [expr {([get $name low] + [get $name high]) / 2.0}]
-    rect li $x [expr {$y - 0.085}] $ring [expr {$y + 0.085}]
+    set half [expr {[rule li] / 2.0}]
+    rect li $x [expr {$y - $half}] $ring [expr {$y + $half}]
 }
 
 # channels: each net keeps one metal2 track at a level of a channel
@@ -135,20 +198,20 @@ proc track {channel net x} {
 # metal1 from a device terminal to its net's track
 proc pin {channel net x y} {
     set level [track $channel $net $x]
-    vwire m1 $x $y $level 0.23
+    vwire m1 $x $y $level [rule metal1]
     via1 $x $level
 }
 # metal3 between two tracks, or from a track to a height
 proc link {net x channel1 channel2} {
     set y1 [track $channel1 $net $x]
     set y2 [track $channel2 $net $x]
-    vwire m3 $x $y1 $y2 0.4
+    vwire m3 $x $y1 $y2 [rule metal3]
     via2 $x $y1
     via2 $x $y2
 }
 proc rise {net x channel y} {
     set level [track $channel $net $x]
-    vwire m3 $x $level $y 0.4
+    vwire m3 $x $level $y [rule metal3]
     via2 $x $level
 }
 
@@ -156,11 +219,11 @@ proc rise {net x channel y} {
 proc mim {name x1 y1} {
     global device capacitor
     lassign $device($name) model w l
-    set x2 [expr {$x1 + $w + 1.86}]
-    set y2 [expr {$y1 + $l + 0.4}]
+    set x2 [expr {$x1 + $w + [rule mim_width]}]
+    set y2 [expr {$y1 + $l + [rule mim_length]}]
     place $name $model [list w $w l $l] [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
     set capacitor($name) [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
-        plate1 [expr {$x1 + 0.395}] plate2 [expr {$x1 + $w + 0.005}]]
+        plate1 [expr {$x1 + [rule mim_plate]}] plate2 [expr {$x1 + $w + [rule mim_plate_end]}]]
 }
 proc plate {name key} {
     global capacitor
@@ -168,7 +231,7 @@ proc plate {name key} {
 }
 proc tongue {name x} {
     set y [expr {[plate $name y1] - 1.5}]
-    vwire m4 $x $y [expr {[plate $name y1] + 0.6}] 0.42
+    vwire m4 $x $y [expr {[plate $name y1] + 0.6}] [rule metal4]
     via3 $x $y
     return $y
 }
@@ -194,36 +257,38 @@ set base(middle) $base(row2)
 # wells of one net touch; nmos guard rings keep their taps apart
 proc next {name gap} {expr {[get $name x2] + $gap}}
 mos mn7 2 $base(row2) 0.5
-mos mn4 2 $base(row2) [next mn7 0.1]
-mos mn8 2 $base(row2) [next mn4 0.1]
+mos mn4 2 $base(row2) [next mn7 [rule nmos_gap]]
+mos mn8 2 $base(row2) [next mn4 [rule nmos_gap]]
 
 # mn5 in an isolated p-well of its own, in a deep n-well on vdd
-set well [next mn8 0.6]
-set inner [expr {$base(row2) - 0.4 - 1.33}]
-mos mn5 2 $inner [expr {$well + 0.4 + 1.33}]
-set dnw [list [expr {$well + 0.4}] [expr {[get mn5 y1] - 1.33}] [expr {[get mn5 x2] + 1.33}] [expr {$base(row2) - 0.4}]]
+set well [next mn8 [rule dnw_gap]]
+set inner [expr {$base(row2) - [rule dnw_ring] - [rule dnw_inside]}]
+mos mn5 2 $inner [expr {$well + [rule dnw_ring] + [rule dnw_inside]}]
+set dnw [list [expr {$well + [rule dnw_ring]}] [expr {[get mn5 y1] - [rule dnw_inside]}] \
+    [expr {[get mn5 x2] + [rule dnw_inside]}] [expr {$base(row2) - [rule dnw_ring]}]]
 box values {*}[lmap value $dnw {format %sum [grid $value]}]
 # the kit's procedure reads the box in internal units
 units internal
 sky130::deep_nwell_draw
 units microns
-mos mn6 2 $base(row2) [expr {[lindex $dnw 2] + 0.4 + 0.6}]
-mos kickn 2 $base(row2) [next mn6 0.1]
-mos laten 2 $base(row2) [next kickn 0.1]
+mos mn6 2 $base(row2) [expr {[lindex $dnw 2] + [rule dnw_ring] + [rule dnw_gap]}]
+mos kickn 2 $base(row2) [next mn6 [rule nmos_gap]]
+mos laten 2 $base(row2) [next kickn [rule nmos_gap]]
 
 # row 1, pmos: wells on t, on p, then on vdd
 set base(row1) [expr {$base(row2) + 4.3}]
 mos mp5 1 $base(row1) 0.5
 mos mp2 1 $base(row1) [next mp5 0]
 mos mp1 1 $base(row1) [next mp2 0]
-mos mp4 1 $base(row1) [next mp1 1.4]
-mos mp3 1 $base(row1) [next mp4 1.4]
+mos mp4 1 $base(row1) [next mp1 [rule well_gap]]
+mos mp3 1 $base(row1) [next mp4 [rule well_gap]]
 mos mp6 1 $base(row1) [next mp3 0]
 mos kickp 1 $base(row1) [next mp6 0]
 mos latep 1 $base(row1) [next kickp 0]
 mos latecancelp 1 $base(row1) [next latep 0]
 # latecanceln's right strip under latecancelp's left one, so that their pins to late join
-mos latecanceln 2 $base(row2) [expr {[get latecancelp left] - [lindex $device(latecanceln) 2] - 1.07}]
+set reach [expr {[rule nmos_implant] + [rule single_ring_x] + [rule gate_to_contact]}]
+mos latecanceln 2 $base(row2) [expr {[get latecancelp left] - [lindex $device(latecanceln) 2] - $reach}]
 set base(top) 0
 foreach name {mp5 mp2 mp1 mp4 mp3 mp6 kickp latep latecancelp} {
     set base(top) [expr {max($base(top), [get $name y2])}]
@@ -238,8 +303,9 @@ foreach {name side} {
 }
 # mn7 and mn4 reach vss through the guard ring of mn8
 foreach {name other} {mn7 mn4 mn4 mn8} {
-    set y [expr {$base(row2) - 0.21}]
-    rect li [expr {[get $name x] + [get $name ring]}] [expr {$y - 0.085}] [expr {[get $other x] - [get $other ring]}] [expr {$y + 0.085}]
+    set y [expr {$base(row2) - [rule nmos_implant]}]
+    set half [expr {[rule li] / 2.0}]
+    rect li [expr {[get $name x] + [get $name ring]}] [expr {$y - $half}] [expr {[get $other x] - [get $other ring]}] [expr {$y + $half}]
 }
 
 # terminals: left, right and gate nets
@@ -278,17 +344,20 @@ foreach {name left right gate} {
 # join its drains and sources on metal2
 set x [get mn7 x]
 set pitch [get mn7 pitch]
-set span [expr {1.5 * $pitch + 0.145}]
-foreach y [list [expr {[get mn7 high] + 0.275}] [expr {[get mn7 low] - 0.275}]] {
-    hwire m1 $y [expr {$x - $span}] [expr {$x + $span}] 0.23
+set span [expr {1.5 * $pitch + [rule mcon] / 2.0 + [rule mcon_end]}]
+set above [expr {[get mn7 high] + [rule gate_to_poly]}]
+set below [expr {[get mn7 low] - [rule gate_to_poly]}]
+foreach y [list $above $below] {
+    hwire m1 $y [expr {$x - $span}] [expr {$x + $span}] [rule metal1]
 }
-pin middle g [expr {$x + 0.5 * $pitch}] [expr {[get mn7 high] + 0.275}]
-pin bottom g [expr {$x - 0.5 * $pitch}] [expr {[get mn7 low] - 0.275}]
+pin middle g [expr {$x + 0.5 * $pitch}] $above
+pin bottom g [expr {$x - 0.5 * $pitch}] $below
 set top [get mn7 high]
 set drains [list [expr {$top - 4.4}] [expr {$top - 0.2}]]
 set sources [list [get mn7 low] [expr {$top - 5.0}]]
-rect m2 0 [lindex $drains 0] [expr {[get mn4 left] + 0.18}] [lindex $drains 1]
-rect m2 0 [lindex $sources 0] [expr {$x + 2 * $pitch + 0.18}] [lindex $sources 1]
+set end [expr {[rule via1] / 2.0 + [rule via_end]}]
+rect m2 0 [lindex $drains 0] [expr {[get mn4 left] + $end}] [lindex $drains 1]
+rect m2 0 [lindex $sources 0] [expr {$x + 2 * $pitch + $end}] [lindex $sources 1]
 for {set finger 0} {$finger <= [get mn7 nf]} {incr finger} {
     set strip [expr {$x + ($finger - [get mn7 nf] / 2.0) * $pitch}]
     set range [expr {$finger % 2 ? $drains : $sources}]
@@ -301,10 +370,10 @@ for {set y [expr {max([lindex $drains 0], [get mn4 low]) + 0.4}]} {$y < min([lin
 }
 
 # mn5: gate to the deep n-well's ring (vdd), and that ring up to vdd
-set ring [expr {[lindex $dnw 1] - 0.03}]
-vwire m1 [get mn5 x] [get mn5 gate] $ring 0.23
+set ring [expr {[lindex $dnw 1] - [rule dnw_tap]}]
+vwire m1 [get mn5 x] [get mn5 gate] $ring [rule metal1]
 mcon [get mn5 x] $ring
-set ring [expr {[lindex $dnw 3] + 0.03}]
+set ring [expr {[lindex $dnw 3] + [rule dnw_tap]}]
 mcon [get mp3 left] $ring
 pin middle vdd [get mp3 left] $ring
 
@@ -312,7 +381,7 @@ pin middle vdd [get mp3 left] $ring
 set capacitors [expr {[level top 3] + 1.6}]
 set kickline [expr {[get mp6 right] + 0.9}]
 lassign $device(c4) model w
-mim c4 [expr {$kickline + 0.35 - ($w + 1.86)}] $capacitors
+mim c4 [expr {$kickline + 0.35 - ($w + [rule mim_width])}] $capacitors
 mim c5 [expr {[plate c4 x2] + 1.5}] $capacitors
 set pline [expr {([get mp1 x2] + [get mp4 x1]) / 2.0}]
 set bline [expr {$pline - 1.1}]
@@ -321,9 +390,9 @@ set bline [expr {$pline - 1.1}]
 # with its top plate over the metal4 strip on the bottom plate of c4
 set holds [expr {[plate c4 y2] + 1.5}]
 mim latehold [expr {$bline + 1.6}] $holds
-set strip [expr {[plate c4 x2] - 0.26}]
+set strip [expr {[plate c4 x2] - [rule mim_bottom_strip]}]
 mim kickhold [expr {$strip - 1.7}] $holds
-vwire m4 $strip [expr {[plate c4 y2] - 0.3}] [expr {$holds + 0.6}] 0.42
+vwire m4 $strip [expr {[plate c4 y2] - 0.3}] [expr {$holds + 0.6}] [rule metal4]
 rect m3 [plate latehold x2] [expr {$holds + 0.5}] [plate kickhold x1] [expr {$holds + 1.5}]
 set x [expr {[plate latehold x1] + 0.3}]
 rise vss $x middle [expr {$holds + 0.5}]
@@ -348,12 +417,13 @@ link phi1 [expr {$x + 1.2}] bottom top
 link phi1b [expr {$x + 2.0}] bottom top
 
 # tracks; the shared nets run to the axis
+set end [expr {[rule via2] / 2.0 + [rule via_end]}]
 set axis [grid [expr {max([plate c3 x2] + 1.5, $x + 2.6)}]]
 dict for {key xs} $tracks {
     lassign [split $key ,] channel net
     set y [level $channel [dict get $levels $channel $net]]
-    set x2 [expr {$net in $shared ? $axis : [tcl::mathfunc::max {*}$xs] + 0.19}]
-    hwire m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] $x2 0.3
+    set x2 [expr {$net in $shared ? $axis : [tcl::mathfunc::max {*}$xs] + $end}]
+    hwire m2 $y [expr {[tcl::mathfunc::min {*}$xs] - $end}] $x2 [rule metal2]
 }
 
 # the pair, mirrored about the axis

@@ -1,3 +1,5 @@
+* A conventional bootstrapped switch, kept only as the reference that the datasheet compares
+* switch_side with (benches/switch_resistance.sp). It is not part of the IP.
 .subckt conventional_side in out phi1 phi1b vdd vss
 xmn7 in g out vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ switch_side's switch
 xc3 t b sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ switch_side's boost capacitor
