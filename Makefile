@@ -79,32 +79,32 @@ mismatch: layout
 	tclsh tcl/record.tcl mismatch $$(git describe --always --dirty) build/mismatch/spec \
 		> doc/mismatch.rst.new && mv doc/mismatch.rst.new doc/mismatch.rst
 
-# The spectrum bench at each corner with its warm-up of 40 periods and with 80, three runs at a
+# The spectrum bench at each corner with its warm-up of 16 periods and with 32, three runs at a
 # time. signoff appends --at parameters after the deck, and ngspice keeps the last .param of a
 # name, so the deck itself is unchanged. signoff sim exits 1 where a row of the bench is missed
 # (the common-mode rows); the record needs each run's sfdr and fails where one is missing.
 WARMUP_CORNERS := tt ss_cold ss_hot ff_cold
-WARMUP_SHORT := $(foreach corner,$(WARMUP_CORNERS),build/warmup/$(corner)/40)
-WARMUP_LONG := $(foreach corner,$(WARMUP_CORNERS),build/warmup/$(corner)/80)
+WARMUP_SHORT := $(foreach corner,$(WARMUP_CORNERS),build/warmup/$(corner)/16)
+WARMUP_LONG := $(foreach corner,$(WARMUP_CORNERS),build/warmup/$(corner)/32)
 
 warmup: layout
 	@rm -rf build/warmup
 	@$(MAKE) --no-print-directory -j3 warmup_runs
 	tclsh tcl/record.tcl warmup $$(git describe --always --dirty) \
-		$(foreach corner,$(WARMUP_CORNERS),$(corner) build/warmup/$(corner)/40/spec build/warmup/$(corner)/80/spec) \
+		$(foreach corner,$(WARMUP_CORNERS),$(corner) build/warmup/$(corner)/16/spec build/warmup/$(corner)/32/spec) \
 		> doc/warmup.rst.new && mv doc/warmup.rst.new doc/warmup.rst
 
 warmup_runs: $(WARMUP_SHORT) $(WARMUP_LONG)
 
-$(WARMUP_SHORT): build/warmup/%/40:
+$(WARMUP_SHORT): build/warmup/%/16:
 	@mkdir -p $(@D)
 	@$(SIGNOFF) sim signoff/sampler.toml spectrum --corner $* --out $@ >$@.log 2>&1 \
-		|| echo "warmup: signoff sim exited $$? at $*, 40 periods (see $@.log)"
+		|| echo "warmup: signoff sim exited $$? at $*, 16 periods (see $@.log)"
 
-$(WARMUP_LONG): build/warmup/%/80:
+$(WARMUP_LONG): build/warmup/%/32:
 	@mkdir -p $(@D)
-	@$(SIGNOFF) sim signoff/sampler.toml spectrum --corner $* --at warmup=80 --out $@ >$@.log 2>&1 \
-		|| echo "warmup: signoff sim exited $$? at $*, 80 periods (see $@.log)"
+	@$(SIGNOFF) sim signoff/sampler.toml spectrum --corner $* --at warmup=32 --out $@ >$@.log 2>&1 \
+		|| echo "warmup: signoff sim exited $$? at $*, 32 periods (see $@.log)"
 
 # The datasheet's plots and its table of rows come from the last whole run of the sampler's
 # configuration (make signoff or .ci/run), named by the commit checked out unless RUN_COMMIT
@@ -118,3 +118,8 @@ datasheet:
 	tclsh tcl/record.tcl datasheet $(RUN_COMMIT) $(RUN) "tt ss_cold ss_hot ff_cold" \
 		signoff/sampler.limits.toml signoff/sampler.toml > doc/datasheet_rows.rst.new
 	mv doc/datasheet_rows.rst.new doc/datasheet_rows.rst
+
+# CPU time of each simulation
+.PHONY: cputime
+cputime:
+	tclsh tcl/cputime.tcl build/signoff

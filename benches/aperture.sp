@@ -2,7 +2,7 @@ sampling instant against the input level, from ramps of both signs
 .param monitor=0
 .param period=50n
 .param tone={31/(64*period)}
-.param warmup=40
+.param warmup=6
 .param edge_delay=1.2n
 .options reltol=1e-4
 
@@ -32,11 +32,18 @@ bdifference difference 0 v = (v(index) < 0 ? 0 : (v(index) >= 3*levels ? 0.45 :
 binp inpsource 0 v = 0.9 + v(difference)/2
 binn innsource 0 v = 0.9 - v(difference)/2
 
+.include settled_start.spice
+
+* KLU solves these transients about a tenth faster with the same figures; .noise would need
+* the default solver.
+.options klu
 .tran 0.1n {first+(3*levels+0.5)*period}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e) v(index)
+wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcmsource) v(xdut.xcore.phi1e) v(phi2e) v(index)
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

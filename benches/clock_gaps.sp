@@ -124,5 +124,7 @@ echo "gap_phi2_phi1_ns = $&g21"
 echo "phase_rise_max_ns = $&slowest"
 echo "hold_ns = $&hold"
 echo "complement_skew_ns = $&skew_max"
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -6,6 +6,9 @@ rinn innsource inn 50
 rclock clocksource clk 50
 vreference vcmsource 0 0.9
 rreference vcmsource vcm 100
+* The next stage has its own branch of the reference, as in an ADC, so that its bottom-plate
+* switches don't kick the sampler's vcm pin at the instant the output is read.
+rnextreference vcmsource nextvcm 100
 rbias vdd ibias 10meg
 vmonitor monitor 0 {monitor*vdd}
 
@@ -22,7 +25,7 @@ xnextcn nextbottomn nexttopn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * leave a plate 0.3 V off vcm for 100 ns, which the sampler's output then had to carry.
 xnextearlyn phi2ebnext phi2e 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnextearlyp phi2ebnext phi2e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnextbottomp nextbottomp phi2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnextbottompp nextbottomp phi2ebnext vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xnextbottomn nextbottomn phi2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnextbottompn nextbottomn phi2ebnext vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnextbottomp nextbottomp phi2e nextvcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextbottompp nextbottomp phi2ebnext nextvcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnextbottomn nextbottomn phi2e nextvcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextbottompn nextbottomn phi2ebnext nextvcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58

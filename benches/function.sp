@@ -2,23 +2,31 @@ held output against the sampled input
 .param monitor=0
 .param period={50n*(1+3*monitor)}
 .param tone={0.9375meg/(1+3*monitor)}
-.param warmup=40
+.param warmup=16
 .param records=16
 
 .include fixture.spice
+.include settled_start.spice
 xdut inp inn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler
 
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
-vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
+* The clock stops low after the record, and the run goes on through a hold eight times the
+* normal one.
+vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period} {warmup+records+1})
 vinp inpsource 0 sin(0.9 0.225 {tone})
 vinn innsource 0 sin(0.9 -0.225 {tone})
 
-.tran 0.1n {(warmup+records+1)*period+5n}
+* KLU solves these transients about a tenth faster with the same figures; .noise would need
+* the default solver.
+.options klu
+.tran 0.1n {5n+(warmup+records+4.5)*period+2n}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e)
+wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcmsource) v(xdut.xcore.phi1e) v(phi2e)
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

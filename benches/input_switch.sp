@@ -73,5 +73,7 @@ let ron_variation_pct = 100*(ronmax/ronmin - 1)
 let boost_min_v_per_v = boostmin/vddv
 let turn_off_ns = toff*1e9
 print ron_max_ohm ron_min_ohm ron_variation_pct boost_min_v_per_v turn_off_ns
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -42,5 +42,7 @@ alter vflipn dc=0
 op
 let short = 0.01/abs(i(vflipp))
 echo "short_ron_ohm = $&short"
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -3,8 +3,12 @@ input-referred noise in hold
 * silent in transient, so the hold state is pinned, .noise gives the amplifier's share at
 * the held output (gain one), and the sampled 2kT/Cs is added in power.
 .param monitor=0
+* The largest step grows with the period, and the clock edges keep their breakpoints. Only the
+* pinned hold state is read, so the figures hold: a larger step in the whole-sampler benches
+* moved their common mode by tenths of a millivolt.
+.param largest_step={0.1n*(1+3*monitor)}
 .param period={50n*(1+3*monitor)}
-.param warmup=40
+.param warmup=6
 
 .include fixture.spice
 xdut inp inn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler
@@ -15,6 +19,8 @@ ireference vdd ibias 10u
 vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period} {warmup})
 vinp inpsource 0 dc 0.9 ac 1
 vinn innsource 0 0.9
+
+.include settled_start.spice
 
 * hold state pinned for .op by sources behind 1 GH, open from 10 kHz up
 lpinp xdut.xcore.sp pinp 1g
@@ -35,7 +41,7 @@ xsampletest sampletest 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 vsampletest sampletest 0 dc 0 ac 1
 bkelvin kelvin 0 v=temper+273.15
 
-.tran 0.1n {warmup*period+5n+period}
+.tran {largest_step} {warmup*period+5n+period}
 .control
 run
 let last = length(time) - 1
@@ -68,5 +74,7 @@ let sampled_uv = 1e6*sqrt(sampled)
 echo "input_uv = $&input_uv"
 echo "amplifier_uv = $&amplifier_uv"
 echo "sampled_uv = $&sampled_uv"
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -1,8 +1,8 @@
 amplifier gain, static transfer and slew in the hold state
 .param monitor=0
 .param period={50n*(1+3*monitor)}
-.param warmup=40
-.param dwell=10
+.param warmup=6
+.param dwell=3
 .param start={5n+warmup*period}
 .param step={dwell*period}
 
@@ -29,6 +29,12 @@ binn innsource 0 v = 0.9 - v(level)/2
 vstart timestart 0 {start}
 vstep timestep 0 {step}
 vperiod timeperiod 0 {period}
+
+* the common-mode loop started from its settled charge, as in settled_start.spice
+vinitialize initialize 0 dc 0 pwl(0 1 1n 1 1.1n 0)
+sinitialcontrol xdut.xota.cmc xdut.xota.vcmfb initialize 0 pin
+sinitialp outp vcmsource initialize 0 pin
+sinitialn outn vcmsource initialize 0 pin
 
 * differential test signal in series with the amplifier outputs
 vexcite excite 0 dc 0 ac 1
@@ -177,5 +183,7 @@ end
 echo "op_dm_out_delta_mv = $output_delta"
 echo "op_cm_out_delta_mv = $common_delta"
 echo "pin_check_db = $check_delta"
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

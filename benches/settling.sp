@@ -1,39 +1,41 @@
 hold settling against an eight times longer hold
 .param monitor=0
 .param track={25n*(1+3*monitor)}
-.param holdfactor=1
 .param normal={2*track}
-.param long={track*(1+holdfactor)}
-.param warmup=40
-.param records=8
-.param record_start={5n+warmup*normal}
+.param long={9*track}
+.param warmup=16
+.param records=4
+.param long_start={5n+(warmup+records)*normal}
 
 .include fixture.spice
+.include settled_start.spice
 xdut inp inn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler
 
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 
-* The warm-up runs at the normal period and only the recorded periods take the longer hold,
-* so the two runs share their warm-up. Each pair of sources in series gives one segment.
-vclockwarmup clocksource clockrecord pulse(0 {vdd} 5n 0.2n 0.2n {track-0.2n} {normal} {warmup})
-vclockrecord clockrecord 0 pulse(0 {vdd} {record_start} 0.2n 0.2n {track-0.2n} {long})
+* One run: the warm-up and four recorded samples at the normal period, then the same four
+* samples at a hold eight times longer. In steady alternation every sample of one sign is the
+* same, so two of each sign show the figure. Each pair of sources in series gives one segment.
+vclocknormal clocksource clocklong pulse(0 {vdd} 5n 0.2n 0.2n {track-0.2n} {normal} {warmup+records})
+vclocklong clocklong 0 pulse(0 {vdd} {long_start} 0.2n 0.2n {track-0.2n} {long})
 
 * full scale of alternating sign, stepped in the middle of each hold
-vinpwarmup inpsource inprecord pulse(0.65 1.15 {5n+1.5*track} 1n 1n {normal-1n} {2*normal} {warmup/2})
-vinprecord inprecord 0 pulse(0 0.5 {record_start+track+0.5*track*holdfactor} 1n 1n {long-1n} {2*long})
-vinnwarmup innsource innrecord pulse(1.15 0.65 {5n+1.5*track} 1n 1n {normal-1n} {2*normal} {warmup/2})
-vinnrecord innrecord 0 pulse(0 -0.5 {record_start+track+0.5*track*holdfactor} 1n 1n {long-1n} {2*long})
+vinpnormal inpsource inplong pulse(0.65 1.15 {5n+1.5*track} 1n 1n {normal-1n} {2*normal} {(warmup+records)/2})
+vinplong inplong 0 pulse(0 0.5 {long_start+5*track} 1n 1n {long-1n} {2*long})
+vinnnormal innsource innlong pulse(1.15 0.65 {5n+1.5*track} 1n 1n {normal-1n} {2*normal} {(warmup+records)/2})
+vinnlong innlong 0 pulse(0 -0.5 {long_start+5*track} 1n 1n {long-1n} {2*long})
 
-.tran 0.1n {record_start+(records+1)*long}
+* KLU solves these transients about a tenth faster with the same figures; .noise would need
+* the default solver.
+.options klu
+.tran 0.1n {long_start+records*long+5n}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e) v(phi2)
-alterparam holdfactor=8
-reset
-run
-wrdata held_long.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e)
+wrdata held.txt v(inpsource) v(innsource) v(outp) v(outn) v(vcmsource) v(xdut.xcore.phi1e) v(phi2e) v(phi2)
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -1,18 +1,34 @@
 hold-phase loop gains by Middlebrook injection
 .param monitor=0
+* The largest step grows with the period, and the clock edges keep their breakpoints. Only the
+* pinned hold state is read, so the figures hold: a larger step in the whole-sampler benches
+* moved their common mode by tenths of a millivolt.
+.param largest_step={0.1n*(1+3*monitor)}
 .param period={50n*(1+3*monitor)}
-.param warmup=40
-.param level=0
+.param warmup=6
 
 .include fixture.spice
 xdut inp inn outp outn drivep driven clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler_core
 
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
-* the clock stops low after the warm-up, so the sampler stays in hold
-vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period} {warmup})
-vinp inpsource 0 {0.9+level/2}
-vinn innsource 0 {0.9-level/2}
+* The clock stops low after the warm-up at 0 V, and the hold state is taken at its end. It
+* then samples 0.5 V for three periods and stops again for the second hold state.
+.param first={5n+(warmup+1)*period}
+.param second={first+4*period}
+vclock clocksource clocklater pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period} {warmup})
+vclocklater clocklater 0 pulse(0 {vdd} {first} 0.2n 0.2n {period/2-0.2n} {period} 3)
+vinp inpsource 0 pwl(0 0.9 {first+1n} 0.9 {first+2n} 1.15)
+vinn innsource 0 pwl(0 0.9 {first+1n} 0.9 {first+2n} 0.65)
+* the two instants, carried into the control section as node voltages
+vfirst firstinstant 0 {first}
+vsecond secondinstant 0 {second}
+
+* the common-mode loop started from its settled charge, as in settled_start.spice
+vinitialize initialize 0 dc 0 pwl(0 1 1n 1 1.1n 0)
+sinitialcontrol xdut.xota.cmc xdut.xota.vcmfb initialize 0 pin
+sinitialp outp vcmsource initialize 0 pin
+sinitialn outn vcmsource initialize 0 pin
 
 * loop breaks between the amplifier outputs and their loads
 vbreakp outp drivep dc 0 ac 0
@@ -35,7 +51,7 @@ spincontrol pinswitchcontrol xdut.xota.cmc pinned 0 pin
 vpinned pinned 0 0
 .model pin sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-.tran 0.1n {warmup*period+5n+period}
+.tran {largest_step} {second+1n}
 .control
 * Results are kept in variables, because each analysis opens a plot of its own. alter takes
 * one parameter a line: a second one on the same line is ignored.
@@ -47,21 +63,47 @@ set dm_loop_low = 0
 set dm_crossover_middle = 0
 set in_delta = 0
 set out_delta = 0
+save outp outn xdut.sp xdut.xp xdut.sn xdut.xn xdut.xota.cmc firstinstant secondinstant
+run
+set tran = $curplot
+let instants = vector(2)
+let instants[0] = v(firstinstant)[0]
+let instants[1] = v(secondinstant)[0]
+let csp = vector(2)
+let csn = vector(2)
+let cmfb = vector(2)
+let in_tran = vector(2)
+let out_tran = vector(2)
+let index = 0
+while index < 2
+  let instant = instants[index]
+  meas tran sp find v(xdut.sp) at=$&instant
+  meas tran xp find v(xdut.xp) at=$&instant
+  meas tran sn find v(xdut.sn) at=$&instant
+  meas tran xn find v(xdut.xn) at=$&instant
+  meas tran cmc find v(xdut.xota.cmc) at=$&instant
+  meas tran top find v(outp) at=$&instant
+  meas tran bottom find v(outn) at=$&instant
+  let csp[index] = sp - xp
+  let csn[index] = sn - xn
+  let cmfb[index] = top - cmc
+  let in_tran[index] = (xp + xn)/2
+  let out_tran[index] = (top + bottom)/2
+  let index = index + 1
+end
+save all
+set index = 0
 foreach level 0 0.5
-  alterparam level=$level
-  reset
-  run
-  let last = length(time) - 1
-  let csp = v(xdut.sp)[last] - v(xdut.xp)[last]
-  let csn = v(xdut.sn)[last] - v(xdut.xn)[last]
-  let cmfb = v(outp)[last] - v(xdut.xota.cmc)[last]
-  let in_tran = (v(xdut.xp)[last] + v(xdut.xn)[last])/2
-  let out_tran = (v(outp)[last] + v(outn)[last])/2
-  set in_tran = $&in_tran
-  set out_tran = $&out_tran
-  alter vpinp dc=$&csp
-  alter vpinn dc=$&csn
-  alter vpincontrol dc=$&cmfb
+  let csp_now = {$tran}.csp[$index]
+  let csn_now = {$tran}.csn[$index]
+  let cmfb_now = {$tran}.cmfb[$index]
+  let in_tran_now = {$tran}.in_tran[$index]
+  let out_tran_now = {$tran}.out_tran[$index]
+  set in_tran = $&in_tran_now
+  set out_tran = $&out_tran_now
+  alter vpinp dc=$&csp_now
+  alter vpinn dc=$&csn_now
+  alter vpincontrol dc=$&cmfb_now
   alter vpinned dc=1
   op
   let in_delta = 1000*abs((v(xdut.xp) + v(xdut.xn))/2 - $in_tran)
@@ -135,6 +177,8 @@ foreach level 0 0.5
       end
     end
   end
+  let index = $index + 1
+  set index = $&index
 end
 echo "dm_phase_margin_deg = $dm_margin"
 echo "dm_crossover_mhz = $dm_crossover"
@@ -143,5 +187,7 @@ echo "dm_crossover_middle_mhz = $dm_crossover_middle"
 echo "cm_phase_margin_deg = $cm_margin"
 echo "op_cm_in_delta_mv = $in_delta"
 echo "op_cm_out_delta_mv = $out_delta"
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

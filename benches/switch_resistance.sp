@@ -1,6 +1,6 @@
 input switch resistance against the input, improved and conventional
 .include ../circuit/switch_pair.spice
-.include conventional_switch.spice
+.include ../circuit/conventional_switch_reference.spice
 .param lev=0.9
 .param dv=0.01
 vsup vdd 0 {vdd}
@@ -78,5 +78,7 @@ end
 let ron_spread_pct = 100*(vecmax(ron)/vecmin(ron) - 1)
 let conventional_ron_spread_pct = 100*(vecmax(cron)/vecmin(cron) - 1)
 print ron_spread_pct conventional_ron_spread_pct
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -101,5 +101,7 @@ end
 * stress_device: 1 to 17 left side, 18 to 34 right side, in the order
 * mn7 mn4 mn8 mn5 mn6 mp5 mp2 mp1 mp4 mp3 mp6 kickn kickp laten latep latecancelp latecanceln
 print stress_max_v stress_device well_forward_v
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -27,5 +27,7 @@ meas tran charge_p integ i(vinp) from=$&start to=$&stop
 meas tran charge_n integ i(vinn) from=$&start to=$&stop
 let track_capacitance_f = abs(charge_p - charge_n)/v(stepsize)[0]
 echo "track_capacitance_f = $&track_capacitance_f"
+* cpu time of each run
+shell ps --no-headers -C ngspice -o cputimes -o args
 .endc
 .end

@@ -74,14 +74,14 @@ proc spectrum_data {run out pattern name} {
     return [file tail $folder]
 }
 
-# The last hold of the settling bench's normal run against the value that the eight times
-# longer hold settles to: the error against time from phi2e rising.
+# The last normal hold of the settling bench against the value that the same sample settles to
+# in the eight times longer hold: the error against time from phi2e rising.
 proc settling_data {run out} {
     set folder [folder $run settling tt_monitor_0*]
     set normal [measure::read_table [file join $folder held.txt]]
-    set last [samples $folder 1]
-    set final [dict get [lindex [measure::last_samples [measure::held_samples \
-        [measure::read_table [file join $folder held_long.txt]] $measure::sampler_columns 0.9] 1] 0] held]
+    set recorded [measure::last_samples [measure::held_samples $normal $measure::sampler_columns 0.9] 8]
+    set last [lrange $recorded 3 3]
+    set final [dict get [lindex $recorded 7] held]
     set times [measure::column $normal time]
     set output [measure::difference [measure::column $normal v(outp)] [measure::column $normal v(outn)]]
     set end [dict get [lindex $last 0] hold_time]

@@ -110,44 +110,77 @@ proc deck::figure {figures name source} {
     return [dict get $figures $name]
 }
 
-# One thread per run, as signoff's own runs have. ngspice reads .spiceinit from the folder
-# it runs in.
-proc deck::start {folder text} {
+# One thread and the compatibility mode of signoff's own runs, without which the amplifier's
+# gain at tt read 1 dB higher than in the ota_gain bench. ngspice reads .spiceinit from the
+# folder it runs in. The deck is named by its full path, as in signoff's own runs, so that the
+# CPU time line that each deck prints can be told from those of the runs beside it. The output
+# is copied to run.log as it comes; with a done command, that command is called from the event
+# loop with the folder and the result of check once the run has ended.
+proc deck::start {folder text {done {}}} {
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $text
     close $channel
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $channel
     if {[auto_execok ngspice] eq ""} {
         error "deck: ngspice is not installed"
     }
     set here [pwd]
     cd $folder
-    set failed [catch {open "|ngspice -b run.sp >& run.log" w} run]
+    set failed [catch {open "|ngspice -b [list [file join [pwd] run.sp]] 2>@1" r} run]
     cd $here
     if {$failed} {
         error "deck: ngspice did not start in $folder: $run"
     }
-    return $run
+    fconfigure $run -blocking 0
+    set log [open [file join $folder run.log] w]
+    if {$done ne ""} {
+        fileevent $run readable [list deck::copy $folder $run $log $done]
+    }
+    return [list $run $log]
 }
 
-# Closing the run's channel waits for it to end.
-proc deck::finish {folder run} {
+proc deck::copy {folder run log done} {
+    puts -nonewline $log [read $run]
+    if {[eof $run]} {
+        fileevent $run readable {}
+        set result [list [catch {check $folder $run $log} output] $output]
+        {*}$done $folder {*}$result
+    }
+}
+
+# Closing the run's channel waits for it to end; a failed run or an error in its log fails.
+proc deck::check {folder run log} {
+    fconfigure $run -blocking 1
+    puts -nonewline $log [read $run]
+    close $log
     set failed [catch {close $run} message]
     set channel [open [file join $folder run.log] r]
-    set log [read $channel]
+    set text [read $channel]
     close $channel
     if {$failed} {
         error "deck: ngspice failed in $folder: $message"
     }
-    foreach line [split $log \n] {
+    foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR)\M} $line]} {
             error "deck: ngspice in $folder: [string trim $line]"
         }
     }
-    return $log
+    return $text
+}
+
+proc deck::finish {folder started} {
+    lassign $started run log
+    return [check $folder $run $log]
+}
+
+proc deck::stop {started} {
+    lassign $started run log
+    catch {exec kill {*}[pid $run]}
+    catch {close $run}
+    catch {close $log}
 }
 
 proc deck::run {folder text} {

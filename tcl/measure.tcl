@@ -1,8 +1,13 @@
 namespace eval measure {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    # the columns of the sampler benches' held records, by role
+    # The columns of the sampler benches' held records, by role. The common mode is read against
+    # the bench's quiet reference, ahead of the resistors that feed the sampler's vcm pin and the
+    # next stage.
     variable sampler_columns {time time inputp v(inpsource) inputn v(innsource) outp v(outp) outn v(outn)
-        vcm v(vcm) sample v(xdut.xcore.phi1e) hold v(phi2e)}
+        reference v(vcmsource) sample v(xdut.xcore.phi1e) hold v(phi2e)}
+    # The common mode is read this long before the hold edge, where the next stage's bottom-plate
+    # switches have not yet begun to open: their charge kicks both outputs at the edge itself.
+    variable common_mode_lead 0.2e-9
 }
 
 proc measure::read_table {path} {
@@ -102,9 +107,10 @@ proc measure::difference {first second} {
 }
 
 # Pairs each sampling edge (phi1e falling) with the next hold edge (phi2e falling).
-# Columns: time, inputp, inputn, outp, outn, vcm, sample, hold.
+# Columns: time, inputp, inputn, outp, outn, reference, sample, hold.
 proc measure::held_samples {table names level} {
-    foreach role {time inputp inputn outp outn vcm sample hold} {
+    variable common_mode_lead
+    foreach role {time inputp inputn outp outn reference sample hold} {
         if {![dict exists $names $role]} {
             error "measure: held_samples needs a column for $role"
         }
@@ -124,16 +130,65 @@ proc measure::held_samples {table names level} {
         if {$hold_time eq "" || ($following ne "" && $following < $hold_time)} {
             continue
         }
-        set top [value_at $time $outp $hold_time]
-        set bottom [value_at $time $outn $hold_time]
+        set read [expr {$hold_time - $common_mode_lead}]
         lappend samples [dict create sample_time $sample_time hold_time $hold_time \
-            input [value_at $time $input $sample_time] held [expr {$top - $bottom}] \
-            common_mode [expr {($top + $bottom) / 2.0 - [value_at $time $vcm $hold_time]}]]
+            input [value_at $time $input $sample_time] \
+            held [expr {[value_at $time $outp $hold_time] - [value_at $time $outn $hold_time]}] \
+            common_mode [expr {([value_at $time $outp $read] + [value_at $time $outn $read]) / 2.0
+                - [value_at $time $reference $read]}]]
     }
     if {[llength $samples] == 0} {
         error "measure: no sampling edge is followed by a hold edge"
     }
     return $samples
+}
+
+# A record that ends in a hold eight times the normal length (the clock stopped low after its
+# last track phase) gives the output common mode at the normal hold's reading instant and at the
+# long hold's, each against the reference. The normal instant lies as far after the long hold's
+# phi2e rise as the last normal reading lies after its own; the long one 3.5 periods later, where
+# the hold phase would end if the clock's low phase were eight half periods.
+proc measure::final_hold_common_modes {table names level} {
+    foreach role {time outp outn reference sample hold} {
+        if {![dict exists $names $role]} {
+            error "measure: final_hold_common_modes needs a column for $role"
+        }
+        set $role [column $table [dict get $names $role]]
+    }
+    set rises [crossings $time $hold $level rise]
+    set falls [crossings $time $hold $level fall]
+    set samples [crossings $time $sample $level fall]
+    if {[llength $falls] < 1 || [llength $rises] < 2 || [llength $samples] < 2} {
+        error "measure: the record has no normal hold before its last"
+    }
+    set start [lindex $rises end]
+    set last_fall [lindex $falls end]
+    if {$last_fall > $start} {
+        error "measure: the record's last hold ends, so it has no long hold"
+    }
+    set previous [lindex [lmap rise $rises {expr {$rise < $last_fall ? $rise : [continue]}}] end]
+    if {$previous eq ""} {
+        error "measure: the last normal hold has no start"
+    }
+    set period [expr {[lindex $samples end] - [lindex $samples end-1]}]
+    set normal [expr {$start + $last_fall - $previous}]
+    set long [expr {$normal + 3.5 * $period}]
+    set modes {}
+    foreach instant [list $normal $long] {
+        if {$instant > [lindex $time end]} {
+            error "measure: the record ends before the long hold's reading instant"
+        }
+        lappend modes [expr {([value_at $time $outp $instant] + [value_at $time $outn $instant]) / 2.0
+            - [value_at $time $reference $instant]}]
+    }
+    return $modes
+}
+
+proc measure::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
 }
 
 proc measure::last_samples {samples count} {

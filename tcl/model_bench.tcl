@@ -14,6 +14,7 @@ namespace eval bench {
     variable queued {}
     variable finished [dict create]
     variable most_running 3
+    variable changed {}
 }
 
 proc bench::environment {name} {
@@ -29,7 +30,7 @@ proc bench::say {name value} {
 
 # Each block runs in its own folder, from the corner's header and the cells' netlist. Blocks
 # are queued in the order given and run at most three at once, since signoff runs other
-# benches beside this one.
+# benches beside this one; the next in the queue starts as soon as any run ends.
 proc bench::start {name deck {parameters {}}} {
     variable root
     variable queued
@@ -47,37 +48,47 @@ proc bench::launch {} {
     while {[llength $queued] > 0 && [dict size $running] < $most_running} {
         lassign [lindex $queued 0] name folder text
         set queued [lrange $queued 1 end]
-        dict set running $name [list $folder [deck::start $folder $text]]
+        dict set running $name [deck::start $folder $text [list bench::ended $name]]
     }
 }
 
-# The oldest run ends first, to free its place for the next in the queue.
-proc bench::finish {name} {
+proc bench::ended {name folder failed output} {
     variable running
     variable finished
+    variable changed
+    dict unset running $name
+    dict set finished $name [list $failed $output]
+    launch
+    set changed $name
+}
+
+# A failed block fails the bench at once, whichever block is awaited.
+proc bench::finish {name} {
+    variable running
+    variable queued
+    variable finished
     while {![dict exists $finished $name]} {
-        if {[dict size $running] == 0} {
+        if {![dict exists $running $name] && $name ni [lmap entry $queued {lindex $entry 0}]} {
             error "model: no block named $name was started"
         }
-        set oldest [lindex [dict keys $running] 0]
-        lassign [dict get $running $oldest] folder run
-        dict unset running $oldest
-        dict set finished $oldest [deck::figures [deck::finish $folder $run]]
-        launch
+        vwait bench::changed
+        dict for {other result} $finished {
+            if {[lindex $result 0]} {
+                error [lindex $result 1]
+            }
+        }
     }
-    set figures [dict get $finished $name]
+    set result [dict get $finished $name]
     dict unset finished $name
-    return $figures
+    return [deck::figures [lindex $result 1]]
 }
 
 # A failed block leaves the others nothing to serve.
 proc bench::stop_all {} {
     variable running
     variable queued
-    dict for {name entry} $running {
-        set run [lindex $entry 1]
-        catch {exec kill {*}[pid $run]}
-        catch {close $run}
+    dict for {name started} $running {
+        deck::stop $started
     }
     set running [dict create]
     set queued {}
@@ -166,25 +177,25 @@ proc bench::indexed_samples {table} {
     return $held
 }
 
-# In the hold-step block each level takes fourteen periods: the fourth and eighth samples hold
-# +L and -L still, and the last two follow steps of +2L and -2L. The error of each step is its
-# held value less the same level held still.
+# In the hold-step block each level takes eight periods: the second and fourth samples hold +L
+# and -L still, and the last two follow steps of +2L and -2L. The error of each step is its held
+# value less the same level held still.
 proc bench::step_errors {table levels} {
     set held [indexed_samples $table]
     set steps {}
     set errors {}
     for {set level 0} {$level < $levels} {incr level} {
-        set base [expr {14 * $level}]
-        foreach offset {3 7 12 13} {
+        set base [expr {8 * $level}]
+        foreach offset {1 3 6 7} {
             if {![dict exists $held [expr {$base + $offset}]]} {
                 error "model: the hold-step record has no held sample for period [expr {$base + $offset}]"
             }
         }
-        set still_high [dict get $held [expr {$base + 3}]]
-        set still_low [dict get $held [expr {$base + 7}]]
+        set still_high [dict get $held [expr {$base + 1}]]
+        set still_low [dict get $held [expr {$base + 3}]]
         set size [expr {2.0 * (0.05 + 0.1 * $level)}]
         lappend steps $size [expr {-$size}]
-        lappend errors [expr {[dict get $held [expr {$base + 12}]] - $still_high}] [expr {[dict get $held [expr {$base + 13}]] - $still_low}]
+        lappend errors [expr {[dict get $held [expr {$base + 6}]] - $still_high}] [expr {[dict get $held [expr {$base + 7}]] - $still_low}]
     }
     return [list $steps $errors]
 }
@@ -244,39 +255,65 @@ proc bench::hold_parameters {mode suffix} {
         $mode.noise_v [expr {1e-6 * [deck::figure [finish noise$suffix] input_uv noise]}]]
 }
 
-proc bench::main {} {
+# In the hold-step block the last four periods of each level alternate in sign, as a tone near
+# Nyquist does, so the flip's charge sharing with the load's previous sample is the record's.
+proc bench::alternating_samples {table} {
+    set times [measure::column $table time]
+    set index [measure::column $table v(index)]
+    set alternating {}
+    foreach sample [measure::held_samples $table $measure::sampler_columns [expr {[environment SIGNOFF_VDD] / 2.0}]] {
+        set position [expr {int(floor([measure::value_at $times $index [dict get $sample sample_time]] + 1e-6))}]
+        if {$position >= 0 && $position % 8 >= 4} {
+            lappend alternating $sample
+        }
+    }
+    if {[llength $alternating] == 0} {
+        error "model: the hold-step record has no alternating samples"
+    }
+    return $alternating
+}
+
+# The bench model compares the model with the transistors on the spectrum bench's record and
+# takes both modes; model_blocks runs the imaging mode's blocks and the model alone.
+proc bench::main {which} {
     variable source_resistance
     variable aperture_levels
     set folder [environment SIGNOFF_DIR]
     set vdd [environment SIGNOFF_VDD]
     set period 50e-9
     set tone [expr {31.0 / (64 * $period)}]
+    switch -- $which {
+        agreement {set modes {imaging monitoring}}
+        blocks {set modes imaging}
+        default {error "model: no bench named $which"}
+    }
 
-    # longest first, after the record that the aperture ramps wait for
-    start spectrum spectrum.sp {monitor 0}
-    start stability_monitoring stability.sp {monitor 1}
-    start ota_gain_monitoring ota_gain.sp {monitor 1}
-    start ota_gain ota_gain.sp {monitor 0}
+    # longest first; the aperture ramps wait for the hold-step record's edge
+    if {$which eq "agreement"} {
+        start spectrum spectrum.sp {monitor 0}
+    }
     start hold_steps hold_steps.sp {monitor 0}
-    start stability stability.sp {monitor 0}
-    start noise_monitoring noise.sp {monitor 1}
-    start noise noise.sp {monitor 0}
+    foreach mode $modes {
+        set suffix [expr {$mode eq "imaging" ? "" : "_monitoring"}]
+        set monitor [expr {$mode eq "imaging" ? 0 : 1}]
+        start ota_gain$suffix ota_gain.sp [list monitor $monitor]
+        start stability$suffix stability.sp [list monitor $monitor]
+        start noise$suffix noise.sp [list monitor $monitor]
+    }
     start switch_resistance switch_resistance.sp
     start track_capacitance track_capacitance.sp
     start clock_gaps clock_gaps.sp
 
-    # the transistors on the spectrum bench's record
-    finish spectrum
-    set table [measure::read_table [file join $folder spectrum held.txt]]
-    set samples [measure::last_samples [measure::held_samples $table $measure::sampler_columns [expr {$vdd / 2.0}]] 64]
-    set transistor_sfdr [measure::sfdr [lmap sample $samples {dict get $sample held}]]
-    set clock_delay [clock_delay $samples $period]
     # The clock generator and the flip's charge sharing do not depend on the mode: a run of the
     # function bench in monitoring mode at tt gave the same clock delay within 2 ps and a hold
     # start under 0.5% in both modes.
-    set share [hold_start $table $samples [expr {$vdd / 2.0}] 0.2e-9]
+    finish hold_steps
+    set steps_table [measure::read_table [file join $folder hold_steps held.txt]]
+    set alternating [alternating_samples $steps_table]
+    set clock_delay [clock_delay $alternating $period]
+    set share [hold_start $steps_table $alternating [expr {$vdd / 2.0}] 0.2e-9]
 
-    # sampling instant against the level, from ramps through the edge the record gave
+    # sampling instant against the level, from ramps through the edge
     start aperture aperture.sp [list monitor 0 edge_delay $clock_delay]
 
     # track: the switch, the benches' 50 ohm source in series, and the capacitance it charges
@@ -284,15 +321,15 @@ proc bench::main {} {
     set track [lmap resistance $switch {expr {$resistance + $source_resistance}}]
     set capacitance [deck::figure [finish track_capacitance] track_capacitance_f track_capacitance]
     set parameters [dict create capacitance_f $capacitance switch_input_v $inputs switch_resistance_ohm $track]
-    foreach mode {imaging monitoring} {
+    foreach mode $modes {
         dict set parameters $mode.clock_delay_s $clock_delay
         dict set parameters $mode.hold_start_fraction $share
     }
-    set record_aperture [expr {[phase_delay $samples $tone] + [interpolate $inputs $track 0.9] * $capacitance}]
 
     # The clock generator's gaps do not depend on the mode.
     set gaps [finish clock_gaps]
-    foreach mode {imaging monitoring} suffix {"" _monitoring} {
+    foreach mode $modes {
+        set suffix [expr {$mode eq "imaging" ? "" : "_monitoring"}]
         set parameters [dict merge $parameters [hold_parameters $mode $suffix]]
         dict set parameters $mode.early_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1e_phi1_ns clock_gaps]}]
         dict set parameters $mode.nonoverlap_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1_phi2_ns clock_gaps]}]
@@ -312,8 +349,7 @@ proc bench::main {} {
     dict set parameters aperture_s $aperture
 
     # the hold after a step from the load's previous sample, imaging mode
-    finish hold_steps
-    lassign [step_errors [measure::read_table [file join $folder hold_steps held.txt]] 5] steps errors
+    lassign [step_errors $steps_table 5] steps errors
     dict set parameters imaging.step_v [concat $steps 0]
     dict set parameters imaging.step_error_v [concat $errors 0]
 
@@ -321,8 +357,6 @@ proc bench::main {} {
     set compiled [model::compile [file join $folder model]]
     set record [model::run $compiled $file [file join $folder model record_64.txt] {monitor 0 samples 64 bin 31 amplitude 0.45 warmup 4 noise 0}]
     set model_sfdr [measure::sfdr [measure::column $record held]]
-    set long [model::run $compiled $file [file join $folder model record_1024.txt] {monitor 0 samples 1024 bin 511 amplitude 0.45 warmup 4 noise 0}]
-    set monitoring [model::run $compiled $file [file join $folder model record_monitoring.txt] {monitor 1 samples 64 bin 31 amplitude 0.45 warmup 4 noise 0}]
 
     puts "model parameters, from the block runs at this corner:"
     say track_resistance_min_ohm [tcl::mathfunc::min {*}$track]
@@ -330,16 +364,30 @@ proc bench::main {} {
     say capacitance_pf [expr {1e12 * $capacitance}]
     say aperture_ps [expr {1e12 * [lindex $aperture [lsearch -exact $aperture_levels 0]]}]
     say aperture_spread_ps [expr {1e12 * ([tcl::mathfunc::max {*}$aperture] - [tcl::mathfunc::min {*}$aperture])}]
-    say aperture_record_ps [expr {1e12 * $record_aperture}]
     say step_error_largest_uv [expr {1e6 * [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]}]
     say clock_delay_ns [expr {1e9 * $clock_delay}]
     say hold_start_fraction $share
-    foreach mode {imaging monitoring} {
+    foreach mode $modes {
         say ${mode}_bandwidth_mhz [expr {1e-6 * [dict get $parameters $mode.bandwidth_hz]}]
         say ${mode}_feedback [dict get $parameters $mode.feedback]
         say ${mode}_slew_vus [expr {1e-6 * [dict get $parameters $mode.slew_v_per_s]}]
         say ${mode}_noise_uv [expr {1e6 * [dict get $parameters $mode.noise_v]}]
     }
+    if {$which eq "blocks"} {
+        puts "figure: the model on the spectrum bench's 64-sample record"
+        say sfdr_model_dbc $model_sfdr
+        return
+    }
+
+    # the transistors on the spectrum bench's record
+    finish spectrum
+    set table [measure::read_table [file join $folder spectrum held.txt]]
+    set samples [measure::last_samples [measure::held_samples $table $measure::sampler_columns [expr {$vdd / 2.0}]] 64]
+    set transistor_sfdr [measure::sfdr [lmap sample $samples {dict get $sample held}]]
+    set record_aperture [expr {[phase_delay $samples $tone] + [interpolate $inputs $track 0.9] * $capacitance}]
+    set long [model::run $compiled $file [file join $folder model record_1024.txt] {monitor 0 samples 1024 bin 511 amplitude 0.45 warmup 4 noise 0}]
+    set monitoring [model::run $compiled $file [file join $folder model record_monitoring.txt] {monitor 1 samples 64 bin 31 amplitude 0.45 warmup 4 noise 0}]
+    say aperture_record_ps [expr {1e12 * $record_aperture}]
     puts "figures: transistors on the spectrum bench's 64-sample record, and the model on the same record"
     say sfdr_transistor_dbc $transistor_sfdr
     say sfdr_model_dbc $model_sfdr
@@ -351,7 +399,7 @@ proc bench::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch bench::main message]} {
+    if {[catch {bench::main [expr {$argc > 0 ? [lindex $argv 0] : "agreement"}]} message]} {
         bench::stop_all
         puts stderr "model: $message"
         exit 1

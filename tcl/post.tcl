@@ -22,12 +22,13 @@ proc say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# cm_first_mv is the first recorded sample's common mode against vcm; cm_unsettled_mv is its
-# distance from the record's mean, which is what an unsettled common-mode loop leaves.
-proc common_mode_first {samples} {
-    set modes [lmap sample $samples {dict get $sample common_mode}]
-    say cm_first_mv [expr {1000.0 * abs([lindex $modes 0])}]
-    say cm_unsettled_mv [expr {1000.0 * abs([lindex $modes 0] - [measure::mean $modes])}]
+# cm_error_mv is the largest output common mode against the reference at the end of a recorded
+# hold. cm_unsettled_mv is how far the common mode at the end of a normal hold lies from that at
+# the end of a hold eight times longer, which the record's last hold gives.
+proc common_mode_rows {samples table} {
+    say cm_error_mv [expr {1000.0 * [measure::largest_magnitude [lmap sample $samples {dict get $sample common_mode}]]}]
+    lassign [measure::final_hold_common_modes $table $measure::sampler_columns [expr {[environment SIGNOFF_VDD] / 2.0}]] normal long
+    say cm_unsettled_mv [expr {1000.0 * abs($normal - $long)}]
 }
 
 proc held_values {samples} {
@@ -35,9 +36,10 @@ proc held_values {samples} {
 }
 
 proc function {} {
-    set samples [measure::last_samples [held_record held.txt] 16]
+    set table [read_record held.txt]
+    set samples [measure::last_samples [held_record held.txt $table] 16]
     say held_error_mv [expr {1000.0 * [measure::worst_error $samples]}]
-    common_mode_first $samples
+    common_mode_rows $samples $table
     set index 0
     foreach sample $samples {
         incr index
@@ -46,19 +48,46 @@ proc function {} {
     }
 }
 
-# The step time runs from phi2 rising to 90% of the last recorded hold step.
+# One run holds the warm-up, the recorded samples at the normal hold and the same samples, in
+# the same order, at a hold eight times longer. The step time runs from phi2 rising to 90% of the
+# last normal hold step.
 proc settling {} {
     set table [read_record held.txt]
-    set normal [measure::last_samples [held_record held.txt $table] 8]
-    set long [measure::last_samples [held_record held_long.txt] 8]
+    set samples [held_record held.txt $table]
+    set holds [lmap sample $samples {expr {[dict get $sample hold_time] - [dict get $sample sample_time]}}]
+    set shortest [tcl::mathfunc::min {*}$holds]
+    set count [llength [lmap hold $holds {expr {$hold > 4.0 * $shortest ? $hold : [continue]}}]]
+    if {$count == 0 || [llength $samples] < 2 * $count} {
+        error "post: the record has no long holds after as many normal ones"
+    }
+    set long [lrange $samples end-[expr {$count - 1}] end]
+    set normal [lrange $samples end-[expr {2 * $count - 1}] end-$count]
+    foreach sample $long hold [lrange $holds end-[expr {$count - 1}] end] {
+        if {$hold <= 4.0 * $shortest} {
+            error "post: the long holds are not the last samples of the record"
+        }
+    }
+    foreach hold [lrange $holds end-[expr {2 * $count - 1}] end-$count] {
+        if {$hold > 4.0 * $shortest} {
+            error "post: the samples before the long holds are not normal ones"
+        }
+    }
+    foreach first $normal second $long {
+        if {[dict get $first held] * [dict get $second held] <= 0} {
+            error "post: a normal sample and its long one differ in sign, so they are not the same sample"
+        }
+    }
     say error_mv [expr {1000.0 * [measure::largest_difference [held_values $normal] [held_values $long]]}]
-    common_mode_first $normal
+    set normal_modes [lmap sample $normal {dict get $sample common_mode}]
+    set long_modes [lmap sample $long {dict get $sample common_mode}]
+    say cm_error_mv [expr {1000.0 * [measure::largest_magnitude $normal_modes]}]
+    say cm_unsettled_mv [expr {1000.0 * [measure::largest_difference $normal_modes $long_modes]}]
     set times [measure::column $table time]
     set hold_time [dict get [lindex $normal end] hold_time]
     set rises [measure::crossings $times [measure::column $table v(phi2)] [expr {[environment SIGNOFF_VDD] / 2.0}] rise]
     set start [lindex [lmap rise $rises {expr {$rise < $hold_time ? $rise : [continue]}}] end]
     if {$start eq ""} {
-        error "post: no rising edge of phi2 before the last hold edge"
+        error "post: no rising edge of phi2 before the last normal hold edge"
     }
     set output [measure::difference [measure::column $table v(outp)] [measure::column $table v(outn)]]
     say step_90_ns [expr {1e9 * [measure::step_time $times $output $start $hold_time 0.1]}]
@@ -66,24 +95,27 @@ proc settling {} {
 
 # The record is coherent, so the mean of the held values is the offset.
 proc spectrum {} {
-    set samples [measure::last_samples [held_record held.txt] 64]
+    set table [read_record held.txt]
+    set samples [measure::last_samples [held_record held.txt $table] 64]
     set values [held_values $samples]
     say sfdr_dbc [measure::sfdr $values]
     say offset_mv [expr {1000.0 * [measure::mean $values]}]
-    common_mode_first $samples
+    common_mode_rows $samples $table
 }
 
 # The supply tone is 25 mV at bin 3 of the 64-sample record.
 proc supply_rejection {} {
-    set samples [measure::last_samples [held_record held.txt] 64]
+    set table [read_record held.txt]
+    set samples [measure::last_samples [held_record held.txt $table] 64]
     set values [held_values $samples]
     say psrr_db [expr {20.0 * log10(0.025 / [measure::tone_amplitude $values 3])}]
     say offset_mv [expr {1000.0 * [measure::mean $values]}]
-    common_mode_first $samples
+    common_mode_rows $samples $table
 }
 
 proc power {} {
-    common_mode_first [measure::last_samples [held_record held.txt] 16]
+    set table [read_record held.txt]
+    common_mode_rows [measure::last_samples [held_record held.txt $table] 16] $table
 }
 
 # The ramp ends at 1 us; a record that never settles gives its own length as a lower bound.
@@ -98,7 +130,7 @@ proc startup {} {
     say ready_us [expr {1e6 * $ready}]
 }
 
-if {$argc != 1 || [info procs [lindex $argv 0]] eq "" || [lindex $argv 0] in {environment read_record held_record say common_mode_first held_values}} {
+if {$argc != 1 || [info procs [lindex $argv 0]] eq "" || [lindex $argv 0] in {environment read_record held_record say common_mode_rows held_values}} {
     puts stderr "usage: tclsh post.tcl function|settling|spectrum|supply_rejection|power|startup"
     exit 2
 }

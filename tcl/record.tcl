@@ -4,6 +4,8 @@ namespace eval record {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     # design review, finding R3
     variable warmup_tolerance_db 0.5
+    # the spectrum bench's warm-up, which make warmup doubles
+    variable warmup_periods 16
 }
 
 proc record::read_lines {path} {
@@ -289,10 +291,12 @@ proc record::figure_at {folder row corner} {
 # each corner's SFDR with the spectrum bench's warm-up of 40 periods and with 80
 proc record::warmup {commit runs} {
     variable warmup_tolerance_db
+    variable warmup_periods
+    set doubled [expr {2 * $warmup_periods}]
     if {[llength $runs] == 0 || [llength $runs] % 3} {
-        error "record: warmup takes a corner and its runs at 40 and 80 periods, for each corner"
+        error "record: warmup takes a corner and its runs at $warmup_periods and $doubled periods, for each corner"
     }
-    set table [list {Corner {SFDR at 40 periods} {SFDR at 80 periods} Difference Status Source}]
+    set table [list [list Corner "SFDR at $warmup_periods periods" "SFDR at $doubled periods" Difference Status Source]]
     foreach {corner short long} $runs {
         set first [figure_at $short sfdr $corner]
         set second [figure_at $long sfdr $corner]
@@ -312,12 +316,13 @@ proc record::warmup {commit runs} {
     return "[heading "Warm-up run" =]
 The table below was written by tcl/record.tcl from the runs of `make warmup` at commit $commit.\
         The spectrum bench, benches/spectrum.sp, holds a 0.9 Vpp differential tone near Nyquist and takes a coherent\
-        64-sample record at 20 MS/s, at reltol 1e-4, after a warm-up of 40 clock periods. At each corner it was run\
-        twice through `signoff sim signoff/sampler.toml spectrum`, once as it is and once with `--at warmup=80`,\
+        64-sample record at 20 MS/s, at reltol 1e-4, after a warm-up of $warmup_periods clock periods from the\
+        common-mode loop's settled charge. At each corner it was run twice through\
+        `signoff sim signoff/sampler.toml spectrum`, once as it is and once with `--at warmup=$doubled`,\
         which doubles the warm-up. The longer run's record starts at another phase of the tone; the record holds\
         the same 64 phases in a rotated order, which leaves its spectrum's magnitudes unchanged. The design review\
         (doc/design_review.rst), finding R3, asks that the two give the same SFDR within $warmup_tolerance_db dB. The\
-        difference is the SFDR at 80 periods less the SFDR at 40, and the source names the netlists that both runs\
+        difference is the SFDR at $doubled periods less the SFDR at $warmup_periods, and the source names the netlists that both runs\
         simulated. Every corner is listed, misses included.
 
 [list_table $table]"

@@ -41,7 +41,7 @@ proc record {} {
     return [dict create time $time ip $inputp in $inputn op $outp on $outn cm $vcm s $sample h $hold]
 }
 
-set roles [dict create time time inputp ip inputn in outp op outn on vcm cm sample s hold h]
+set roles [dict create time time inputp ip inputn in outp op outn on reference cm sample s hold h]
 
 test read-table-values {a table of three rows is read by column} -body {
     set table [measure::read_table [file join $cases table_three_rows.txt]]
@@ -114,6 +114,48 @@ test held-samples-none {a record without hold edges fails} -body {
     dict set table h [lmap value [dict get $table h] {expr {0.0}}]
     measure::held_samples $table $roles 0.9
 } -returnCodes error -result {measure: no sampling edge is followed by a hold edge}
+
+# Two normal holds (phi2e high 15 to 20 and 35 to 40, sampling edges at 10 and 30), then a
+# third sampling edge at 50 whose hold starts at 55 and never ends. The common mode is 2 mV
+# until 60 and steps to shift after it.
+proc long_hold_record {shift {end 240}} {
+    set time [lseq 0 $end]
+    set sample [lmap t $time {expr {$t < 10 || ($t >= 25 && $t < 30) || ($t >= 45 && $t < 50) ? 1.8 : 0.0}}]
+    set hold [lmap t $time {expr {($t >= 15 && $t < 20) || ($t >= 35 && $t < 40) || $t >= 55 ? 1.8 : 0.0}}]
+    set common [lmap t $time {expr {$t <= 60 ? 0.002 : 0.002 + $shift}}]
+    set outp [lmap c $common {expr {0.9 + $c + 0.1}}]
+    set outn [lmap c $common {expr {0.9 + $c - 0.1}}]
+    set reference [lmap t $time {expr {0.9}}]
+    return [dict create time $time op $outp on $outn cm $reference s $sample h $hold]
+}
+
+test final-hold-common-modes {the normal reading instant and the one 3.5 periods later, against the reference} -body {
+    lmap mode [measure::final_hold_common_modes [long_hold_record 0.003] $roles 0.9] {format %.4f $mode}
+} -result {0.0020 0.0050}
+
+test final-hold-common-modes-sign {a common mode that falls over the long hold reads below the normal one} -body {
+    lmap mode [measure::final_hold_common_modes [long_hold_record -0.004] $roles 0.9] {format %.4f $mode}
+} -result {0.0020 -0.0020}
+
+test final-hold-short {a record that ends before the long reading instant fails} -body {
+    measure::final_hold_common_modes [long_hold_record 0.003 120] $roles 0.9
+} -returnCodes error -result {measure: the record ends before the long hold's reading instant}
+
+test final-hold-none {a record whose last hold ends has no long hold and fails} -body {
+    measure::final_hold_common_modes [record] $roles 0.9
+} -returnCodes error -result {measure: the record's last hold ends, so it has no long hold}
+
+test final-hold-missing-role {a missing column role fails} -body {
+    measure::final_hold_common_modes [long_hold_record 0.003] [dict remove $roles reference] 0.9
+} -returnCodes error -result {measure: final_hold_common_modes needs a column for reference}
+
+test largest-magnitude-order {the largest magnitude is found in either order, whatever its sign} -body {
+    list [measure::largest_magnitude {0.001 -0.003 0.002}] [measure::largest_magnitude {0.002 -0.003 0.001}]
+} -result {0.003 0.003}
+
+test largest-magnitude-empty {no values fail} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -result {measure: no values}
 
 test last-samples-short {asking for more samples than the record holds fails} -body {
     measure::last_samples {a b c} 4

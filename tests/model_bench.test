@@ -57,7 +57,7 @@ test bench-hold-start {the output just after phi2e rises, as a share of the held
 # A record of one held value a period: phi1e falls 20 ns and phi2e 45 ns into each 50 ns
 # period, and the deck's index names the period.
 proc record_of {held} {
-    set columns {time v(inpsource) v(innsource) v(outp) v(outn) v(vcm) v(xdut.xcore.phi1e) v(phi2e) v(index)}
+    set columns {time v(inpsource) v(innsource) v(outp) v(outn) v(vcmsource) v(xdut.xcore.phi1e) v(phi2e) v(index)}
     set table [dict create]
     foreach column $columns {
         dict set table $column {}
@@ -99,8 +99,8 @@ test bench-step-errors {steps of +2L and -2L against the level held still, at ea
 } -body {
     set held {}
     foreach level {0.05 0.15} error {10e-6 30e-6} {
-        lappend held {*}[lrepeat 4 $level] {*}[lrepeat 4 [expr {-$level}]]
-        lappend held {*}[lrepeat 2 $level [expr {-$level}]] [expr {$level - $error}] [expr {-$level + 2 * $error}]
+        lappend held {*}[lrepeat 2 $level] {*}[lrepeat 2 [expr {-$level}]]
+        lappend held $level [expr {-$level}] [expr {$level - $error}] [expr {-$level + 2 * $error}]
     }
     lassign [bench::step_errors [record_of $held] 2] steps errors
     list $steps [lmap error $errors {format %.1f [expr {1e6 * $error}]}]
@@ -109,8 +109,31 @@ test bench-step-errors {steps of +2L and -2L against the level held still, at ea
 test bench-step-errors-missing {a level cut short fails with the period} -setup {
     set ::env(SIGNOFF_VDD) 1.8
 } -body {
-    bench::step_errors [record_of [lrepeat 13 0.05]] 1
-} -returnCodes error -result {model: the hold-step record has no held sample for period 13}
+    bench::step_errors [record_of [lrepeat 7 0.05]] 1
+} -returnCodes error -result {model: the hold-step record has no held sample for period 7}
+
+if {[info commands lseq] eq ""} {
+    proc lseq {first last} {
+        set result {}
+        for {set index $first} {$index <= $last} {incr index} {
+            lappend result $index
+        }
+        return $result
+    }
+}
+
+test bench-alternating-samples {the last four periods of each level of eight are the alternating ones} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    set held [lmap position [lseq 0 15] {expr {0.01 * $position}}]
+    lmap sample [bench::alternating_samples [record_of $held]] {format %.2f [dict get $sample held]}
+} -result {0.04 0.05 0.06 0.07 0.12 0.13 0.14 0.15}
+
+test bench-alternating-none {a record of the still periods alone fails} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    bench::alternating_samples [record_of {0.1 0.1 -0.1 -0.1}]
+} -returnCodes error -result {model: the hold-step record has no alternating samples}
 
 test bench-queue {blocks run at most the set number at once, and each gives its own figures in any order} -setup {
     set saved [list $bench::root $bench::most_running [array get ::env SIGNOFF_*]]

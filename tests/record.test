@@ -280,6 +280,6 @@ test warmup-other-netlist {runs of one corner on different netlists fail} -setup
 
 test warmup-odd {a corner without both runs fails} -body {
     record::warmup abc1234 {tt build/one}
-} -returnCodes error -result {record: warmup takes a corner and its runs at 40 and 80 periods, for each corner}
+} -returnCodes error -result {record: warmup takes a corner and its runs at 16 and 32 periods, for each corner}
 
 cleanupTests
