@@ -3,12 +3,15 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff sim clean crossings mismatch datasheet warmup warmup_runs
 
-# The pending list is printed whatever the verdicts; a FAIL or ERROR verdict, or a test
-# that fails and is not a listed miss, fails the target.
+# The CPU table and the pending list are printed whatever the verdicts; a FAIL or ERROR
+# verdict, a test that fails and is not a listed miss, or a run without its CPU time fails the
+# target.
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "CPU time of each simulation:"; \
+	$(MAKE) --no-print-directory cputime || status=1; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
@@ -58,7 +61,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/switch_pair.gds doc/switch_pair_layout.png
 
 # runs too long for CI, recorded in doc/ with the commit that made them
-CROSSING_BENCHES := clock_gaps input_switch switch_stress network_switches ota_gain function
+CROSSING_BENCHES := clock_gaps input_switch switch_stress network_switches model function
 
 # signoff sim exits 1 when a row is missed; the record keeps the misses, and a run that left
 # no table fails the record step.

@@ -8,7 +8,7 @@ input-referred noise in hold
 * moved their common mode by tenths of a millivolt.
 .param largest_step={0.1n*(1+3*monitor)}
 .param period={50n*(1+3*monitor)}
-.param warmup=6
+.param warmup=10
 
 .include fixture.spice
 xdut inp inn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler

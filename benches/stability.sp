@@ -5,7 +5,7 @@ hold-phase loop gains by Middlebrook injection
 * moved their common mode by tenths of a millivolt.
 .param largest_step={0.1n*(1+3*monitor)}
 .param period={50n*(1+3*monitor)}
-.param warmup=6
+.param warmup=10
 
 .include fixture.spice
 xdut inp inn outp outn drivep driven clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler_core

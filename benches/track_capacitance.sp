@@ -10,14 +10,14 @@ vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
 
-* A small differential step in the middle of the fourth track phase; the charge that it
+* A small differential step in the middle of the second track phase; the charge that it
 * draws over the next 8 ns, against the step, is the capacitance of each side.
-vinp inpsource 0 pwl(0 0.9 {5n+3.25*period} 0.9 {5n+3.25*period+0.1n} {0.9+step/2})
-vinn innsource 0 pwl(0 0.9 {5n+3.25*period} 0.9 {5n+3.25*period+0.1n} {0.9-step/2})
-vtimes times 0 {5n+3.25*period}
+vinp inpsource 0 pwl(0 0.9 {5n+1.25*period} 0.9 {5n+1.25*period+0.1n} {0.9+step/2})
+vinn innsource 0 pwl(0 0.9 {5n+1.25*period} 0.9 {5n+1.25*period+0.1n} {0.9-step/2})
+vtimes times 0 {5n+1.25*period}
 vstep stepsize 0 {step}
 
-.tran 0.01n {5n+3.25*period+8.2n}
+.tran 0.01n {5n+1.25*period+8.2n}
 .control
 save i(vinp) i(vinn) v(times) v(stepsize)
 run

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The first whole circuit was then reviewed device by device, with short runs at the typical and crossing corners, which added cases C1 to C6. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
+The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The first whole circuit was then reviewed device by device, with short runs at the typical and crossing corners, which added cases C1 to C6. The drawn switch, the model and the datasheet were reviewed in the same way, with probe runs and a timing of every simulation of one sign-off run, which added cases D1 to D7. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - R3
      - The first operating point leaves the common-mode feedback capacitors far from their settled charge, and a few warm-up periods leave tens of millivolts.
      - serious
-     - Every transient bench warms up for 40 periods before its record.
-     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the first recorded sample within 2 mV of vcm, and the rows ending in _settled hold it within 2 mV of the record's mean, which shows whether the loop has settled. The loop has settled in every bench but the spectrum bench at ss_hot; the common mode against vcm misses in five rows and is listed in signoff/pending. The spectrum run with its warm-up doubled (`make warmup`, doc/warmup.rst) gives the same SFDR within 0.5 dB at tt and ss_cold and misses at ss_hot and ff_cold, where the bench's tolerance moves the third harmonic by more than that; it is listed too.
+     - For the first nanosecond of each transient bench, ties hold the amplifier's control node at its replica reference and the outputs at the bench's reference, so the sensing capacitors start from the refresh's final voltage (benches/settled_start.spice). The whole-sampler benches then warm up for 16 periods before their record, and the hold-state benches for 6. The loop's own convergence from an arbitrary charge is the startup row's.
+     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the end of every recorded hold within 2 mV of the bench's reference, and the rows ending in _settled compare it with the end of a hold eight times longer; those that miss stand in signoff/pending. Row startup holds the loop's convergence from a supply ramp. `make warmup` (doc/warmup.rst) compares the spectrum bench's SFDR with its warm-up doubled; its record is from the 40-period warm-up and has not been rerun.
    * - R4
      - The boosted gate reaches about 2.9 V at ff_cold, so a thin-oxide device tied to it and gated by a grounded phase, or a boosted pMOS with its well on vdd, is overstressed or clamps the boost.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - A model with one gain figure per corner has no static nonlinearity and cannot agree with the transistors' SFDR.
      - serious
      - The model takes the amplifier's static transfer at seven levels, the switch resistance at fifteen inputs, the aperture at seven levels and the hold's error after a step from the previous sample, and runs without noise on the agreement record.
-     - Rows model_agreement (the model bench), model_sfdr and sfdr_model_1024; the planted fault tests/faults/cascode_gate_on_tail_bias.patch flattens the gain at one end and fails model_sfdr. model_agreement misses and stands in signoff/pending with three recorded attempts (doc/failures.rst).
+     - Rows model_agreement (the model bench), model_sfdr and sfdr_model_1024; the planted fault tests/faults/cascode_gate_on_tail_bias.patch bends the gain at one end and fails model_blocks_sfdr, the same model from the short bench model_blocks. model_agreement misses and stands in signoff/pending with three recorded attempts (doc/failures.rst).
    * - R6
      - With the output at 1.125 V and a 1.62 V supply two pMOS share 0.495 V, so the gain falls near 45 dB at the top of the swing.
      - serious
@@ -92,3 +92,38 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - minor
      - The stability bench was run after each change to the amplifier.
      - Row stability_dm at every corner in both modes.
+   * - D1
+     - The common-mode rows read the outputs against the sampler's vcm pin at the instant the next stage's bottom-plate switches opened and dumped their charge into that pin, so each figure was a kick on vcm (function_common_mode at ss_cold: vcm 3.14 mV off while the outputs sat 0.44 mV from the reference) that moved with the time steps.
+     - serious
+     - The benches' next stage has its own 100 ohm branch from the reference (benches/fixture.spice). Every common-mode row reads the outputs against the bench's quiet reference, 0.2 ns before each hold edge, where the next stage's switches have not begun to open.
+     - Every common-mode row at every corner in both modes.
+   * - D2
+     - Every hold at ss_hot ends with a common-mode error of 7 to 8 mV that decays only over 150 ns, because the tail (312 uA) is above each pMOS source (265 uA), so a cascode branch cuts off while slewing.
+     - serious
+     - Not fixed in this revision. The output stage change (pMOS sources at 1.2 to 1.3 times the tail, the added current in sinks on a fixed bias) follows; the circuit is unchanged here.
+     - The settling common-mode rows at every corner in both modes, which stand in signoff/pending with the run's figures.
+   * - D3
+     - At ss_cold the bottom-plate transmission gate is barely on at 0.9 V, and the track current through it while it opens moves the sampling instant with the square of the slope (a third harmonic near -90 dBc).
+     - serious
+     - Not fixed in this revision. A boosted bottom-plate switch, and a slope term in the model measured by ramps at several slopes, follow the output stage change.
+     - sfdr at every corner; model_agreement at ss_cold, which stands in signoff/pending.
+   * - D4
+     - At reltol 1e-4 the spectrum record's numerical floor lies near -98 dBc, so a spur near -90 dBc moves by several dB with it and the record can't resolve a 3 dB agreement.
+     - serious
+     - Not fixed in this revision. The agreement record's tolerance is to be set from its shown floor, after the circuit changes of D2 and D3.
+     - model_agreement at every corner, which stands in signoff/pending.
+   * - D5
+     - One CI run cost about 614 CPU-minutes and took 6726 s against a 7200 s limit. The gain bench ran ten periods a level inside and outside the model bench, the model bench ran whole-sampler records that it partly read, the settling bench simulated its warm-up twice, and the amplifier fault reran the whole model bench at four corners.
+     - serious
+     - The model bench takes its parameters from short block runs: the hold-state benches start from the settled common-mode charge and run 6 periods before their levels, the gain bench holds each level three periods, the stability bench steps its two levels in one transient, and the hold-step block holds eight periods a level. The amplifier fault is aimed at model_blocks_sfdr on model_blocks, which runs the imaging mode's blocks but the aperture ramps and the model, without the transistor record. The amplifier's gain rows read the model bench's gain block, so the gain block is not run twice. The settling bench runs its warm-up once for both holds, the whole-sampler benches warm up for 16 periods from the settled charge, the transient benches use KLU, and the monitoring-mode stability and noise benches take a largest step that grows with the period. The larger step was not kept in the function, settling and power benches, where it moved the common mode by more than its resolution (doc/failures.rst).
+     - The CPU table of the CI run (`make cputime`, in the README's running section) and the run's wall time.
+   * - D6
+     - The pending reasons of the common-mode rows did not match the runs, and the rows named settled compared the first recorded sample with the record's mean, so they measured the warm-up.
+     - moderate
+     - Each settled row compares the common mode at the end of a normal hold with that at the end of a hold eight times longer: the settling bench pairs each sample with its own long hold, and the other benches end their record in one long hold. Every pending reason is taken from the CI run.
+     - The common-mode rows themselves, and signoff/pending.
+   * - D7
+     - With a 1 pF boost capacitor the parasitic share that the improved switch removes is small, so the comparison with a conventional switch of the same sizes can't show the technique.
+     - moderate
+     - Not fixed in this revision. The two switches are to be compared against the boost capacitor, and the drawn capacitor set from that curve.
+     - The switch_resistance bench at each boost capacitor, in the datasheet.

@@ -178,6 +178,33 @@ Common-mode figures moved by the tolerance
 Spectrum record at the default tolerance
    At ss_cold the spectrum bench's largest spurs lay at bins that are no harmonic of the tone, at -75 to -85 dBc, and two runs of the same circuit with its elements in another order read 75.1 and 84.4 dBc. The bench now runs at reltol 1e-4, where ss_cold reads 82.7 dBc with the third harmonic largest. 1e-4 is not enough near -95 dBc: with its warm-up doubled (doc/warmup.rst) the SFDR moved by 0.78 dB at ss_hot and 0.56 dB at ff_cold, 64-sample windows of one 120-period run moved the third harmonic by 1.0 and 1.3 dB, and at reltol 1e-5 the windows at 40 and 80 periods agree within 0.06 dB (96.06 dBc at ss_hot, against 93.1 dBc at 1e-4). The bench is left at 1e-4, since 1e-5 doubles its run time; spectrum_warmup_doubled stands in signoff/pending.
 
+Common mode read against a kicked vcm
+   The common-mode rows read the outputs against the sampler's vcm pin at the falling edge of phi2e, where the benches' next stage opened its bottom-plate switches and dumped their charge into that same pin, behind its 100 ohm. The figures were a kick on vcm: at tt the function bench read 0.69 mV against vcm and 0.20 mV against the bench's quiet reference, in single-bench runs. The next stage now has its own 100 ohm branch from the reference (benches/fixture.spice), and every common-mode row reads the outputs against that quiet reference.
+
+Common mode read at the hold edge
+   Read against the quiet reference exactly at the falling edge of phi2e, the outputs' common mode still moved by about 1 mV within 0.1 ns, because the next stage's bottom-plate switches were already opening and their charge reached both outputs through its capacitors. The figure then depended on where the time points fell. The common mode is now read 0.2 ns before the edge, where it has been flat to 0.02 mV for 20 ns at tt; the held differential value is still read at the edge.
+
+Rows named settled measured the warm-up
+   The settled rows compared the first recorded sample's common mode with the record's mean, so they showed only whether the warm-up was long enough. Each now compares the common mode at the end of a normal hold with that at the end of a hold eight times longer. The settling bench has both holds for every recorded sample; the other benches stop their clock low after the record and run on through one long hold, read at the instant the normal hold would end and 3.5 periods later.
+
+A larger largest step in monitoring mode
+   With the largest step at 0.4 ns in monitoring mode (0.1 ns before), single-bench runs at tt moved function_common_mode_5m from 0.73 to 0.29 mV, function_5m from 0.257 to 0.271 mV, settling_common_mode in monitoring mode from 0.70 to 0.13 mV and settle_5m from 0.0021 to 0.0034 mV, and the power bench's common mode from 0.78 to 0.52 mV, though its power held to 0.001 mW. The function, settling and power benches keep 0.1 ns. At 0.05 ns the function bench read 0.45 mV and 0.188 mV, so at the default tolerance these figures are not settled to better than a few tenths of a millivolt with the step. The stability and noise benches, which read only the pinned hold state, held their figures within 0.01 degree and 0.02 uV at every corner with the larger step, and keep it.
+
+Warm-up from the settled charge
+   Every transient bench warmed up for 40 periods from the first operating point, which leaves the sensing capacitors 0.6 to 0.7 V off, so most of each whole-sampler run was the common-mode loop's start-up, which the startup row already shows. For the first nanosecond each bench now ties the control node to the replica's reference and the outputs to the bench's reference (benches/settled_start.spice), and the whole-sampler benches warm up for 16 periods. At tt, in single-bench runs, function read 0.8089 mV against 0.8129 mV after 40 periods from the operating point, settle_20m 0.02386 mV against 0.02386 mV, sfdr 90.27 dBc against 90.1 dBc in the CI run at bbb05ec, and function_common_mode_settled 0.58 mV against 0.67 mV, which is the loop still settling after 40 periods from the operating point. signoff's compatibility mode takes the tie's dc value for the transient's first operating point, so the ties act over the first nanosecond of the transient rather than in that operating point; with 1 ohm ties the sensing capacitors charge in a few picoseconds.
+
+Ties closed in every operating point
+   The first ties were driven from a PWL source without a dc value, so the pinned operating points of the gain bench also had them closed, and the gains read 22 to 27 dB at tt. The source now has dc 0, which every operating point takes.
+
+Settling warm-up simulated twice
+   The settling bench ran the whole deck twice, once with the normal hold and once with the eight times longer one, and so simulated its warm-up twice. One run now has the warm-up, the recorded samples and then the same samples at the long hold. In steady alternation every sample of one sign is the same, so four recorded samples, two of each sign, now serve where eight did; settle_20m read 0.02386 mV at tt with both.
+
+Stability read past the run's end
+   With both levels in one transient, the second hold state was read at the transient's last instant, and ngspice's measure found it outside the record in monitoring mode. The transient now runs 1 ns past that instant.
+
+Start-up at a 0.2 ns step
+   The startup figure is read once a period. With a 0.2 ns largest step (0.1 ns before) it read 1.4559 us at tt and 1.90631 us at ss_cold, against 1.45595 and 1.90633 us, for about 55% of the CPU time.
+
 Sampling network
 ----------------
 
@@ -219,3 +246,24 @@ Model agreement, second attempt
 
 Model agreement, third attempt
    The load keeps the previous sample, so each hold starts from the charge of the sample before, which the gain bench's levels, held still, never see. A block run, benches/hold_steps.sp, holds each of five levels still and then alternates its sign, so that the last two samples follow steps of +2L and -2L; their difference from the same level held still is the hold's error after the step. At ss_cold it grows from 24 uV after a 0.1 V step to 91 uV after 0.9 V, a compressive curve whose odd part the spectrum record's tone near Nyquist, stepping by nearly twice the input each sample, meets in full. The model adds it to each held value, interpolated over the step from its previous sample. At ss_cold the model then read 89.1 dBc against the transistors' 82.2 dBc in single-bench runs. In the CI run at bbb05ec the gap is 8.6 dB at tt, 6.2 dB at ss_cold, 0.5 dB at ss_hot and 7.8 dB at ff_cold, against 7.1, 15.8, 2.9 and 17.0 dB before the second and third attempts; the model's third harmonic stays 6 to 9 dB under the transistors' at the three corners that miss. An ideal switch that froze the spectrum bench's input through each hold left the transistors at 82.2 dBc, so the input's movement past the open switch is not what remains. The transistors' own figure is not settled either: at ss_hot, reltol 1e-5 reads 96.1 dBc where the bench's 1e-4 reads 93.1 dBc. model_agreement stays in signoff/pending with these three attempts.
+
+Block runs without signoff's compatibility mode
+   The model bench wrote its own .spiceinit for its block runs without signoff's `set ngbehavior=hsa`, so its gain block read 71.04 dB at 0 V at tt where the ota_gain bench read 70.03 dB, and 210.5 against 230.8 uV of held error at -0.5 V. The block runs now use the same mode, and the model's SFDR at tt moved from 98.62 to 97.49 dBc in single-bench runs.
+
+Blocks simulated longer than the model reads
+   The model's gain, stability and noise blocks warmed up for 40 periods from the first operating point, the gain block held each of its seven levels for ten periods, the stability block ran a separate transient for each level, and the hold-step block held 14 periods a level. They now start from the settled common-mode charge with a 6-period warm-up, hold three periods a level, step both stability levels within one transient, and hold eight periods a level (two still at each sign, then four alternating). In single-bench runs at tt the gains moved by at most 0.001 dB, the stability margins by at most 0.014 degree and the noise by under 0.01 uV. The clock delay and the flip's hold-start share now come from the hold-step block's alternating samples, which the bench without the transistor record also has: 1.5755 ns and 0.0042 at tt, against 1.5757 ns and 0.0041 from the spectrum record. With these changes and before the compatibility mode above, the model's SFDR at tt moved from 98.44 to 98.62 dBc and its largest step error from 14.5 to 12.5 uV.
+
+Amplifier fault on the whole model bench
+   The planted amplifier fault reran the whole model bench at four corners, its transistor spectrum record included. The model now also runs as a bench of its own, model_blocks, from the imaging mode's blocks without the record and without the aperture ramps, and the fault is aimed at its row, model_blocks_sfdr. A first short bench took the hold path alone, with the sample at the clock edge and no step memory or hold-start share; under the fault it read 62.2, 48.5 and 53.9 dBc at tt, ss_cold and ss_hot but 69.5 dBc at ff_cold, over the row's 66 dBc, because at 1.98 V the fault's bend of the transfer is small and what it does to the hold after a step from the previous sample is the larger part. The hold-step block is therefore in the short bench.
+
+Gain bench run twice
+   The ota_gain bench and the model bench each ran the gain block at every corner in both modes. The amplifier's gain rows now read the model bench's own gain block, the worse of the two modes for each row and both modes printed, and the ota_gain bench is gone from the sign-off configuration; the crossing run takes the model bench in its place.
+
+Records moved from the README
+-----------------------------
+
+Crossings, warm-up, mismatch and model agreement at bbb05ec
+   switch_stress and switch_well_forward held at 1.62 and 1.98 V at every corner and at every crossing (doc/crossings.rst, run at commit e3ca35b), where only the function bench's common mode missed, by 0.04 and 0.11 mV. Each hold still opened with a common-mode step of several millivolts, from slewing with a tail current above each pMOS source, and every common-mode row read the outputs against vcm within a kick that the next stage's bottom-plate switches put on vcm, so its figure moved with the simulator's tolerance; six common-mode rows stayed open, and the differential rows were met. An amplifier with its pMOS sources at 1.25 times the tail and a capacitor on vcm met the common-mode rows in the benches it was run on (Hold-start common-mode step, sources above the tail). The spectrum bench with its warm-up doubled (doc/warmup.rst) agreed within 0.5 dB at tt and ss_cold and missed by 0.78 and 0.56 dB at ss_hot and ff_cold, where reltol 1e-4 does not fix the third harmonic near -95 dBc to that. The 16-sample mismatch run (doc/mismatch.rst) was made at commit 6a33797, before the last switch change; it met sfdr (73.96 dBc worst) and settle_20m (0.045 mV worst) in every sample, with an offset sigma of 1.05 mV. With the hold's error after a step from the previous sample added to the model, the gap to the transistors at ss_cold fell from 15.5 to 7.0 dB, and model_agreement still missed after the three attempts above.
+
+Wall time of the whole run at bbb05ec
+   The whole run of `.ci/run` on a clean clone of commit bbb05ec took 7258 s on 8 cores, far longer than the 30 minutes that CI aimed at. The model bench then ran twelve block decks, at most three at once, and the transistors' spectrum record at each corner, and again at each corner under the planted amplifier fault (about 50 and 30 minutes of the run); the spectrum record runs at reltol 1e-4, and the monitoring-mode settling runs are long.

@@ -13,8 +13,10 @@ namespace eval bench {
     variable running [dict create]
     variable queued {}
     variable finished [dict create]
-    variable most_running 3
+    variable most_running 2
     variable changed {}
+    # the gain block's figures by mode
+    variable amplifier_figures [dict create]
 }
 
 proc bench::environment {name} {
@@ -29,8 +31,8 @@ proc bench::say {name value} {
 }
 
 # Each block runs in its own folder, from the corner's header and the cells' netlist. Blocks
-# are queued in the order given and run at most three at once, since signoff runs other
-# benches beside this one; the next in the queue starts as soon as any run ends.
+# are queued in the order given and run at most two at once, since signoff runs other benches
+# beside this one; the next in the queue starts as soon as any run ends.
 proc bench::start {name deck {parameters {}}} {
     variable root
     variable queued
@@ -239,7 +241,9 @@ proc bench::clock_delay {samples period} {
 proc bench::hold_parameters {mode suffix} {
     variable levels
     variable level_names
+    variable amplifier_figures
     set gain [finish ota_gain$suffix]
+    dict set amplifier_figures $mode $gain
     set held {}
     foreach level $levels name $level_names {
         lappend held [expr {$level + 1e-6 * [deck::figure $gain held_error_${name}_uv ota_gain]}]
@@ -253,6 +257,24 @@ proc bench::hold_parameters {mode suffix} {
         $mode.bandwidth_hz [expr {$crossover / $feedback}] $mode.feedback $feedback \
         $mode.slew_v_per_s [expr {1e6 * [deck::figure $gain slew_vus ota_gain]}] \
         $mode.noise_v [expr {1e-6 * [deck::figure [finish noise$suffix] input_uv noise]}]]
+}
+
+proc bench::amplifier_rows {} {
+    variable amplifier_figures
+    variable level_names
+    set names [concat [lmap name $level_names {list gain_${name}_db}] op_dm_out_delta_mv op_cm_out_delta_mv pin_check_db]
+    foreach name $names {
+        set values {}
+        dict for {mode figures} $amplifier_figures {
+            set value [deck::figure $figures $name ota_gain]
+            say ${mode}_$name $value
+            lappend values $value
+        }
+        if {[llength $values] == 0} {
+            error "model: no gain block has ended"
+        }
+        say $name [expr {[string match gain_* $name] ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+    }
 }
 
 # In the hold-step block the last four periods of each level alternate in sign, as a tone near
@@ -273,8 +295,10 @@ proc bench::alternating_samples {table} {
     return $alternating
 }
 
-# The bench model compares the model with the transistors on the spectrum bench's record and
-# takes both modes; model_blocks runs the imaging mode's blocks and the model alone.
+# The bench model takes every block run in both modes and compares the model with the
+# transistors on the spectrum bench's record. The bench model_blocks takes the imaging mode's
+# blocks but the aperture ramps, which move the sampling instant by under a picosecond over the
+# levels, so that a fault in the amplifier shows in a short bench without the transistor record.
 proc bench::main {which} {
     variable source_resistance
     variable aperture_levels
@@ -287,9 +311,10 @@ proc bench::main {which} {
         blocks {set modes imaging}
         default {error "model: no bench named $which"}
     }
+    set whole [expr {$which eq "agreement"}]
 
     # longest first; the aperture ramps wait for the hold-step record's edge
-    if {$which eq "agreement"} {
+    if {$whole} {
         start spectrum spectrum.sp {monitor 0}
     }
     start hold_steps hold_steps.sp {monitor 0}
@@ -312,9 +337,9 @@ proc bench::main {which} {
     set alternating [alternating_samples $steps_table]
     set clock_delay [clock_delay $alternating $period]
     set share [hold_start $steps_table $alternating [expr {$vdd / 2.0}] 0.2e-9]
-
-    # sampling instant against the level, from ramps through the edge
-    start aperture aperture.sp [list monitor 0 edge_delay $clock_delay]
+    if {$whole} {
+        start aperture aperture.sp [list monitor 0 edge_delay $clock_delay]
+    }
 
     # track: the switch, the benches' 50 ohm source in series, and the capacitance it charges
     lassign [switch_table [finish switch_resistance]] inputs switch
@@ -337,16 +362,20 @@ proc bench::main {which} {
 
     # The model samples the capacitor, which lags the input by the track's time constant, so
     # its aperture is the ramps' delay plus that lag at each level.
-    finish aperture
-    set ramp_table [measure::read_table [file join $folder aperture held.txt]]
-    set slope [expr {2.0 * acos(-1) * $tone * 0.45}]
-    set delays [ramp_delays $ramp_table $slope [llength $aperture_levels]]
-    set aperture [lmap level $aperture_levels delay $delays {
-        expr {$delay + $capacitance * ([interpolate $inputs $track [expr {0.9 + $level / 2.0}]]
-            + [interpolate $inputs $track [expr {0.9 - $level / 2.0}]]) / 2.0}
-    }]
-    dict set parameters aperture_input_v $aperture_levels
-    dict set parameters aperture_s $aperture
+    if {$whole} {
+        finish aperture
+        set ramp_table [measure::read_table [file join $folder aperture held.txt]]
+        set slope [expr {2.0 * acos(-1) * $tone * 0.45}]
+        set delays [ramp_delays $ramp_table $slope [llength $aperture_levels]]
+        set aperture [lmap level $aperture_levels delay $delays {
+            expr {$delay + $capacitance * ([interpolate $inputs $track [expr {0.9 + $level / 2.0}]]
+                + [interpolate $inputs $track [expr {0.9 - $level / 2.0}]]) / 2.0}
+        }]
+        dict set parameters aperture_input_v $aperture_levels
+        dict set parameters aperture_s $aperture
+    } else {
+        dict set parameters aperture_s 0.0
+    }
 
     # the hold after a step from the load's previous sample, imaging mode
     lassign [step_errors $steps_table 5] steps errors
@@ -362,8 +391,10 @@ proc bench::main {which} {
     say track_resistance_min_ohm [tcl::mathfunc::min {*}$track]
     say track_resistance_max_ohm [tcl::mathfunc::max {*}$track]
     say capacitance_pf [expr {1e12 * $capacitance}]
-    say aperture_ps [expr {1e12 * [lindex $aperture [lsearch -exact $aperture_levels 0]]}]
-    say aperture_spread_ps [expr {1e12 * ([tcl::mathfunc::max {*}$aperture] - [tcl::mathfunc::min {*}$aperture])}]
+    if {$whole} {
+        say aperture_ps [expr {1e12 * [lindex $aperture [lsearch -exact $aperture_levels 0]]}]
+        say aperture_spread_ps [expr {1e12 * ([tcl::mathfunc::max {*}$aperture] - [tcl::mathfunc::min {*}$aperture])}]
+    }
     say step_error_largest_uv [expr {1e6 * [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]}]
     say clock_delay_ns [expr {1e9 * $clock_delay}]
     say hold_start_fraction $share
@@ -373,11 +404,15 @@ proc bench::main {which} {
         say ${mode}_slew_vus [expr {1e-6 * [dict get $parameters $mode.slew_v_per_s]}]
         say ${mode}_noise_uv [expr {1e6 * [dict get $parameters $mode.noise_v]}]
     }
-    if {$which eq "blocks"} {
-        puts "figure: the model on the spectrum bench's 64-sample record"
+    if {!$whole} {
+        puts "figure: the model without the aperture ramps on the spectrum bench's 64-sample record"
         say sfdr_model_dbc $model_sfdr
         return
     }
+
+    # The amplifier's rows take the worse of the two modes, and each mode is printed as well.
+    puts "figures: the gain block in the hold state, both modes"
+    amplifier_rows
 
     # the transistors on the spectrum bench's record
     finish spectrum

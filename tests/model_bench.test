@@ -135,6 +135,46 @@ test bench-alternating-none {a record of the still periods alone fails} -setup {
     bench::alternating_samples [record_of {0.1 0.1 -0.1 -0.1}]
 } -returnCodes error -result {model: the hold-step record has no alternating samples}
 
+test bench-amplifier-rows {each row takes the lesser gain and the larger deviation of the two modes, in either order} -setup {
+    set saved $bench::amplifier_figures
+    set one [dict create op_dm_out_delta_mv 0.2 op_cm_out_delta_mv 0.01 pin_check_db 0.003]
+    set two [dict create op_dm_out_delta_mv 0.1 op_cm_out_delta_mv 0.02 pin_check_db 0.001]
+    foreach name $bench::level_names gain {68 69 70 71 70 69 68} {
+        dict set one gain_${name}_db $gain
+        dict set two gain_${name}_db [expr {$gain + ($name eq "0v9" ? -2 : 1)}]
+    }
+} -body {
+    set results {}
+    foreach order [list [list imaging $one monitoring $two] [list monitoring $two imaging $one]] {
+        set bench::amplifier_figures $order
+        set ::said {}
+        rename bench::say bench::say_saved
+        proc bench::say {name value} {lappend ::said $name $value}
+        try {
+            bench::amplifier_rows
+        } finally {
+            rename bench::say {}
+            rename bench::say_saved bench::say
+        }
+        set figures $::said
+        lappend results [lmap name {gain_0v65_db gain_0v9_db op_dm_out_delta_mv op_cm_out_delta_mv pin_check_db} {
+            dict get $figures $name
+        }]
+    }
+    set results
+} -cleanup {
+    set bench::amplifier_figures $saved
+} -result {{68 69 0.2 0.02 0.003} {68 69 0.2 0.02 0.003}}
+
+test bench-amplifier-rows-none {no gain block fails} -setup {
+    set saved $bench::amplifier_figures
+    set bench::amplifier_figures [dict create]
+} -body {
+    bench::amplifier_rows
+} -cleanup {
+    set bench::amplifier_figures $saved
+} -returnCodes error -result {model: no gain block has ended}
+
 test bench-queue {blocks run at most the set number at once, and each gives its own figures in any order} -setup {
     set saved [list $bench::root $bench::most_running [array get ::env SIGNOFF_*]]
     set place [makeDirectory queue_runs]
