@@ -224,9 +224,12 @@ proc record::source_of {folder bench netlist} {
 # Each row at each corner: the worst over the corner's conditions for a row with a limit, the
 # range for one without.
 proc record::datasheet {commit folder corners paths} {
+    # Two rows can share their words (a stretch row beside its row), so each about keeps its
+    # table rows in order, and the rows of the configuration take them in the same order.
     set table [read_markdown_table [file join $folder table.md]]
+    set limits [dict create]
     foreach about [column $table Row] limit [column $table Limit] status [column $table Status] {
-        dict set limits $about [list $limit $status]
+        dict lappend limits $about [list $limit $status]
     }
     foreach value [read_values [file join $folder values.csv]] {
         set corner [lindex [dict get $value where] 0]
@@ -240,10 +243,11 @@ proc record::datasheet {commit folder corners paths} {
             lappend lines [list $name "" {*}[lrepeat [llength $corners] ""] "not in this run" ""]
             continue
         }
-        if {![dict exists $limits $about]} {
+        if {![dict exists $limits $about] || [llength [dict get $limits $about]] == 0} {
             error "record: [file join $folder table.md] has no row '$about'"
         }
-        lassign [dict get $limits $about] limit status
+        lassign [lindex [dict get $limits $about] 0] limit status
+        dict set limits $about [lrange [dict get $limits $about] 1 end]
         set line [list $name $limit]
         foreach corner $corners {
             set values {}

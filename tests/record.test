@@ -155,6 +155,15 @@ test datasheet {each row at each corner: the least where a floor binds, the most
     removeDirectory datasheet_run
 } -result {1 {{     - 80.5 dBc} {     - 62.25 dBc}} {{     - 0.25 mV} {     - 0.375 mV}} {{     - 18.25 to 95.5 V/us}} {{     - not run} {     - not in this run}}}
 
+test datasheet-shared-words {two rows of the same words keep their own limits, in order} -setup {
+    set folder [run_folder datasheet_shared datasheet_shared_values.csv datasheet_shared_table.md]
+} -body {
+    set text [record::datasheet abc123 $folder {tt ss_cold} [list [file join $cases datasheet_shared_rows.toml]]]
+    lsearch -all -inline -glob [split $text \n] {*- at most*}
+} -cleanup {
+    removeDirectory datasheet_shared
+} -result {{     - at most 0.5} {     - at most 0.25}}
+
 test datasheet-unknown-row {a row in the run that table.md lacks fails} -setup {
     set folder [run_folder datasheet_unknown datasheet_values.csv table_summary.md]
 } -body {
