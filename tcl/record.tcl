@@ -232,7 +232,8 @@ proc record::datasheet {commit folder corners paths} {
         dict lappend limits $about [list $limit $status]
     }
     foreach value [read_values [file join $folder values.csv]] {
-        set corner [lindex [dict get $value where] 0]
+        # a place reads "tt monitor=0" or "tt, sigma of 8 samples"
+        regexp {^[A-Za-z0-9_]+} [dict get $value where] corner
         dict lappend found [dict get $value row] $corner [dict get $value value]
         dict set units [dict get $value row] [dict get $value unit]
         dict set sources [dict get $value row] [dict get $value netlist]

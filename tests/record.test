@@ -164,6 +164,15 @@ test datasheet-shared-words {two rows of the same words keep their own limits, i
     removeDirectory datasheet_shared
 } -result {{     - at most 0.5} {     - at most 0.25}}
 
+test datasheet-statistic-place {a figure over the samples, placed as "tt, sigma of 8 samples", is the corner's} -setup {
+    set folder [run_folder datasheet_sigma datasheet_sigma_values.csv datasheet_shared_table.md]
+} -body {
+    set text [record::datasheet abc123 $folder {tt ss_cold} [list [file join $cases datasheet_shared_rows.toml]]]
+    lsearch -all -inline -glob [split $text \n] {*- 0.125 mV}
+} -cleanup {
+    removeDirectory datasheet_sigma
+} -result {{     - 0.125 mV} {     - 0.125 mV}}
+
 test datasheet-unknown-row {a row in the run that table.md lacks fails} -setup {
     set folder [run_folder datasheet_unknown datasheet_values.csv table_summary.md]
 } -body {
