@@ -1,4 +1,4 @@
-The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit bbb05ec. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
+The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit a25b2ef. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - Source
    * - function_tt
      - at most 5
-     - 0.813 mV
+     - 0.8089 mV
      - not run
      - not run
      - not run
@@ -21,39 +21,39 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - function
      - at most 5
-     - 0.813 mV
+     - 0.8089 mV
      - 1.884 mV
-     - 1.602 mV
-     - 0.6024 mV
+     - 1.601 mV
+     - 0.6018 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settle_20m
-     - at most 0.25
-     - 0.02387 mV
-     - 0.2372 mV
-     - 0.1532 mV
-     - 0.005599 mV
-     - met on the schematic (stretch)
+     - at most 0.5
+     - 0.02385 mV
+     - 0.2376 mV
+     - 0.1589 mV
+     - 0.004729 mV
+     - met on the schematic
      - extracted switch, other blocks schematic
    * - settle_5m
      - at most 0.5
-     - 0.002123 mV
-     - 0.009482 mV
-     - 0.01031 mV
-     - 0.0006617 mV
+     - 0.002129 mV
+     - 0.009151 mV
+     - 0.01012 mV
+     - 0.0006904 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - sfdr
      - at least 66
-     - 90.08 dBc
-     - 82.74 dBc
-     - 93.12 dBc
-     - 97.25 dBc
+     - 90.03 dBc
+     - 83.39 dBc
+     - 94.61 dBc
+     - 94.71 dBc
      - met on the schematic
      - extracted switch, other blocks schematic
    * - psrr
      - at least 50
-     - 60.51 dB
+     - 60.22 dB
      - not run
      - not run
      - not run
@@ -69,7 +69,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_20m
      - at most 2.5
-     - 1.328 mW
+     - 1.329 mW
      - not run
      - not run
      - not run
@@ -86,14 +86,14 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
    * - stability_dm
      - at least 60
      - 77.07 deg
-     - 73.7 deg
-     - 78.24 deg
+     - 73.69 deg
+     - 78.27 deg
      - 75.59 deg
      - met on the schematic
      - extracted switch, other blocks schematic
    * - stability_cm
      - at least 45
-     - 94.64 deg
+     - 94.65 deg
      - 102 deg
      - 98.64 deg
      - 92.54 deg
@@ -109,15 +109,15 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - model_agreement
      - at most 3
-     - 8.555 dB
-     - 6.192 dB
-     - 0.4987 dB
-     - 7.828 dB
+     - 8.145 dB
+     - 10.01 dB
+     - 0.07953 dB
+     - 6.911 dB
      - missed on the schematic
      - model
    * - offset
      - no limit
-     - not run
+     - 1.81 mV
      - not run
      - not run
      - not run
@@ -125,95 +125,95 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - sfdr_model_1024
      - at least 72
-     - 98.47 dBc
-     - 88.71 dBc
-     - 96.96 dBc
-     - 104.8 dBc
+     - 98.11 dBc
+     - 94.41 dBc
+     - 94.78 dBc
+     - 101.7 dBc
      - met on the schematic (stretch)
      - model
    * - settle_20m_stretch
      - at most 0.25
-     - 0.02387 mV
-     - 0.2372 mV
-     - 0.1532 mV
-     - 0.005599 mV
+     - 0.02385 mV
+     - 0.2376 mV
+     - 0.1589 mV
+     - 0.004729 mV
      - met on the schematic (stretch)
      - extracted switch, other blocks schematic
    * - function_5m
      - at most 5
      - 0.257 mV
-     - 0.4764 mV
-     - 0.4073 mV
-     - 0.2232 mV
+     - 0.4729 mV
+     - 0.4071 mV
+     - 0.2552 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode
      - at most 2
-     - 0.6942 mV
-     - 2.705 mV
-     - 1.806 mV
-     - 0.6279 mV
+     - 0.4828 mV
+     - 1.153 mV
+     - 4.205 mV
+     - 0.8881 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled
      - at most 2
-     - 0.07776 mV
-     - 0.6736 mV
-     - 0.4193 mV
-     - 0.2652 mV
+     - 0.5769 mV
+     - 0.6306 mV
+     - 1.268 mV
+     - 0.3979 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_5m
      - at most 2
-     - 1.084 mV
-     - 2.524 mV
-     - 0.01553 mV
-     - 2.007 mV
-     - missed on the schematic
+     - 0.7345 mV
+     - 0.2197 mV
+     - 0.6146 mV
+     - 0.8806 mV
+     - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled_5m
      - at most 2
-     - 0.005515 mV
-     - 0.1727 mV
-     - 0.1567 mV
-     - 0.1998 mV
+     - 0.0306 mV
+     - 0.06258 mV
+     - 0.05404 mV
+     - 0.01733 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settling_common_mode
      - at most 2
-     - 1.606 mV
-     - 2.467 mV
-     - 6.845 mV
-     - 2.036 mV
+     - 1.348 mV
+     - 5.526 mV
+     - 8.7 mV
+     - 0.7955 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - settling_common_mode_settled
      - at most 2
-     - 0.00793 mV
-     - 0.3018 mV
-     - 0.2747 mV
-     - 0.007666 mV
-     - met on the schematic
+     - 1.957 mV
+     - 4.865 mV
+     - 6.539 mV
+     - 0.8799 mV
+     - missed on the schematic
      - extracted switch, other blocks schematic
    * - spectrum_common_mode
      - at most 2
-     - 6.832 mV
-     - 2.471 mV
-     - 0.4235 mV
-     - 10.48 mV
+     - 2.092 mV
+     - 4.093 mV
+     - 4.847 mV
+     - 1.36 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - spectrum_common_mode_settled
      - at most 2
-     - 0.2527 mV
-     - 1.211 mV
-     - 2.282 mV
-     - 0.05225 mV
-     - missed on the schematic
+     - 0.7806 mV
+     - 1.008 mV
+     - 1.616 mV
+     - 0.5018 mV
+     - met on the schematic
      - extracted switch, other blocks schematic
    * - supply_rejection_common_mode
      - at most 2
-     - 5.369 mV
+     - 5.846 mV
      - not run
      - not run
      - not run
@@ -221,7 +221,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - supply_rejection_common_mode_settled
      - at most 2
-     - 1.17 mV
+     - 0.684 mV
      - not run
      - not run
      - not run
@@ -229,7 +229,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_common_mode
      - at most 2
-     - 1.151 mV
+     - 0.7848 mV
      - not run
      - not run
      - not run
@@ -237,7 +237,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_common_mode_settled
      - at most 2
-     - 0.1797 mV
+     - 0.5902 mV
      - not run
      - not run
      - not run
@@ -245,34 +245,34 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - noise_input_common_mode
      - at most 10
-     - 0.0474 mV
-     - 0.04605 mV
-     - 0.1441 mV
-     - 0.03624 mV
+     - 0.05394 mV
+     - 0.133 mV
+     - 2.678 mV
+     - 0.01331 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - noise_output_common_mode
      - at most 10
-     - 0.04828 mV
-     - 0.0455 mV
-     - 0.1443 mV
-     - 0.03606 mV
+     - 0.05396 mV
+     - 0.1329 mV
+     - 2.676 mV
+     - 0.0135 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - stability_input_common_mode
      - at most 10
-     - 0.1291 mV
-     - 0.3118 mV
-     - 0.2532 mV
-     - 0.06737 mV
+     - 0.09938 mV
+     - 0.1984 mV
+     - 2.678 mV
+     - 0.05855 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - stability_output_common_mode
      - at most 10
-     - 0.1286 mV
-     - 0.3113 mV
-     - 0.2527 mV
-     - 0.06737 mV
+     - 0.09888 mV
+     - 0.1984 mV
+     - 2.676 mV
+     - 0.05755 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - input_switch_resistance
@@ -325,84 +325,92 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch
    * - ota_gain_low
      - at least 60
-     - 68.9 dB
-     - 69.5 dB
-     - 66.69 dB
-     - 67.41 dB
-     - met on the schematic
-     - extracted switch, other blocks schematic
-   * - ota_gain_0v675
-     - at least 60
-     - 69.16 dB
-     - 69.96 dB
-     - 67.74 dB
-     - 67.6 dB
-     - met on the schematic
-     - extracted switch, other blocks schematic
-   * - ota_gain_0v775
-     - at least 60
-     - 69.8 dB
-     - 70.91 dB
-     - 69.65 dB
-     - 68.07 dB
-     - met on the schematic
-     - extracted switch, other blocks schematic
-   * - ota_gain_middle
-     - at least 66
-     - 70.03 dB
-     - 71.23 dB
-     - 70.19 dB
-     - 68.25 dB
-     - met on the schematic
-     - extracted switch, other blocks schematic
-   * - ota_gain_1v025
-     - at least 60
-     - 69.8 dB
-     - 70.91 dB
-     - 69.65 dB
-     - 68.07 dB
-     - met on the schematic
-     - extracted switch, other blocks schematic
-   * - ota_gain_high
-     - at least 60
-     - 69.16 dB
-     - 69.96 dB
-     - 67.73 dB
-     - 67.6 dB
-     - met on the schematic
-     - extracted switch, other blocks schematic
-   * - ota_gain_top
-     - at least 60
-     - 68.9 dB
+     - 68.89 dB
      - 69.51 dB
      - 66.67 dB
      - 67.41 dB
      - met on the schematic
-     - extracted switch, other blocks schematic
+     - model
+   * - ota_gain_0v675
+     - at least 60
+     - 69.16 dB
+     - 69.96 dB
+     - 67.76 dB
+     - 67.6 dB
+     - met on the schematic
+     - model
+   * - ota_gain_0v775
+     - at least 60
+     - 69.8 dB
+     - 70.91 dB
+     - 69.66 dB
+     - 68.07 dB
+     - met on the schematic
+     - model
+   * - ota_gain_middle
+     - at least 66
+     - 70.03 dB
+     - 71.23 dB
+     - 70.2 dB
+     - 68.25 dB
+     - met on the schematic
+     - model
+   * - ota_gain_1v025
+     - at least 60
+     - 69.8 dB
+     - 70.91 dB
+     - 69.66 dB
+     - 68.07 dB
+     - met on the schematic
+     - model
+   * - ota_gain_high
+     - at least 60
+     - 69.16 dB
+     - 69.96 dB
+     - 67.75 dB
+     - 67.6 dB
+     - met on the schematic
+     - model
+   * - ota_gain_top
+     - at least 60
+     - 68.89 dB
+     - 69.51 dB
+     - 66.69 dB
+     - 67.41 dB
+     - met on the schematic
+     - model
    * - ota_gain_output_common_mode
      - at most 1
-     - 0.008122 mV
-     - 0.01456 mV
-     - 0.01866 mV
-     - 0.004517 mV
+     - 0.007719 mV
+     - 0.01314 mV
+     - 0.05808 mV
+     - 0.006175 mV
      - met on the schematic
-     - extracted switch, other blocks schematic
+     - model
    * - ota_gain_pin_check
      - at most 0.05
-     - 0.000195 dB
-     - 0.0001778 dB
-     - 0.0002035 dB
-     - 0.000501 dB
+     - 0.0001911 dB
+     - 0.0001599 dB
+     - 0.0001959 dB
+     - 0.0005043 dB
      - met on the schematic
-     - extracted switch, other blocks schematic
+     - model
    * - ota_slew
      - no limit
-     - 18.08 to 96.83 V/us
-     - 19.35 to 99.2 V/us
-     - 17.64 to 95.64 V/us
-     - 20.74 to 88.32 V/us
+     - 96.91 V/us
+     - 99.22 V/us
+     - 95.68 V/us
+     - 88.14 V/us
      - measured on the schematic (stretch)
-     - extracted switch, other blocks schematic
+     - model
+   * - ota_slew_5m
+     - no limit
+     - 18.09 V/us
+     - 19.44 V/us
+     - 17.71 V/us
+     - 20.74 V/us
+     - measured on the schematic (stretch)
+     - model
    * - switch_spread
      - no limit
      - 5.643 to 8.716 %
@@ -421,12 +429,20 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch
    * - model_sfdr
      - at least 66
-     - 98.44 dBc
-     - 88.35 dBc
-     - 95.59 dBc
-     - 104.8 dBc
+     - 98.17 dBc
+     - 93.4 dBc
+     - 94.53 dBc
+     - 101.6 dBc
      - met on the schematic
      - model
+   * - model_blocks_sfdr
+     - at least 66
+     - 98.19 dBc
+     - 95.04 dBc
+     - 95.48 dBc
+     - 101.8 dBc
+     - met on the schematic
+     - extracted switch, other blocks schematic
    * - gap_phi1e_phi1
      - at least 0.2, at most 1.5
      - 0.3879 ns

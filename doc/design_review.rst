@@ -75,8 +75,8 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - C3
      - The amplifier gain bench pinned the output common mode with an ideal source and read mirrored levels, so its top row repeated its bottom row and it never saw the real hold state. No bench printed a slew rate.
      - serious
-     - The ota_gain bench now takes the gain in the real hold state, with the amplifier's own switched-capacitor loop, at seven levels from -0.5 to +0.5 V differential in both modes, and prints the static transfer and a slew rate.
-     - Rows ota_gain_* at every corner in both modes, with ota_gain_output_common_mode and ota_gain_pin_check guarding the bench's operating point (its pin is bounded, so it holds at 1.98 V); ota_slew is reported. The model bench takes its static transfer and slew rate from this bench at each corner, in both modes, and model_agreement compares the model with the transistors; it misses and stands in signoff/pending.
+     - The gain block, benches/ota_gain.sp, takes the gain in the real hold state, with the amplifier's own switched-capacitor loop, at seven levels from -0.5 to +0.5 V differential in both modes, and prints the static transfer and a slew rate. The model bench runs it at each corner in both modes.
+     - Rows ota_gain_* at every corner, the lesser of both modes, with ota_gain_output_common_mode and ota_gain_pin_check guarding the block's operating point (its pin is bounded, so it holds at 1.98 V); ota_slew and ota_slew_5m are reported. The model takes its static transfer and slew rate from the same runs, and model_agreement compares the model with the transistors; it misses and stands in signoff/pending.
    * - C4
      - C5 was smaller than the kit's MIM minimum, so the drawn capacitor would differ, and MN5's isolated p-well junction was missing from the schematic.
      - moderate

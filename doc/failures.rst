@@ -191,19 +191,25 @@ A larger largest step in monitoring mode
    With the largest step at 0.4 ns in monitoring mode (0.1 ns before), single-bench runs at tt moved function_common_mode_5m from 0.73 to 0.29 mV, function_5m from 0.257 to 0.271 mV, settling_common_mode in monitoring mode from 0.70 to 0.13 mV and settle_5m from 0.0021 to 0.0034 mV, and the power bench's common mode from 0.78 to 0.52 mV, though its power held to 0.001 mW. The function, settling and power benches keep 0.1 ns. At 0.05 ns the function bench read 0.45 mV and 0.188 mV, so at the default tolerance these figures are not settled to better than a few tenths of a millivolt with the step. The stability and noise benches, which read only the pinned hold state, held their figures within 0.01 degree and 0.02 uV at every corner with the larger step, and keep it.
 
 Warm-up from the settled charge
-   Every transient bench warmed up for 40 periods from the first operating point, which leaves the sensing capacitors 0.6 to 0.7 V off, so most of each whole-sampler run was the common-mode loop's start-up, which the startup row already shows. For the first nanosecond each bench now ties the control node to the replica's reference and the outputs to the bench's reference (benches/settled_start.spice), and the whole-sampler benches warm up for 16 periods. At tt, in single-bench runs, function read 0.8089 mV against 0.8129 mV after 40 periods from the operating point, settle_20m 0.02386 mV against 0.02386 mV, sfdr 90.27 dBc against 90.1 dBc in the CI run at bbb05ec, and function_common_mode_settled 0.58 mV against 0.67 mV, which is the loop still settling after 40 periods from the operating point. signoff's compatibility mode takes the tie's dc value for the transient's first operating point, so the ties act over the first nanosecond of the transient rather than in that operating point; with 1 ohm ties the sensing capacitors charge in a few picoseconds.
+   Every transient bench warmed up for 40 periods from the first operating point, which leaves the sensing capacitors 0.6 to 0.7 V off, so most of each whole-sampler run was the common-mode loop's start-up, which the startup row already shows. For the first nanosecond each bench now ties the control node to the replica's reference and the outputs to the bench's reference (benches/settled_start.spice), and the whole-sampler benches warm up for 16 periods. At tt, in single-bench runs, function read 0.8089 mV against 0.8129 mV after 40 periods from the operating point, settle_20m 0.02386 mV against 0.02386 mV, sfdr 90.27 dBc against 90.1 dBc in the CI run at bbb05ec (90.03 dBc in the CI run at a25b2ef, with KLU), and function_common_mode_settled 0.58 mV against 0.67 mV, which is the loop still settling after 40 periods from the operating point. signoff's compatibility mode takes the tie's dc value for the transient's first operating point, so the ties act over the first nanosecond of the transient rather than in that operating point; with 1 ohm ties the sensing capacitors charge in a few picoseconds.
 
 Ties closed in every operating point
    The first ties were driven from a PWL source without a dc value, so the pinned operating points of the gain bench also had them closed, and the gains read 22 to 27 dB at tt. The source now has dc 0, which every operating point takes.
 
 Settling warm-up simulated twice
-   The settling bench ran the whole deck twice, once with the normal hold and once with the eight times longer one, and so simulated its warm-up twice. One run now has the warm-up, the recorded samples and then the same samples at the long hold. In steady alternation every sample of one sign is the same, so four recorded samples, two of each sign, now serve where eight did; settle_20m read 0.02386 mV at tt with both.
+   The settling bench ran the whole deck twice, once with the normal hold and once with the eight times longer one, and so simulated its warm-up twice. One run now has the warm-up, the recorded samples and then the same samples at the long hold. In steady alternation every sample of one sign is the same, so four recorded samples, two of each sign, now serve where eight did; settle_20m read 0.02385 mV at tt with four and 0.02386 mV with eight.
 
 Stability read past the run's end
    With both levels in one transient, the second hold state was read at the transient's last instant, and ngspice's measure found it outside the record in monitoring mode. The transient now runs 1 ns past that instant.
 
 Start-up at a 0.2 ns step
    The startup figure is read once a period. With a 0.2 ns largest step (0.1 ns before) it read 1.4559 us at tt and 1.90631 us at ss_cold, against 1.45595 and 1.90633 us, for about 55% of the CPU time.
+
+KLU for the transient benches
+   With `.options klu` the function bench's imaging run at tt gave the same held error and common modes within 0.0001 mV and took 61 s against 67 s. The whole-sampler transient benches, the start-up, hold-step and aperture benches use it; the noise, stability and gain benches, which run .noise or small-signal analyses, keep the default solver, since KLU breaks .noise.
+
+Sign-off run over its budget
+   The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks; ci_cpu_budget stands in signoff/pending.
 
 Sampling network
 ----------------
@@ -248,10 +254,10 @@ Model agreement, third attempt
    The load keeps the previous sample, so each hold starts from the charge of the sample before, which the gain bench's levels, held still, never see. A block run, benches/hold_steps.sp, holds each of five levels still and then alternates its sign, so that the last two samples follow steps of +2L and -2L; their difference from the same level held still is the hold's error after the step. At ss_cold it grows from 24 uV after a 0.1 V step to 91 uV after 0.9 V, a compressive curve whose odd part the spectrum record's tone near Nyquist, stepping by nearly twice the input each sample, meets in full. The model adds it to each held value, interpolated over the step from its previous sample. At ss_cold the model then read 89.1 dBc against the transistors' 82.2 dBc in single-bench runs. In the CI run at bbb05ec the gap is 8.6 dB at tt, 6.2 dB at ss_cold, 0.5 dB at ss_hot and 7.8 dB at ff_cold, against 7.1, 15.8, 2.9 and 17.0 dB before the second and third attempts; the model's third harmonic stays 6 to 9 dB under the transistors' at the three corners that miss. An ideal switch that froze the spectrum bench's input through each hold left the transistors at 82.2 dBc, so the input's movement past the open switch is not what remains. The transistors' own figure is not settled either: at ss_hot, reltol 1e-5 reads 96.1 dBc where the bench's 1e-4 reads 93.1 dBc. model_agreement stays in signoff/pending with these three attempts.
 
 Block runs without signoff's compatibility mode
-   The model bench wrote its own .spiceinit for its block runs without signoff's `set ngbehavior=hsa`, so its gain block read 71.04 dB at 0 V at tt where the ota_gain bench read 70.03 dB, and 210.5 against 230.8 uV of held error at -0.5 V. The block runs now use the same mode, and the model's SFDR at tt moved from 98.62 to 97.49 dBc in single-bench runs.
+   The model bench wrote its own .spiceinit for its block runs without signoff's `set ngbehavior=hsa`, so its gain block read 71.04 dB at 0 V at tt where the ota_gain bench read 70.03 dB, and 210.5 against 230.8 uV of held error at -0.5 V. The block runs now use the same mode, and the model's SFDR at tt moved from 98.62 to 97.49 dBc in single-bench runs. At ss_cold the hold's error after a 0.9 V step grew from 91 to 151 uV with it (the block's eight periods a level gave 91.1 uV without the mode, as fourteen had), and in the CI run at a25b2ef model_agreement reads 10.0 dB there against 6.2 dB at bbb05ec, 8.1 against 8.6 dB at tt, 0.1 against 0.5 dB at ss_hot and 6.9 against 7.8 dB at ff_cold.
 
 Blocks simulated longer than the model reads
-   The model's gain, stability and noise blocks warmed up for 40 periods from the first operating point, the gain block held each of its seven levels for ten periods, the stability block ran a separate transient for each level, and the hold-step block held 14 periods a level. They now start from the settled common-mode charge with a 6-period warm-up, hold three periods a level, step both stability levels within one transient, and hold eight periods a level (two still at each sign, then four alternating). In single-bench runs at tt the gains moved by at most 0.001 dB, the stability margins by at most 0.014 degree and the noise by under 0.01 uV. The clock delay and the flip's hold-start share now come from the hold-step block's alternating samples, which the bench without the transistor record also has: 1.5755 ns and 0.0042 at tt, against 1.5757 ns and 0.0041 from the spectrum record. With these changes and before the compatibility mode above, the model's SFDR at tt moved from 98.44 to 98.62 dBc and its largest step error from 14.5 to 12.5 uV.
+   The model's gain, stability and noise blocks warmed up for 40 periods from the first operating point, the gain block held each of its seven levels for ten periods, the stability block ran a separate transient for each level, and the hold-step block held 14 periods a level. They now start from the settled common-mode charge with a warm-up of 6 periods (10 for the stability and noise blocks), hold three periods a level, step both stability levels within one transient, and hold eight periods a level (two still at each sign, then four alternating). With 6 periods the stability and noise benches' pinned common mode at ss_hot lay 5.97 mV from the transient's, where the ties leave the sensing capacitors about 25 mV from their settled charge; with 10 it lies 2.68 mV away in the CI run at a25b2ef, against 0.31 mV after 40 periods from the operating point, and the noise there reads 144.1 uV as before. In single-bench runs at tt the gains moved by at most 0.001 dB, the stability margins by at most 0.014 degree and the noise by under 0.01 uV. The clock delay and the flip's hold-start share now come from the hold-step block's alternating samples, which the bench without the transistor record also has: 1.5755 ns and 0.0042 at tt, against 1.5757 ns and 0.0041 from the spectrum record. With these changes and before the compatibility mode above, the model's SFDR at tt moved from 98.44 to 98.62 dBc and its largest step error from 14.5 to 12.5 uV.
 
 Amplifier fault on the whole model bench
    The planted amplifier fault reran the whole model bench at four corners, its transistor spectrum record included. The model now also runs as a bench of its own, model_blocks, from the imaging mode's blocks without the record and without the aperture ramps, and the fault is aimed at its row, model_blocks_sfdr. A first short bench took the hold path alone, with the sample at the clock edge and no step memory or hold-start share; under the fault it read 62.2, 48.5 and 53.9 dBc at tt, ss_cold and ss_hot but 69.5 dBc at ff_cold, over the row's 66 dBc, because at 1.98 V the fault's bend of the transfer is small and what it does to the hold after a step from the previous sample is the larger part. The hold-step block is therefore in the short bench.
