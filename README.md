@@ -185,7 +185,7 @@ Three runs are too long for CI. Each is a make target that writes its record int
 
 | Target | Run | Record |
 |---|---|---|
-| `make crossings` | each block's shortest bench, and the function bench, at the crossings of the specification's ranges (sweeps/crossings.toml) | doc/crossings.rst |
+| `make crossings` | each block's shortest bench (for the amplifier, the model bench, which runs its gain block), and the function bench, at the crossings of the specification's ranges (sweeps/crossings.toml) | doc/crossings.rst |
 | `make mismatch` | the spectrum and settling benches on 16 fixed-seed mismatch samples at tt (sweeps/mismatch.toml) | doc/mismatch.rst |
 | `make warmup` | the spectrum bench at each corner with its warm-up of 16 periods and with 32 (`--at warmup=32`), three runs at a time; the SFDR must agree within 0.5 dB | doc/warmup.rst |
 
