@@ -26,7 +26,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - The first operating point leaves the common-mode feedback capacitors far from their settled charge, and a few warm-up periods leave tens of millivolts.
      - serious
      - For the first nanosecond of each transient bench, ties hold the amplifier's control node at its replica reference and the outputs at the bench's reference, so the sensing capacitors start from the refresh's final voltage (benches/settled_start.spice). The whole-sampler benches then warm up for 16 periods before their record, and the hold-state benches for 6. The loop's own convergence from an arbitrary charge is the startup row's.
-     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the end of every recorded hold within 2 mV of the bench's reference, and the rows ending in _settled compare it with the end of a hold eight times longer; those that miss stand in signoff/pending. Row startup holds the loop's convergence from a supply ramp. `make warmup` (doc/warmup.rst) compares the spectrum bench's SFDR with its warm-up doubled; its record is from the 40-period warm-up and has not been rerun.
+     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the end of every recorded hold within 2 mV of the bench's reference, and the rows ending in _settled compare it with the end of a hold eight times longer; those that miss stand in signoff/pending. Row startup holds the loop's convergence from a supply ramp. `make warmup` (doc/warmup.rst) compares the spectrum bench's SFDR with its warm-up doubled: at 16 and 32 periods it agrees within 0.5 dB at tt, ss_cold and ss_hot and misses by 0.57 dB at ff_cold, where reltol 1e-4 does not fix the third harmonic near -94 dBc to that; the miss is listed in signoff/pending.
    * - R4
      - The boosted gate reaches about 2.9 V at ff_cold, so a thin-oxide device tied to it and gated by a grounded phase, or a boosted pMOS with its well on vdd, is overstressed or clamps the boost.
      - serious
