@@ -62,15 +62,12 @@ proc settling {} {
     }
     set long [lrange $samples end-[expr {$count - 1}] end]
     set normal [lrange $samples end-[expr {2 * $count - 1}] end-$count]
-    foreach sample $long hold [lrange $holds end-[expr {$count - 1}] end] {
-        if {$hold <= 4.0 * $shortest} {
-            error "post: the long holds are not the last samples of the record"
+    set index 0
+    foreach hold [lrange $holds end-[expr {2 * $count - 1}] end] {
+        if {($hold > 4.0 * $shortest) != ($index >= $count)} {
+            error "post: the record's last samples are not its normal holds followed by as many long ones"
         }
-    }
-    foreach hold [lrange $holds end-[expr {2 * $count - 1}] end-$count] {
-        if {$hold > 4.0 * $shortest} {
-            error "post: the samples before the long holds are not normal ones"
-        }
+        incr index
     }
     foreach first $normal second $long {
         if {[dict get $first held] * [dict get $second held] <= 0} {
