@@ -37,7 +37,8 @@ binn innsource 0 v = 0.9 - v(difference)/2
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
 * the default solver.
 .options klu
-.tran 0.1n {first+(3*levels+0.5)*period}
+* A 0.25 ns largest step gives the delays of 0.1 ns within 0.5 ps at tt.
+.tran 0.25n {first+(3*levels+0.5)*period}
 .control
 set wr_singlescale
 set wr_vecnames

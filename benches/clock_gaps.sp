@@ -15,7 +15,8 @@ cphi2e phi2e 0 40f
 cphi2eb phi2eb 0 10f
 .save v(vdd) v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(phi2e) v(phi2eb)
 .control
-tran 5p 160n 0 5p
+* the second period's edges, which the third repeats within 0.1 ps at ss_hot
+tran 5p 110n 0 5p
 let supply = v(vdd)[0]
 let half = supply/2
 let low = supply*0.1
@@ -23,41 +24,41 @@ let high = supply*0.9
 set half = $&half
 set low = $&low
 set high = $&high
-* clk falls at 125 ns: phase 1 opens, phase 2 closes
-meas tran t1ef when v(phi1e)=$half fall=1 td=120n
-meas tran t1ebr when v(phi1eb)=$half rise=1 td=120n
-meas tran t1f when v(phi1)=$half fall=1 td=120n
-meas tran t1br when v(phi1b)=$half rise=1 td=120n
-meas tran t2r when v(phi2)=$half rise=1 td=120n
-meas tran t2bf when v(phi2b)=$half fall=1 td=120n
-meas tran t2er when v(phi2e)=$half rise=1 td=120n
-meas tran t2ebf when v(phi2eb)=$half fall=1 td=120n
-* clk rises at 150 ns: phase 2 opens, phase 1 closes
-meas tran t2ef when v(phi2e)=$half fall=1 td=145n
-meas tran t2ebr when v(phi2eb)=$half rise=1 td=145n
-meas tran t2f when v(phi2)=$half fall=1 td=145n
-meas tran t2br when v(phi2b)=$half rise=1 td=145n
-meas tran t1r when v(phi1)=$half rise=1 td=145n
-meas tran t1bf when v(phi1b)=$half fall=1 td=145n
-meas tran t1er when v(phi1e)=$half rise=1 td=145n
-meas tran t1ebf when v(phi1eb)=$half fall=1 td=145n
+* clk falls at 75 ns: phase 1 opens, phase 2 closes
+meas tran t1ef when v(phi1e)=$half fall=1 td=70n
+meas tran t1ebr when v(phi1eb)=$half rise=1 td=70n
+meas tran t1f when v(phi1)=$half fall=1 td=70n
+meas tran t1br when v(phi1b)=$half rise=1 td=70n
+meas tran t2r when v(phi2)=$half rise=1 td=70n
+meas tran t2bf when v(phi2b)=$half fall=1 td=70n
+meas tran t2er when v(phi2e)=$half rise=1 td=70n
+meas tran t2ebf when v(phi2eb)=$half fall=1 td=70n
+* clk rises at 100 ns: phase 2 opens, phase 1 closes
+meas tran t2ef when v(phi2e)=$half fall=1 td=95n
+meas tran t2ebr when v(phi2eb)=$half rise=1 td=95n
+meas tran t2f when v(phi2)=$half fall=1 td=95n
+meas tran t2br when v(phi2b)=$half rise=1 td=95n
+meas tran t1r when v(phi1)=$half rise=1 td=95n
+meas tran t1bf when v(phi1b)=$half fall=1 td=95n
+meas tran t1er when v(phi1e)=$half rise=1 td=95n
+meas tran t1ebf when v(phi1eb)=$half fall=1 td=95n
 * edges, 10 to 90 percent
-meas tran r1 trig v(phi1) val=$low rise=1 td=145n targ v(phi1) val=$high rise=1 td=145n
-meas tran f1 trig v(phi1) val=$high fall=1 td=120n targ v(phi1) val=$low fall=1 td=120n
-meas tran r1b trig v(phi1b) val=$low rise=1 td=120n targ v(phi1b) val=$high rise=1 td=120n
-meas tran f1b trig v(phi1b) val=$high fall=1 td=145n targ v(phi1b) val=$low fall=1 td=145n
-meas tran r1e trig v(phi1e) val=$low rise=1 td=145n targ v(phi1e) val=$high rise=1 td=145n
-meas tran f1e trig v(phi1e) val=$high fall=1 td=120n targ v(phi1e) val=$low fall=1 td=120n
-meas tran r1eb trig v(phi1eb) val=$low rise=1 td=120n targ v(phi1eb) val=$high rise=1 td=120n
-meas tran f1eb trig v(phi1eb) val=$high fall=1 td=145n targ v(phi1eb) val=$low fall=1 td=145n
-meas tran r2 trig v(phi2) val=$low rise=1 td=120n targ v(phi2) val=$high rise=1 td=120n
-meas tran f2 trig v(phi2) val=$high fall=1 td=145n targ v(phi2) val=$low fall=1 td=145n
-meas tran r2b trig v(phi2b) val=$low rise=1 td=145n targ v(phi2b) val=$high rise=1 td=145n
-meas tran f2b trig v(phi2b) val=$high fall=1 td=120n targ v(phi2b) val=$low fall=1 td=120n
-meas tran r2e trig v(phi2e) val=$low rise=1 td=120n targ v(phi2e) val=$high rise=1 td=120n
-meas tran f2e trig v(phi2e) val=$high fall=1 td=145n targ v(phi2e) val=$low fall=1 td=145n
-meas tran r2eb trig v(phi2eb) val=$low rise=1 td=145n targ v(phi2eb) val=$high rise=1 td=145n
-meas tran f2eb trig v(phi2eb) val=$high fall=1 td=120n targ v(phi2eb) val=$low fall=1 td=120n
+meas tran r1 trig v(phi1) val=$low rise=1 td=95n targ v(phi1) val=$high rise=1 td=95n
+meas tran f1 trig v(phi1) val=$high fall=1 td=70n targ v(phi1) val=$low fall=1 td=70n
+meas tran r1b trig v(phi1b) val=$low rise=1 td=70n targ v(phi1b) val=$high rise=1 td=70n
+meas tran f1b trig v(phi1b) val=$high fall=1 td=95n targ v(phi1b) val=$low fall=1 td=95n
+meas tran r1e trig v(phi1e) val=$low rise=1 td=95n targ v(phi1e) val=$high rise=1 td=95n
+meas tran f1e trig v(phi1e) val=$high fall=1 td=70n targ v(phi1e) val=$low fall=1 td=70n
+meas tran r1eb trig v(phi1eb) val=$low rise=1 td=70n targ v(phi1eb) val=$high rise=1 td=70n
+meas tran f1eb trig v(phi1eb) val=$high fall=1 td=95n targ v(phi1eb) val=$low fall=1 td=95n
+meas tran r2 trig v(phi2) val=$low rise=1 td=70n targ v(phi2) val=$high rise=1 td=70n
+meas tran f2 trig v(phi2) val=$high fall=1 td=95n targ v(phi2) val=$low fall=1 td=95n
+meas tran r2b trig v(phi2b) val=$low rise=1 td=95n targ v(phi2b) val=$high rise=1 td=95n
+meas tran f2b trig v(phi2b) val=$high fall=1 td=70n targ v(phi2b) val=$low fall=1 td=70n
+meas tran r2e trig v(phi2e) val=$low rise=1 td=70n targ v(phi2e) val=$high rise=1 td=70n
+meas tran f2e trig v(phi2e) val=$high fall=1 td=95n targ v(phi2e) val=$low fall=1 td=95n
+meas tran r2eb trig v(phi2eb) val=$low rise=1 td=95n targ v(phi2eb) val=$high rise=1 td=95n
+meas tran f2eb trig v(phi2eb) val=$high fall=1 td=70n targ v(phi2eb) val=$low fall=1 td=70n
 * a transmission gate is open until both of its gates have crossed
 let pick = vector(2)
 let pick[0] = t1ef

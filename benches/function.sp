@@ -1,5 +1,6 @@
 held output against the sampled input
 .param monitor=0
+.param largest_step={0.2n*(1+monitor)}
 .param period={50n*(1+3*monitor)}
 .param tone={0.9375meg/(1+3*monitor)}
 .param warmup=16
@@ -18,9 +19,10 @@ vinp inpsource 0 sin(0.9 0.225 {tone})
 vinn innsource 0 sin(0.9 -0.225 {tone})
 
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
-* the default solver.
-.options klu
-.tran 0.1n {5n+(warmup+records+4.5)*period+2n}
+* the default solver. At the default tolerance the held error and the common mode moved by tenths
+* of a millivolt with the time step; at 1e-4 steps of 0.1 to 0.4 ns agree within 2 uV.
+.options klu reltol=1e-4
+.tran {largest_step} {5n+(warmup+records+4.5)*period+2n}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -30,7 +30,8 @@ binn innsource 0 v = 0.9 - v(difference)/2
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
 * the default solver.
 .options klu
-.tran 0.1n {first+(8*levels+0.5)*period}
+* A 0.2 ns largest step gives the errors of 0.1 ns within 0.3 uV at ss_cold.
+.tran 0.2n {first+(8*levels+0.5)*period}
 .control
 set wr_singlescale
 set wr_vecnames

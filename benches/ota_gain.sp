@@ -63,7 +63,9 @@ spincontrol pinswitchcontrol xdut.xota.cmc pinned 0 pin
 vpinned pinned 0 0
 .model pin sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-.tran {period/500} {start+6*step+period/4}
+* A largest step of a hundredth of a period gives the gains of a five times smaller one within
+* 0.001 dB and the slew within 1%.
+.tran {period/100} {start+6*step+period/4}
 .control
 set names = ( "0v65" "0v675" "0v775" "0v9" "1v025" "1v125" "1v15" )
 save outp outn drivep driven xdut.xp xdut.xn xdut.sp xdut.sn xdut.xota.cmc average level timestart

@@ -1,5 +1,6 @@
 hold settling against an eight times longer hold
 .param monitor=0
+.param largest_step={0.2n*(1+monitor)}
 .param track={25n*(1+3*monitor)}
 .param normal={2*track}
 .param long={9*track}
@@ -27,9 +28,10 @@ vinnnormal innsource innlong pulse(1.15 0.65 {5n+1.5*track} 1n 1n {normal-1n} {2
 vinnlong innlong 0 pulse(0 -0.5 {long_start+5*track} 1n 1n {long-1n} {2*long})
 
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
-* the default solver.
-.options klu
-.tran 0.1n {long_start+records*long+5n}
+* the default solver. At the default tolerance the held error and the common mode moved by tenths
+* of a millivolt with the time step; at 1e-4 steps of 0.1 to 0.4 ns agree within 7 uV.
+.options klu reltol=1e-4
+.tran {largest_step} {long_start+records*long+5n}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,13 @@
 spectrum of a coherent 64-sample record near Nyquist
 .param monitor=0
+.param largest_step=0.2n
 .param period=50n
 .param tone={31/(64*period)}
 .param warmup=16
 .param records=64
 * At the default tolerance the record's floor at ss_cold lay at -75 to -85 dBc, in spurs that
-* moved with the order of the elements; 1e-4 puts it near -97 dBc.
+* moved with the order of the elements; 1e-4 puts it near -97 dBc. A largest step of 0.2 ns in
+* place of 0.1 ns moved the SFDR by 0.1 dB at tt and 0.7 dB at ss_cold, within that floor.
 .options reltol=1e-4
 
 .include fixture.spice
@@ -23,7 +25,7 @@ vinn innsource 0 sin(0.9 -0.225 {tone})
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
 * the default solver.
 .options klu
-.tran 0.1n {5n+(warmup+records+4.5)*period+2n}
+.tran {largest_step} {5n+(warmup+records+4.5)*period+2n}
 .control
 set wr_singlescale
 set wr_vecnames

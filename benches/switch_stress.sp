@@ -17,7 +17,9 @@ cloadn sn 0 1.5p
 save v(vdd) v(phi1) v(phi1b) v(inp) v(inn) v(sp) v(sn)
 + v(xdut.xleft.g) v(xdut.xleft.t) v(xdut.xleft.b) v(xdut.xleft.p) v(xdut.xleft.d) v(xdut.xleft.kick) v(xdut.xleft.late)
 + v(xdut.xright.g) v(xdut.xright.t) v(xdut.xright.b) v(xdut.xright.p) v(xdut.xright.d) v(xdut.xright.kick) v(xdut.xright.late)
-tran 0.02n 3u
+* The input's cycle is twenty clock periods, so one cycle after 200 ns of start meets every
+* clock phase that a longer run meets.
+tran 0.02n 1.2u
 define mx(x, y) (x + y + abs(x - y))/2
 * gate to body counts only in accumulation (pol 1 nmos, -1 pmos), since an inverted channel carries the rest
 define st(d, g, s, b, pol) vecmax(mx(mx(mx(abs(d - s), abs(g - d)), mx(abs(g - s), abs(d - b))), mx(abs(s - b), pol*(b - g))))

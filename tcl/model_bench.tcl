@@ -237,8 +237,9 @@ proc bench::clock_delay {samples period} {
     }]
 }
 
-# hold: the amplifier in the hold state with its own common-mode loop
-proc bench::hold_parameters {mode suffix} {
+# hold: the amplifier in the hold state with its own common-mode loop; a bench whose records
+# run without noise has no noise block
+proc bench::hold_parameters {mode suffix noisy} {
     variable levels
     variable level_names
     variable amplifier_figures
@@ -256,7 +257,7 @@ proc bench::hold_parameters {mode suffix} {
     return [dict create $mode.transfer_input_v $levels $mode.transfer_held_v $held \
         $mode.bandwidth_hz [expr {$crossover / $feedback}] $mode.feedback $feedback \
         $mode.slew_v_per_s [expr {1e6 * [deck::figure $gain slew_vus ota_gain]}] \
-        $mode.noise_v [expr {1e-6 * [deck::figure [finish noise$suffix] input_uv noise]}]]
+        $mode.noise_v [expr {$noisy ? 1e-6 * [deck::figure [finish noise$suffix] input_uv noise] : 0.0}]]
 }
 
 proc bench::amplifier_rows {} {
@@ -298,7 +299,8 @@ proc bench::alternating_samples {table} {
 # The bench model takes every block run in both modes and compares the model with the
 # transistors on the spectrum bench's record. The bench model_blocks takes the imaging mode's
 # blocks but the aperture ramps, which move the sampling instant by under a picosecond over the
-# levels, so that a fault in the amplifier shows in a short bench without the transistor record.
+# levels, and the noise, which its record leaves out, so that a fault in the amplifier shows in
+# a short bench without the transistor record.
 proc bench::main {which} {
     variable source_resistance
     variable aperture_levels
@@ -323,7 +325,9 @@ proc bench::main {which} {
         set monitor [expr {$mode eq "imaging" ? 0 : 1}]
         start ota_gain$suffix ota_gain.sp [list monitor $monitor]
         start stability$suffix stability.sp [list monitor $monitor]
-        start noise$suffix noise.sp [list monitor $monitor]
+        if {$whole} {
+            start noise$suffix noise.sp [list monitor $monitor]
+        }
     }
     start switch_resistance switch_resistance.sp
     start track_capacitance track_capacitance.sp
@@ -355,7 +359,7 @@ proc bench::main {which} {
     set gaps [finish clock_gaps]
     foreach mode $modes {
         set suffix [expr {$mode eq "imaging" ? "" : "_monitoring"}]
-        set parameters [dict merge $parameters [hold_parameters $mode $suffix]]
+        set parameters [dict merge $parameters [hold_parameters $mode $suffix $whole]]
         dict set parameters $mode.early_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1e_phi1_ns clock_gaps]}]
         dict set parameters $mode.nonoverlap_gap_s [expr {1e-9 * [deck::figure $gaps gap_phi1_phi2_ns clock_gaps]}]
     }
@@ -402,7 +406,9 @@ proc bench::main {which} {
         say ${mode}_bandwidth_mhz [expr {1e-6 * [dict get $parameters $mode.bandwidth_hz]}]
         say ${mode}_feedback [dict get $parameters $mode.feedback]
         say ${mode}_slew_vus [expr {1e-6 * [dict get $parameters $mode.slew_v_per_s]}]
-        say ${mode}_noise_uv [expr {1e6 * [dict get $parameters $mode.noise_v]}]
+        if {$whole} {
+            say ${mode}_noise_uv [expr {1e6 * [dict get $parameters $mode.noise_v]}]
+        }
     }
     if {!$whole} {
         puts "figure: the model without the aperture ramps on the spectrum bench's 64-sample record"
