@@ -70,7 +70,7 @@ The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (1.6
 Results
 -------
 
-The figures and plots of this datasheet come from the sign-off run of `.ci/run` on a clean clone of commit a25b2ef.
+The figures and plots of this datasheet come from the sign-off run of `.ci/run` on a clean clone of commit a7490c3.
 
 .. include:: datasheet_rows.rst
 
@@ -91,7 +91,7 @@ The held differential output against the sampled input at tt, 20 MS/s, from the 
 
 .. image:: spectrum_worst.png
 
-The spectrum of the spectrum bench's 64-sample record at tt and at the corner of lowest SFDR. The bench runs at reltol 1e-4, where the third harmonic is the largest spur at every corner; near -95 dBc it still moves by about 1 dB with the record's start, and reltol 1e-5 reads up to 3 dB lower there (doc/warmup.rst and doc/failures.rst).
+The spectrum of the spectrum bench's 64-sample record at tt and at the corner of lowest SFDR. The bench runs at reltol 1e-4 with a 0.2 ns largest step, where the third harmonic is the largest spur at tt, ss_cold and ff_cold. At ss_hot the largest spurs, near -99 dBc, are the record's numerical floor; near -95 dBc a spur still moves by about 1 dB with the record's start and by several dB with the time step, and reltol 1e-5 reads up to 3 dB lower there (doc/warmup.rst and doc/failures.rst).
 
 .. image:: settling.png
 
@@ -110,7 +110,7 @@ Model
 
 model/sampler_model.sv is a real-number SystemVerilog model of the sampler for Icarus Verilog 13, with the transistor top's ports (real values on the analog ones). While tracking, each side charges its sampling capacitance through the switch resistance at the present input, interpolated from a table over 0.55 to 1.25 V. The sample is taken at phi1e falling plus the aperture delay of zero input, and moved along the input's slope to the aperture at its own level, a least-squares cubic through a table of levels. In hold the final value is a least-squares cubic through the amplifier's held output at seven differential levels from -0.5 to +0.5 V, reached by slewing from the hold-start value and then settling with a time constant of 1/(2 pi f_u beta) over the hold time. The load keeps the previous sample, and the hold's error after the step from it, at the hold's own length, is added from a table over the step. Each hold-side parameter has a value for each mode, chosen by the monitor pin, and a seeded Gaussian noise term can be added to each held sample. model/sampler_bench.sv drives it with a coherent sine and writes the held samples.
 
-Two command benches of tcl/model_bench.tcl run the model at the corner being judged. The bench model takes the block runs of both modes and compares the model with the transistors on the spectrum bench's record, and the bench model_blocks runs the imaging mode's block decks but the aperture ramps and the model alone, without the transistor record, with the sample taken at the clock delay. Each runs its block decks in their own folders through signoff's header and the cells' netlists (the extracted switch pair included) and signoff's compatibility mode, longest first and at most two at once. The hold-state blocks start from the settled common-mode charge and warm up for 6 to 10 periods:
+Two command benches of tcl/model_bench.tcl run the model at the corner being judged. The bench model takes the block runs of both modes and compares the model with the transistors on the spectrum bench's record, and the bench model_blocks runs the imaging mode's block decks but the aperture ramps and the noise, and the model alone, without the transistor record, with the sample taken at the clock delay. Each runs its block decks in their own folders through signoff's header and the cells' netlists (the extracted switch pair included) and signoff's compatibility mode, longest first and at most two at once. The hold-state blocks start from the settled common-mode charge and warm up for 6 to 10 periods:
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Two command benches of tcl/model_bench.tcl run the model at the corner being jud
      - model in both modes, model_blocks in imaging mode
    * - benches/noise.sp
      - input-referred noise
-     - model in both modes, model_blocks in imaging mode
+     - model in both modes; model_blocks, whose record runs without noise, has none
    * - benches/switch_resistance.sp
      - switch resistance at fifteen inputs from 0.55 to 1.25 V, with the benches' 50 ohm source added
      - model, model_blocks

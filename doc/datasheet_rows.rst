@@ -1,4 +1,4 @@
-The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit a25b2ef. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
+The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit a7490c3. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - Source
    * - function_tt
      - at most 5
-     - 0.8089 mV
+     - 0.7375 mV
      - not run
      - not run
      - not run
@@ -21,39 +21,39 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - function
      - at most 5
-     - 0.8089 mV
-     - 1.884 mV
-     - 1.601 mV
-     - 0.6018 mV
+     - 0.7375 mV
+     - 1.91 mV
+     - 1.574 mV
+     - 0.4814 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settle_20m
      - at most 0.5
-     - 0.02385 mV
-     - 0.2376 mV
-     - 0.1589 mV
-     - 0.004729 mV
+     - 0.02795 mV
+     - 0.2318 mV
+     - 0.1535 mV
+     - 0.0008765 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settle_5m
      - at most 0.5
-     - 0.002129 mV
-     - 0.009151 mV
-     - 0.01012 mV
-     - 0.0006904 mV
+     - 0.00176 mV
+     - 0.00892 mV
+     - 0.008741 mV
+     - 0.004533 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - sfdr
      - at least 66
-     - 90.03 dBc
-     - 83.39 dBc
-     - 94.61 dBc
-     - 94.71 dBc
+     - 89.91 dBc
+     - 82.67 dBc
+     - 98.63 dBc
+     - 93.8 dBc
      - met on the schematic
      - extracted switch, other blocks schematic
    * - psrr
      - at least 50
-     - 60.22 dB
+     - 70.26 dB
      - not run
      - not run
      - not run
@@ -69,7 +69,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_20m
      - at most 2.5
-     - 1.329 mW
+     - 1.327 mW
      - not run
      - not run
      - not run
@@ -77,7 +77,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_5m
      - at most 0.8
-     - 0.3435 mW
+     - 0.343 mW
      - not run
      - not run
      - not run
@@ -109,15 +109,15 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - model_agreement
      - at most 3
-     - 8.145 dB
-     - 10.01 dB
-     - 0.07953 dB
-     - 6.911 dB
+     - 7.359 dB
+     - 8.897 dB
+     - 3.381 dB
+     - 10.22 dB
      - missed on the schematic
      - model
    * - offset
      - no limit
-     - 1.81 mV
+     - 1.822 mV
      - not run
      - not run
      - not run
@@ -125,95 +125,95 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - sfdr_model_1024
      - at least 72
-     - 98.11 dBc
-     - 94.41 dBc
-     - 94.78 dBc
-     - 101.7 dBc
+     - 97.14 dBc
+     - 91.31 dBc
+     - 95.45 dBc
+     - 103.8 dBc
      - met on the schematic (stretch)
      - model
    * - settle_20m_stretch
      - at most 0.25
-     - 0.02385 mV
-     - 0.2376 mV
-     - 0.1589 mV
-     - 0.004729 mV
+     - 0.02795 mV
+     - 0.2318 mV
+     - 0.1535 mV
+     - 0.0008765 mV
      - met on the schematic (stretch)
      - extracted switch, other blocks schematic
    * - function_5m
      - at most 5
-     - 0.257 mV
-     - 0.4729 mV
-     - 0.4071 mV
-     - 0.2552 mV
+     - 0.1934 mV
+     - 0.4827 mV
+     - 0.3962 mV
+     - 0.1154 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode
      - at most 2
-     - 0.4828 mV
-     - 1.153 mV
-     - 4.205 mV
-     - 0.8881 mV
+     - 1.375 mV
+     - 1.371 mV
+     - 4.422 mV
+     - 1.226 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled
      - at most 2
-     - 0.5769 mV
-     - 0.6306 mV
-     - 1.268 mV
-     - 0.3979 mV
+     - 0.6034 mV
+     - 0.6636 mV
+     - 1.255 mV
+     - 0.4141 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_5m
      - at most 2
-     - 0.7345 mV
-     - 0.2197 mV
-     - 0.6146 mV
-     - 0.8806 mV
+     - 0.4339 mV
+     - 0.3458 mV
+     - 1.044 mV
+     - 0.07272 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled_5m
      - at most 2
-     - 0.0306 mV
-     - 0.06258 mV
-     - 0.05404 mV
-     - 0.01733 mV
+     - 0.02857 mV
+     - 0.06154 mV
+     - 0.05342 mV
+     - 0.01414 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settling_common_mode
      - at most 2
-     - 1.348 mV
-     - 5.526 mV
-     - 8.7 mV
-     - 0.7955 mV
+     - 2.343 mV
+     - 5.762 mV
+     - 8.864 mV
+     - 1.227 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - settling_common_mode_settled
      - at most 2
-     - 1.957 mV
-     - 4.865 mV
-     - 6.539 mV
-     - 0.8799 mV
+     - 1.985 mV
+     - 4.892 mV
+     - 6.547 mV
+     - 0.9131 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - spectrum_common_mode
      - at most 2
-     - 2.092 mV
-     - 4.093 mV
-     - 4.847 mV
+     - 2.088 mV
+     - 4.097 mV
+     - 4.85 mV
      - 1.36 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - spectrum_common_mode_settled
      - at most 2
-     - 0.7806 mV
-     - 1.008 mV
-     - 1.616 mV
-     - 0.5018 mV
+     - 0.7791 mV
+     - 1.006 mV
+     - 1.615 mV
+     - 0.4995 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - supply_rejection_common_mode
      - at most 2
-     - 5.846 mV
+     - 5.912 mV
      - not run
      - not run
      - not run
@@ -221,7 +221,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - supply_rejection_common_mode_settled
      - at most 2
-     - 0.684 mV
+     - 0.6752 mV
      - not run
      - not run
      - not run
@@ -229,7 +229,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_common_mode
      - at most 2
-     - 0.7848 mV
+     - 1.422 mV
      - not run
      - not run
      - not run
@@ -237,7 +237,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_common_mode_settled
      - at most 2
-     - 0.5902 mV
+     - 0.614 mV
      - not run
      - not run
      - not run
@@ -381,41 +381,41 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - model
    * - ota_gain_output_common_mode
      - at most 1
-     - 0.007719 mV
-     - 0.01314 mV
-     - 0.05808 mV
-     - 0.006175 mV
+     - 0.00779 mV
+     - 0.01353 mV
+     - 0.05854 mV
+     - 0.006161 mV
      - met on the schematic
      - model
    * - ota_gain_pin_check
      - at most 0.05
-     - 0.0001911 dB
-     - 0.0001599 dB
-     - 0.0001959 dB
-     - 0.0005043 dB
+     - 0.0002066 dB
+     - 0.0001652 dB
+     - 0.0002145 dB
+     - 0.0005018 dB
      - met on the schematic
      - model
    * - ota_slew
      - no limit
-     - 96.91 V/us
-     - 99.22 V/us
-     - 95.68 V/us
-     - 88.14 V/us
+     - 97.52 V/us
+     - 99.47 V/us
+     - 95.99 V/us
+     - 88.64 V/us
      - measured on the schematic (stretch)
      - model
    * - ota_slew_5m
      - no limit
-     - 18.09 V/us
-     - 19.44 V/us
-     - 17.71 V/us
-     - 20.74 V/us
+     - 18.1 V/us
+     - 19.76 V/us
+     - 17.89 V/us
+     - 20.68 V/us
      - measured on the schematic (stretch)
      - model
    * - switch_spread
      - no limit
-     - 5.643 to 8.716 %
-     - 5.594 to 9.05 %
-     - 6.019 to 9.168 %
+     - 5.643 to 8.717 %
+     - 5.594 to 9.054 %
+     - 6.019 to 9.171 %
      - 5.336 to 8.146 %
      - measured (stretch)
      - extracted switch
@@ -423,29 +423,29 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - no limit
      - 4.801 to 6.985 %
      - 4.859 to 7.385 %
-     - 5.197 to 7.487 %
+     - 5.197 to 7.489 %
      - 4.461 to 6.377 %
      - measured (stretch)
      - extracted switch
    * - model_sfdr
      - at least 66
-     - 98.17 dBc
-     - 93.4 dBc
-     - 94.53 dBc
-     - 101.6 dBc
+     - 97.27 dBc
+     - 91.56 dBc
+     - 95.25 dBc
+     - 104 dBc
      - met on the schematic
      - model
    * - model_blocks_sfdr
      - at least 66
-     - 98.19 dBc
-     - 95.04 dBc
-     - 95.48 dBc
-     - 101.8 dBc
+     - 97.26 dBc
+     - 94.98 dBc
+     - 95.54 dBc
+     - 104.7 dBc
      - met on the schematic
      - extracted switch, other blocks schematic
    * - gap_phi1e_phi1
      - at least 0.2, at most 1.5
-     - 0.3879 ns
+     - 0.3878 ns
      - 0.585 ns
      - 0.5655 ns
      - 0.2859 ns

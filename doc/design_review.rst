@@ -26,7 +26,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - The first operating point leaves the common-mode feedback capacitors far from their settled charge, and a few warm-up periods leave tens of millivolts.
      - serious
      - For the first nanosecond of each transient bench, ties hold the amplifier's control node at its replica reference and the outputs at the bench's reference, so the sensing capacitors start from the refresh's final voltage (benches/settled_start.spice). The whole-sampler benches then warm up for 16 periods before their record, and the hold-state benches for 6. The loop's own convergence from an arbitrary charge is the startup row's.
-     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the end of every recorded hold within 2 mV of the bench's reference, and the rows ending in _settled compare it with the end of a hold eight times longer; those that miss stand in signoff/pending. Row startup holds the loop's convergence from a supply ramp. `make warmup` (doc/warmup.rst) compares the spectrum bench's SFDR with its warm-up doubled: at 16 and 32 periods it agrees within 0.5 dB at tt, ss_cold and ss_hot and misses by 0.57 dB at ff_cold, where reltol 1e-4 does not fix the third harmonic near -94 dBc to that; the miss is listed in signoff/pending.
+     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the end of every recorded hold within 2 mV of the bench's reference, and the rows ending in _settled compare it with the end of a hold eight times longer; those that miss stand in signoff/pending. Row startup holds the loop's convergence from a supply ramp. `make warmup` (doc/warmup.rst) compares the spectrum bench's SFDR with its warm-up doubled: at 16 and 32 periods it agrees within 0.5 dB at tt, ss_cold and ss_hot and misses by 0.71 dB at ff_cold, where reltol 1e-4 does not fix the third harmonic near -94 dBc to that; the miss is listed in signoff/pending.
    * - R4
      - The boosted gate reaches about 2.9 V at ff_cold, so a thin-oxide device tied to it and gated by a grounded phase, or a boosted pMOS with its well on vdd, is overstressed or clamps the boost.
      - serious
@@ -115,7 +115,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - D5
      - One CI run cost about 614 CPU-minutes and took 6726 s against a 7200 s limit. The gain bench ran ten periods a level inside and outside the model bench, the model bench ran whole-sampler records that it partly read, the settling bench simulated its warm-up twice, and the amplifier fault reran the whole model bench at four corners.
      - serious
-     - The model bench takes its parameters from short block runs: the hold-state benches start from the settled common-mode charge and run 6 periods before their levels, the gain bench holds each level three periods at a largest step of a hundredth of a period, the stability bench steps its two levels in one transient, and the hold-step block holds five periods a level. The amplifier fault is aimed at model_blocks_sfdr on model_blocks, which runs the imaging mode's blocks but the aperture ramps and the noise, and the model, without the transistor record. The amplifier's gain rows read the model bench's gain block, so the gain block is not run twice. The settling bench runs its warm-up once for both holds, the whole-sampler benches warm up for 16 periods from the settled charge, the transient benches use KLU, and the function, settling, power, supply-rejection and spectrum benches run at reltol 1e-4 with the largest step at which their figures hold (0.2 ns, 0.4 ns in monitoring mode, 0.5 ns for supply rejection), since at the default tolerance their figures moved with the step. The switch-stress, switch-resistance, clock-gap and start-up benches simulate only the span their figures read (doc/failures.rst). The run is still over its budget; ci_cpu_budget stands in signoff/pending.
+     - The model bench takes its parameters from short block runs: the hold-state benches start from the settled common-mode charge and run 6 periods before their levels, the gain bench holds each level three periods at a largest step of a hundredth of a period, the stability bench steps its two levels in one transient, and the hold-step block holds five periods a level. The amplifier fault is aimed at model_blocks_sfdr on model_blocks, which runs the imaging mode's blocks but the aperture ramps and the noise, and the model, without the transistor record. The amplifier's gain rows read the model bench's gain block, so the gain block is not run twice. The settling bench runs its warm-up once for both holds, the whole-sampler benches warm up for 16 periods from the settled charge, the transient benches use KLU, and the function, settling, power, supply-rejection and spectrum benches run at reltol 1e-4 with the largest step at which their figures hold (0.2 ns, 0.4 ns in monitoring mode, 0.5 ns for supply rejection), since at the default tolerance their figures moved with the step. The switch-stress, switch-resistance, clock-gap and start-up benches simulate only the span their figures read (doc/failures.rst). The whole run fits its budget of 240 CPU-minutes and 30 minutes on 8 cores.
      - The CPU table of the CI run (`make cputime`, in the README's running section) and the run's wall time.
    * - D6
      - The pending reasons of the common-mode rows did not match the runs, and the rows named settled compared the first recorded sample with the record's mean, so they measured the warm-up.

@@ -215,7 +215,7 @@ Supply rejection read from the simulator's error
    At the default tolerance the supply tone at the held output was the simulator's own: the first mismatch sample read 60.6, 82.5 and 68.5 dB with largest steps of 0.1, 0.25 and 0.05 ns, and the CI run at a25b2ef gave 60.2 to 83.1 dB over the eight samples. At reltol 1e-4 the same sample reads 88.8, 88.2 and 88.7 dB with 0.1, 0.25 and 0.5 ns, its offset 0.936 mV at each and its common mode within 0.004 mV. The bench now runs at 1e-4 with a 0.5 ns step, for about a third more CPU time than before (285 against 217 s). A warm-up of 8 periods in place of 16 moved the rejection by 0.01 dB but the settled common mode from 0.66 to 0.05 mV, because the long final hold then falls at another phase of the supply tone, and was not kept.
 
 Spectrum record at a 0.2 ns step
-   With a 0.2 ns largest step in place of 0.1 ns the spectrum bench read 89.91 dBc at tt and 82.67 dBc at ss_cold, against 90.03 and 83.39 dBc in the CI run at a25b2ef, with the common modes within 0.01 mV, in 47,600 time points against 66,000. The shift at ss_cold lies within the record's numerical floor (Spectrum record at the default tolerance, above). The model bench's transistor record is the same deck.
+   With a 0.2 ns largest step in place of 0.1 ns the spectrum bench read 89.91 dBc at tt and 82.67 dBc at ss_cold, against 90.03 and 83.39 dBc in the CI run at a25b2ef, with the common modes within 0.01 mV, in 47,600 time points against 66,000. The shift at ss_cold lies within the record's numerical floor (Spectrum record at the default tolerance, above). The model bench's transistor record is the same deck. In the CI run at a7490c3 the bench read 98.6 dBc at ss_hot and 93.8 dBc at ff_cold, against 94.6 and 94.7 dBc at a25b2ef: at ss_hot the largest spurs, near -99 dBc, are now the floor itself, and model_agreement there went from 0.1 to 3.4 dB, most of it the transistors' move (the model read 95.2 against 94.5 dBc). The record's step is kept, since the agreement record's setting is to be chosen from its shown floor (design review D4).
 
 Model blocks at the step their figures need
    The gain block's transient only brings each level to its hold state and gives the slew: with a largest step of a hundredth of a period in place of a five-hundredth, the gains at tt held within 0.0001 dB, the held levels within 1.2 uV and the slew moved from 96.91 to 97.52 V/us, for 129 against 223 s. Two periods a level in place of three moved the gains at ss_hot by up to 0.017 dB and was not kept. A hold-step block of five periods a level (+L, +L, -L, -L, +L) in place of eight, reading the steps of -2L and +2L in the third and fifth periods, gave the errors of the eight-period block's last two periods within 1.8 uV at ss_cold (151.8 against 151.0 uV after 0.9 V), the same clock delay and a hold-start share of 0.00434 against 0.00444. Under the planted amplifier fault at ff_cold, though, its error after a 0.9 V step read 386 uV where the eight-period block had read 532 uV, and model_blocks_sfdr read 68.2 dBc and met its row: a faulty amplifier remembers more than the sample before, and only the steady alternation of the eight-period block's last periods, which the spectrum's tone near Nyquist has, shows it. The block keeps eight periods a level. Its largest step is now 0.2 ns in place of 0.1 ns, which held its errors within 0.3 uV, its clock delay within 0.4 ps and its hold-start share within 0.00003 at ss_cold, and under the fault at ff_cold read 532.3 against 532.4 uV and 62.57 dBc. The aperture block with a 0.25 ns step gave the delays of 0.1 ns within 0.5 ps at tt. The short model bench, model_blocks, no longer runs the noise block, since its record runs without noise.
@@ -224,7 +224,7 @@ Block benches longer than their figures
    The switch-stress bench ran three cycles of its 1 MHz input, which is coherent with the clock, so the second and third met the same clock phases as the first: one cycle after 200 ns gave the same largest stress and forward voltage within 0.1 mV at tt, ss_cold, ss_hot and ff_cold at 1.98 V. The switch-resistance bench read each level in the second on phase of an 80 ns run; the first on phase of a 30 ns run gives every resistance within 0.001 ohm and both spreads within 0.001%, since the operating point, with phase 1 off, charges the boost capacitors as each off phase does. The clock-gap bench read the third period of a 160 ns run; the second period of a 110 ns run gives the same gaps within 0.1 ps at ss_hot. The start-up bench with a 1 ns largest step reads 1.4559 us at tt and 1.9063 us at ss_cold, as with 0.1 ns. A 10 ps step in the clock-gap bench moved the gaps by 0.8 ps, a 0.05 ns step in the switch-resistance bench moved the resistances by 0.3%, and a 0.05 ns step in the track-capacitance bench moved its capacitance by 0.26%; none was kept.
 
 Sign-off run over its budget
-   The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks; ci_cpu_budget stands in signoff/pending.
+   The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks. With the changes of the entries above (the transient benches at reltol 1e-4 and the largest step their figures hold at, the block benches cut to the span their figures read, and model_blocks without its noise block), the run of `.ci/run` on a clean clone of commit a7490c3 took 1740 s and 203.2 CPU-minutes, 180.4 in the main runs and 22.8 in the fault reruns, within the budget. Not all of the fall is the benches': the stability bench, which did not change, took 6.9 CPU-minutes against 10.8 at a25b2ef, so the machine ran these decks about a third faster than in the earlier run. The model benches now take 105 CPU-minutes of the run (model 57, model_blocks 24 and its fault rerun 23), and the longest whole-sampler runs are the eight supply-rejection samples (26 CPU-minutes).
 
 Sampling network
 ----------------
