@@ -125,7 +125,7 @@ To run the tests:
 
 `make test` runs the tcltest suite of the procedures in `tcl/` and of the model, draws the switch pair, runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), and prints the CPU table and `signoff/pending`. CI runs `.ci/run`, which installs the Debian packages and then runs `make test`.
 
-A whole sign-off run is to fit 240 CPU-minutes, 30 minutes on 8 cores. `make cputime` (tcl/cputime.tcl) prints the CPU time of each ngspice run of the last whole run from the logs in build/signoff, since every deck ends by printing its own CPU time, and `make test` prints it after sign-off; the model's Icarus runs are not in it. The table below is its output after the run of `.ci/run` on a clean clone of commit a7490c3, where every simulation ran beside seven others: 203.2 CPU-minutes, and 1740 s of wall time on 8 cores.
+A whole sign-off run is to fit 240 CPU-minutes, 30 minutes on 8 cores. `make cputime` (tcl/cputime.tcl) prints the CPU time of each ngspice run of the last whole run from the logs in build/signoff, since every deck ends by printing its own CPU time, and `make test` prints it after sign-off; the model's Icarus runs are not in it. The table below is its output after the run of `.ci/run` on a clean clone of commit a7490c3, where every simulation ran beside seven others.
 
 | simulation | run | runs | CPU-minutes | longest run, minutes |
 | --- | --- | ---: | ---: | ---: |
