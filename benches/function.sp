@@ -3,7 +3,9 @@ held output against the sampled input
 .param largest_step={0.2n*(1+monitor)}
 .param period={50n*(1+3*monitor)}
 .param tone={0.9375meg/(1+3*monitor)}
-.param warmup=16
+* After 16 periods from the settled charge the common mode at ss_hot still held 2.6 mV of the
+* loop's start; after 40 it lies within 0.03 mV of the figure after 80.
+.param warmup=40
 .param records=16
 
 .include fixture.spice

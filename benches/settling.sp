@@ -4,7 +4,9 @@ hold settling against an eight times longer hold
 .param track={25n*(1+3*monitor)}
 .param normal={2*track}
 .param long={9*track}
-.param warmup=16
+* After 16 periods from the settled charge the common mode at ss_hot still held 2.4 mV of the
+* loop's start.
+.param warmup=40
 .param records=4
 .param long_start={5n+(warmup+records)*normal}
 

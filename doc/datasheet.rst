@@ -110,7 +110,7 @@ Model
 
 model/sampler_model.sv is a real-number SystemVerilog model of the sampler for Icarus Verilog 13, with the transistor top's ports (real values on the analog ones). While tracking, each side charges its sampling capacitance through the switch resistance at the present input, interpolated from a table over 0.55 to 1.25 V. The sample is taken at phi1e falling plus the aperture delay of zero input, and moved along the input's slope to the aperture at its own level, a least-squares cubic through a table of levels. In hold the final value is a least-squares cubic through the amplifier's held output at seven differential levels from -0.5 to +0.5 V, reached by slewing from the hold-start value and then settling with a time constant of 1/(2 pi f_u beta) over the hold time. The load keeps the previous sample, and the hold's error after the step from it, at the hold's own length, is added from a table over the step. Each hold-side parameter has a value for each mode, chosen by the monitor pin, and a seeded Gaussian noise term can be added to each held sample. model/sampler_bench.sv drives it with a coherent sine and writes the held samples.
 
-Two command benches of tcl/model_bench.tcl run the model at the corner being judged. The bench model takes the block runs of both modes and compares the model with the transistors on the spectrum bench's record, and the bench model_blocks runs the imaging mode's block decks but the aperture ramps and the noise, and the model alone, without the transistor record, with the sample taken at the clock delay. Each runs its block decks in their own folders through signoff's header and the cells' netlists (the extracted switch pair included) and signoff's compatibility mode, longest first and at most two at once. The hold-state blocks start from the settled common-mode charge and warm up for 6 to 10 periods:
+Two command benches of tcl/model_bench.tcl run the model at the corner being judged. The bench model takes the block runs of both modes and compares the model with the transistors on the spectrum bench's record, and the bench model_blocks runs the imaging mode's block decks but the aperture ramps and the noise, and the model alone, without the transistor record, with the sample taken at the clock delay. Each runs its block decks in their own folders through signoff's header and the cells' netlists (the extracted switch pair included) and signoff's compatibility mode, longest first and at most three at once. The hold-state blocks start from the settled common-mode charge and warm up for 6 to 10 periods:
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ namespace eval bench {
     variable running [dict create]
     variable queued {}
     variable finished [dict create]
-    variable most_running 2
+    variable most_running 3
     variable changed {}
     # the gain block's figures by mode
     variable amplifier_figures [dict create]
@@ -31,8 +31,9 @@ proc bench::say {name value} {
 }
 
 # Each block runs in its own folder, from the corner's header and the cells' netlist. Blocks
-# are queued in the order given and run at most two at once, since signoff runs other benches
-# beside this one; the next in the queue starts as soon as any run ends.
+# are queued in the order given and run at most three at once, since signoff runs other benches
+# beside this one and the model benches end the run; the next in the queue starts as soon as
+# any run ends.
 proc bench::start {name deck {parameters {}}} {
     variable root
     variable queued
