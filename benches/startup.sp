@@ -18,9 +18,9 @@ vinn innsource 0 sin(0.9 -0.225 {tone})
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
 * the default solver.
 .options klu
-* The figure is read once a period, and a 1 ns largest step gives the ready time of a 0.1 ns
-* one within 0.1 ns at tt and ss_cold.
-.tran 1n {ramp+settle}
+* The figure is read once a period, and a 2 ns largest step gives the ready time of a 0.1 ns
+* one within 0.2 ns at tt and ss_cold.
+.tran 2n {ramp+settle}
 .control
 set wr_singlescale
 set wr_vecnames

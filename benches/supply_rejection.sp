@@ -1,6 +1,6 @@
 rejection of a supply tone at the held output
 .param monitor=0
-.param largest_step=0.5n
+.param largest_step=1n
 .param period=50n
 .param tone={3/(64*period)}
 .param warmup=16
@@ -21,8 +21,8 @@ vinn innsource 0 0.9
 
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
 * the default solver. At the default tolerance the tone at the output was the simulator's own:
-* one sample read 60.6, 82.5 and 68.5 dB at steps of 0.1, 0.25 and 0.05 ns, and 88.8, 88.2 and
-* 88.7 dB at 0.1, 0.25 and 0.5 ns at reltol 1e-4.
+* one sample read 60.6, 82.5 and 68.5 dB at steps of 0.1, 0.25 and 0.05 ns, and 88.8, 88.2, 88.7
+* and 88.3 dB at 0.1, 0.25, 0.5 and 1 ns at reltol 1e-4.
 .options klu reltol=1e-4
 .tran {largest_step} {5n+(warmup+records+4.5)*period+2n}
 .control

@@ -200,7 +200,7 @@ Warm-up from the settled charge
    Every transient bench warmed up for 40 periods from the first operating point, which leaves the sensing capacitors 0.6 to 0.7 V off, so most of each whole-sampler run was the common-mode loop's start-up, which the startup row already shows. For the first nanosecond each bench now ties the control node to the replica's reference and the outputs to the bench's reference (benches/settled_start.spice), and the whole-sampler benches warm up for 16 periods. At tt, in single-bench runs, function read 0.8089 mV against 0.8129 mV after 40 periods from the operating point, settle_20m 0.02386 mV against 0.02386 mV, sfdr 90.27 dBc against 90.1 dBc in the CI run at bbb05ec (90.03 dBc in the CI run at a25b2ef, with KLU), and function_common_mode_settled 0.58 mV against 0.67 mV, which is the loop still settling after 40 periods from the operating point. signoff's compatibility mode takes the tie's dc value for the transient's first operating point, so the ties act over the first nanosecond of the transient rather than in that operating point; with 1 ohm ties the sensing capacitors charge in a few picoseconds.
 
 Common mode read from the loop's start
-   At ss_hot the function bench's common mode drifted from -4.4 to -1.8 mV over its sixteen recorded holds, in the circuit of a7490c3 and in the amplifier of the entry above alike, so function_common_mode (4.42 mV in the CI run at a7490c3) read the common-mode loop's start from the settled charge more than the holds: in single-bench runs at ss_hot, a warm-up of 40 periods read 1.83 mV and one of 80 periods 1.80 mV, and at tt 1.371 against 1.375 mV with 16. The settling bench at ss_hot read 6.46 mV with 40 periods against 8.86 mV with 16, and its settled figure 5.85 against 6.55 mV. The spectrum bench, whose tone near Nyquist slews every hold, read the same 4.85 mV at ss_hot with 16 and 32 periods (doc/warmup.rst), which is design review D2's slewing. The function and settling benches now warm up for 40 periods, as the plan asks of every transient bench; the spectrum, supply-rejection and power benches keep 16.
+   At ss_hot the function bench's common mode drifted from -4.4 to -1.8 mV over its sixteen recorded holds, in the circuit of a7490c3 and in the amplifier of the entry above alike, so function_common_mode (4.42 mV in the CI run at a7490c3) read the common-mode loop's start from the settled charge more than the holds: in single-bench runs at ss_hot, a warm-up of 40 periods read 1.83 mV and one of 80 periods 1.80 mV, and at tt 1.371 against 1.375 mV with 16. The settling bench at ss_hot read 6.46 mV with 40 periods against 8.86 mV with 16, and its settled figure 5.85 against 6.55 mV. The spectrum bench, whose tone near Nyquist slews every hold, read the same 4.85 mV at ss_hot with 16 and 32 periods (doc/warmup.rst), which is design review D2's slewing. The function and settling benches now warm up for 40 periods, as the plan asks of every transient bench; the spectrum, supply-rejection and power benches keep 16. The start is the bias bank's: in a run of the function bench at ss_hot with its inner nodes written out, vbp rose from 0.5672 to 0.5718 V over the first sixteen periods, with a time constant of about 300 ns, vbncas fell from 1.240 to 1.220 V, and the replica's vcmfb followed them from 0.9006 to 0.8812 V, which the common-mode loop copies to the outputs. vbp carries the gates of the pMOS sources, about 22 pF by their area, from a 5 uA diode, and the edges of each hold pump it away from its operating point, so its settled value is the switching's and no tie of the settled start can set it. Two recorded samples in the settling bench in place of four, one of each sign, gave settle_20m within 0.0001 mV at ss_cold but its settled common mode 4.28 against 4.85 mV, since the common mode goes on moving through the long holds, and were not kept.
 
 Ties closed in every operating point
    The first ties were driven from a PWL source without a dc value, so the pinned operating points of the gain bench also had them closed, and the gains read 22 to 27 dB at tt. The source now has dc 0, which every operating point takes.
@@ -221,7 +221,7 @@ Whole-sampler figures at the default tolerance
    The function, settling and power benches ran at ngspice's default tolerance with a 0.1 ns largest step, where their figures moved with the step (A larger largest step in monitoring mode, above). At reltol 1e-4, in single-bench runs, steps of 0.1 and 0.2 ns gave the function bench at tt 0.7375 and 0.7375 mV of held error, 1.374 and 1.375 mV of common mode and 0.604 and 0.603 mV settled, where the default tolerance had read 0.809, 0.483 and 0.577 mV; at ss_hot 1.5737 and 1.5740 mV, 4.422 and 4.422 mV, and 1.256 and 1.255 mV. In monitoring mode at tt steps of 0.1, 0.4 and 0.8 ns gave 0.1939, 0.1934 and 0.1921 mV of held error and 0.4334, 0.4339 and 0.4342 mV of common mode, against 0.257 and 0.734 mV at the default tolerance. The settling bench at 1e-4 read settle_20m 0.2319 and 0.2318 mV at ss_cold with 0.1 and 0.2 ns (0.2376 mV at the default tolerance in the CI run at a25b2ef), and in monitoring mode at tt settle_5m 0.0030, 0.0018 and 0.0069 mV with 0.1, 0.4 and 0.8 ns, with the common modes within 0.003 mV; at ss_hot in monitoring mode 0.1 and 0.4 ns gave the function bench 0.3962 and 0.3962 mV of held error and 1.040 and 1.044 mV of common mode, and the settling bench 0.0097 and 0.0087 mV of error and 1.485 and 1.491 mV of common mode. The three benches now run at 1e-4 with a 0.2 ns largest step, 0.4 ns in monitoring mode. In imaging mode that costs about a fifth more CPU time than before (150 against 124 s for the function bench at tt); in monitoring mode about 60% less (171 against 450 s).
 
 Supply rejection read from the simulator's error
-   At the default tolerance the supply tone at the held output was the simulator's own: the first mismatch sample read 60.6, 82.5 and 68.5 dB with largest steps of 0.1, 0.25 and 0.05 ns, and the CI run at a25b2ef gave 60.2 to 83.1 dB over the eight samples. At reltol 1e-4 the same sample reads 88.8, 88.2 and 88.7 dB with 0.1, 0.25 and 0.5 ns, its offset 0.936 mV at each and its common mode within 0.004 mV. The bench now runs at 1e-4 with a 0.5 ns step, for about a third more CPU time than before (285 against 217 s). A warm-up of 8 periods in place of 16 moved the rejection by 0.01 dB but the settled common mode from 0.66 to 0.05 mV, because the long final hold then falls at another phase of the supply tone, and was not kept.
+   At the default tolerance the supply tone at the held output was the simulator's own: the first mismatch sample read 60.6, 82.5 and 68.5 dB with largest steps of 0.1, 0.25 and 0.05 ns, and the CI run at a25b2ef gave 60.2 to 83.1 dB over the eight samples. At reltol 1e-4 the same sample reads 88.8, 88.2, 88.7 and 88.3 dB with 0.1, 0.25, 0.5 and 1 ns, its offset 0.936 mV at each and its common mode within 0.004 mV. The bench now runs at 1e-4 with a 1 ns step; with 0.5 ns it took about a third more CPU time than before (285 against 217 s). A warm-up of 8 periods in place of 16 moved the rejection by 0.01 dB but the settled common mode from 0.66 to 0.05 mV, because the long final hold then falls at another phase of the supply tone, and was not kept.
 
 Spectrum record at a 0.2 ns step
    With a 0.2 ns largest step in place of 0.1 ns the spectrum bench read 89.91 dBc at tt and 82.67 dBc at ss_cold, against 90.03 and 83.39 dBc in the CI run at a25b2ef, with the common modes within 0.01 mV, in 47,600 time points against 66,000. The shift at ss_cold lies within the record's numerical floor (Spectrum record at the default tolerance, above). The model bench's transistor record is the same deck. In the CI run at a7490c3 the bench read 98.6 dBc at ss_hot and 93.8 dBc at ff_cold, against 94.6 and 94.7 dBc at a25b2ef: at ss_hot the largest spurs, near -99 dBc, are now the floor itself, and model_agreement there went from 0.1 to 3.4 dB, most of it the transistors' move (the model read 95.2 against 94.5 dBc). The record's step is kept, since the agreement record's setting is to be chosen from its shown floor (design review D4).
@@ -230,7 +230,7 @@ Model blocks at the step their figures need
    The gain block's transient only brings each level to its hold state and gives the slew: with a largest step of a hundredth of a period in place of a five-hundredth, the gains at tt held within 0.0001 dB, the held levels within 1.2 uV and the slew moved from 96.91 to 97.52 V/us, for 129 against 223 s. Two periods a level in place of three moved the gains at ss_hot by up to 0.017 dB and was not kept. A hold-step block of five periods a level (+L, +L, -L, -L, +L) in place of eight, reading the steps of -2L and +2L in the third and fifth periods, gave the errors of the eight-period block's last two periods within 1.8 uV at ss_cold (151.8 against 151.0 uV after 0.9 V), the same clock delay and a hold-start share of 0.00434 against 0.00444. Under the planted amplifier fault at ff_cold, though, its error after a 0.9 V step read 386 uV where the eight-period block had read 532 uV, and model_blocks_sfdr read 68.2 dBc and met its row: a faulty amplifier remembers more than the sample before, and only the steady alternation of the eight-period block's last periods, which the spectrum's tone near Nyquist has, shows it. The block keeps eight periods a level. Its largest step is now 0.2 ns in place of 0.1 ns, which held its errors within 0.3 uV, its clock delay within 0.4 ps and its hold-start share within 0.00003 at ss_cold, and under the fault at ff_cold read 532.3 against 532.4 uV and 62.57 dBc. The aperture block with a 0.25 ns step gave the delays of 0.1 ns within 0.5 ps at tt. The short model bench, model_blocks, no longer runs the noise block, since its record runs without noise.
 
 Block benches longer than their figures
-   The switch-stress bench ran three cycles of its 1 MHz input, which is coherent with the clock, so the second and third met the same clock phases as the first: one cycle after 200 ns gave the same largest stress and forward voltage within 0.1 mV at tt, ss_cold, ss_hot and ff_cold at 1.98 V. The switch-resistance bench read each level in the second on phase of an 80 ns run; the first on phase of a 30 ns run gives every resistance within 0.001 ohm and both spreads within 0.001%, since the operating point, with phase 1 off, charges the boost capacitors as each off phase does. The clock-gap bench read the third period of a 160 ns run; the second period of a 110 ns run gives the same gaps within 0.1 ps at ss_hot. The start-up bench with a 1 ns largest step reads 1.4559 us at tt and 1.9063 us at ss_cold, as with 0.1 ns. A 10 ps step in the clock-gap bench moved the gaps by 0.8 ps, a 0.05 ns step in the switch-resistance bench moved the resistances by 0.3%, and a 0.05 ns step in the track-capacitance bench moved its capacitance by 0.26%; none was kept.
+   The switch-stress bench ran three cycles of its 1 MHz input, which is coherent with the clock, so the second and third met the same clock phases as the first: one cycle after 200 ns gave the same largest stress and forward voltage within 0.1 mV at tt, ss_cold, ss_hot and ff_cold at 1.98 V. The switch-resistance bench read each level in the second on phase of an 80 ns run; the first on phase of a 30 ns run gives every resistance within 0.001 ohm and both spreads within 0.001%, since the operating point, with phase 1 off, charges the boost capacitors as each off phase does. The clock-gap bench read the third period of a 160 ns run; the second period of a 110 ns run gives the same gaps within 0.1 ps at ss_hot. The start-up bench with a 2 ns largest step reads 1.4559 us at tt and 1.9064 us at ss_cold, against 1.4559 and 1.9063 us with 0.1 ns. A 10 ps step in the clock-gap bench moved the gaps by 0.8 ps, a 0.05 ns step in the switch-resistance bench moved the resistances by 0.3%, and a 0.05 ns step in the track-capacitance bench moved its capacitance by 0.26%; none was kept.
 
 Sign-off run over its budget
    The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks. With the changes of the entries above (the transient benches at reltol 1e-4 and the largest step their figures hold at, the block benches cut to the span their figures read, and model_blocks without its noise block), the run of `.ci/run` on a clean clone of commit a7490c3 took 1740 s and 203.2 CPU-minutes, 180.4 in the main runs and 22.8 in the fault reruns, within the budget. Not all of the fall is the benches': the stability bench, which did not change, took 6.9 CPU-minutes against 10.8 at a25b2ef, so the machine ran these decks about a third faster than in the earlier run. The model benches now take 105 CPU-minutes of the run (model 57, model_blocks 24 and its fault rerun 23), and the longest whole-sampler runs are the eight supply-rejection samples (26 CPU-minutes).
