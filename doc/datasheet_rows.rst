@@ -1,4 +1,4 @@
-The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit a7490c3. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
+The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit 356ac2b. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - Source
    * - function_tt
      - at most 5
-     - 0.7375 mV
+     - 0.7401 mV
      - not run
      - not run
      - not run
@@ -21,26 +21,26 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - function
      - at most 5
-     - 0.7375 mV
+     - 0.7401 mV
      - 1.91 mV
      - 1.574 mV
-     - 0.4814 mV
+     - 0.4812 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settle_20m
      - at most 0.5
-     - 0.02795 mV
-     - 0.2318 mV
-     - 0.1535 mV
-     - 0.0008765 mV
+     - 0.02803 mV
+     - 0.2314 mV
+     - 0.1479 mV
+     - 0.0009181 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settle_5m
      - at most 0.5
-     - 0.00176 mV
-     - 0.00892 mV
-     - 0.008741 mV
-     - 0.004533 mV
+     - 0.005113 mV
+     - 0.008601 mV
+     - 0.01113 mV
+     - 0.005192 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - sfdr
@@ -53,7 +53,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - psrr
      - at least 50
-     - 70.26 dB
+     - 70.24 dB
      - not run
      - not run
      - not run
@@ -133,66 +133,74 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - model
    * - settle_20m_stretch
      - at most 0.25
-     - 0.02795 mV
-     - 0.2318 mV
-     - 0.1535 mV
-     - 0.0008765 mV
+     - 0.02803 mV
+     - 0.2314 mV
+     - 0.1479 mV
+     - 0.0009181 mV
      - met on the schematic (stretch)
+     - extracted switch, other blocks schematic
+   * - model_blocks_sfdr
+     - at least 66
+     - 97.26 dBc
+     - 94.98 dBc
+     - 95.54 dBc
+     - 104.7 dBc
+     - met on the schematic
      - extracted switch, other blocks schematic
    * - function_5m
      - at most 5
-     - 0.1934 mV
-     - 0.4827 mV
-     - 0.3962 mV
-     - 0.1154 mV
+     - 0.1915 mV
+     - 0.487 mV
+     - 0.3966 mV
+     - 0.1161 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode
      - at most 2
-     - 1.375 mV
      - 1.371 mV
-     - 4.422 mV
-     - 1.226 mV
-     - missed on the schematic
+     - 1.235 mV
+     - 1.827 mV
+     - 1.234 mV
+     - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled
      - at most 2
-     - 0.6034 mV
-     - 0.6636 mV
-     - 1.255 mV
-     - 0.4141 mV
+     - 0.6928 mV
+     - 0.9735 mV
+     - 1.48 mV
+     - 0.457 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_5m
      - at most 2
      - 0.4339 mV
-     - 0.3458 mV
-     - 1.044 mV
-     - 0.07272 mV
+     - 0.3438 mV
+     - 0.8244 mV
+     - 0.07166 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled_5m
      - at most 2
-     - 0.02857 mV
-     - 0.06154 mV
-     - 0.05342 mV
-     - 0.01414 mV
+     - 0.1018 mV
+     - 0.1946 mV
+     - 0.1568 mV
+     - 0.06697 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settling_common_mode
      - at most 2
-     - 2.343 mV
-     - 5.762 mV
-     - 8.864 mV
-     - 1.227 mV
+     - 2.259 mV
+     - 5.613 mV
+     - 6.463 mV
+     - 1.231 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - settling_common_mode_settled
      - at most 2
-     - 1.985 mV
-     - 4.892 mV
-     - 6.547 mV
-     - 0.9131 mV
+     - 1.959 mV
+     - 4.847 mV
+     - 5.85 mV
+     - 0.9135 mV
      - missed on the schematic
      - extracted switch, other blocks schematic
    * - spectrum_common_mode
@@ -221,7 +229,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - supply_rejection_common_mode_settled
      - at most 2
-     - 0.6752 mV
+     - 0.6741 mV
      - not run
      - not run
      - not run
@@ -435,14 +443,6 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - 104 dBc
      - met on the schematic
      - model
-   * - model_blocks_sfdr
-     - at least 66
-     - 97.26 dBc
-     - 94.98 dBc
-     - 95.54 dBc
-     - 104.7 dBc
-     - met on the schematic
-     - extracted switch, other blocks schematic
    * - gap_phi1e_phi1
      - at least 0.2, at most 1.5
      - 0.3878 ns

@@ -233,7 +233,7 @@ Block benches longer than their figures
    The switch-stress bench ran three cycles of its 1 MHz input, which is coherent with the clock, so the second and third met the same clock phases as the first: one cycle after 200 ns gave the same largest stress and forward voltage within 0.1 mV at tt, ss_cold, ss_hot and ff_cold at 1.98 V. The switch-resistance bench read each level in the second on phase of an 80 ns run; the first on phase of a 30 ns run gives every resistance within 0.001 ohm and both spreads within 0.001%, since the operating point, with phase 1 off, charges the boost capacitors as each off phase does. The clock-gap bench read the third period of a 160 ns run; the second period of a 110 ns run gives the same gaps within 0.1 ps at ss_hot. The start-up bench with a 2 ns largest step reads 1.4559 us at tt and 1.9064 us at ss_cold, against 1.4559 and 1.9063 us with 0.1 ns. A 10 ps step in the clock-gap bench moved the gaps by 0.8 ps, a 0.05 ns step in the switch-resistance bench moved the resistances by 0.3%, and a 0.05 ns step in the track-capacitance bench moved its capacitance by 0.26%; none was kept.
 
 Sign-off run over its budget
-   The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks. With the changes of the entries above (the transient benches at reltol 1e-4 and the largest step their figures hold at, the block benches cut to the span their figures read, and model_blocks without its noise block), the run of `.ci/run` on a clean clone of commit a7490c3 took 1740 s and 203.2 CPU-minutes, 180.4 in the main runs and 22.8 in the fault reruns, within the budget. Not all of the fall is the benches': the stability bench, which did not change, took 6.9 CPU-minutes against 10.8 at a25b2ef, so the machine ran these decks about a third faster than in the earlier run. The model benches now take 105 CPU-minutes of the run (model 57, model_blocks 24 and its fault rerun 23), and the longest whole-sampler runs are the eight supply-rejection samples (26 CPU-minutes).
+   The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks. With the changes of the entries above (the transient benches at reltol 1e-4 and the largest step their figures hold at, the block benches cut to the span their figures read, and model_blocks without its noise block), the run of `.ci/run` on a clean clone of commit a7490c3 took 1740 s and 203.2 CPU-minutes, 180.4 in the main runs and 22.8 in the fault reruns, within the budget. Not all of the fall is the benches': the stability bench, which did not change, took 6.9 CPU-minutes against 10.8 at a25b2ef, so the machine ran these decks about a third faster than in the earlier run. The model benches now take 105 CPU-minutes of the run (model 57, model_blocks 24 and its fault rerun 23), and the longest whole-sampler runs are the eight supply-rejection samples (26 CPU-minutes). The function and settling benches then needed a warm-up of 40 periods (Common mode read from the loop's start, above): at 823c587 the run took 1870 s and 231.2 CPU-minutes. With the start-up bench at a 2 ns step, supply rejection at 1 ns and model_blocks_sfdr moved to the head of the project's rows, so that the short model bench runs beside the model bench in place of after it, the run at 356ac2b took 1908 s and 236.9 CPU-minutes: the model bench's transistor record took 18.5 CPU-minutes against 16.4 beside more runs, and the packing was already 96% of 8 cores. At about 237 CPU-minutes 8 cores can't finish in 30 minutes; ci_wall_time stands in signoff/pending.
 
 Sampling network
 ----------------
