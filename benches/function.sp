@@ -22,7 +22,8 @@ vinn innsource 0 sin(0.9 -0.225 {tone})
 
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
 * the default solver. At the default tolerance the held error and the common mode moved by tenths
-* of a millivolt with the time step; at 1e-4 steps of 0.1 to 0.4 ns agree within 2 uV.
+* of a millivolt with the time step; at 1e-4 steps of 0.1 to 0.4 ns agree within 5 uV at tt and
+* ss_hot.
 .options klu reltol=1e-4
 .tran {largest_step} {5n+(warmup+records+4.5)*period+2n}
 .control

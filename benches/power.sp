@@ -19,8 +19,9 @@ vinp inpsource 0 sin(0.9 0.25 {tone})
 vinn innsource 0 sin(0.9 -0.25 {tone})
 
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
-* the default solver. At the default tolerance the held error and the common mode moved by tenths
-* of a millivolt with the time step; at 1e-4 steps of 0.1 to 0.4 ns agree within 2 uV.
+* the default solver. At the default tolerance the common mode moved by tenths of a millivolt with
+* the time step; at 1e-4 the function bench's figures agree within 5 uV over steps of 0.1 to 0.4 ns,
+* and this bench takes the same steps.
 .options klu reltol=1e-4
 .tran {largest_step} {5n+(warmup+records+4.5)*period+2n}
 * the averaging window, carried into the control section as node voltages

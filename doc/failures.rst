@@ -218,7 +218,7 @@ KLU for the transient benches
    With `.options klu` the function bench's imaging run at tt gave the same held error and common modes within 0.0001 mV and took 61 s against 67 s. The whole-sampler transient benches, the start-up, hold-step and aperture benches use it; the noise, stability and gain benches, which run .noise or small-signal analyses, keep the default solver, since KLU breaks .noise.
 
 Whole-sampler figures at the default tolerance
-   The function, settling and power benches ran at ngspice's default tolerance with a 0.1 ns largest step, where their figures moved with the step (A larger largest step in monitoring mode, above). At reltol 1e-4, in single-bench runs, steps of 0.1 and 0.2 ns gave the function bench at tt 0.7375 and 0.7375 mV of held error, 1.374 and 1.375 mV of common mode and 0.604 and 0.603 mV settled, where the default tolerance had read 0.809, 0.483 and 0.577 mV; at ss_hot 1.5737 and 1.5740 mV, 4.422 and 4.422 mV, and 1.256 and 1.255 mV. In monitoring mode at tt steps of 0.1, 0.4 and 0.8 ns gave 0.1939, 0.1934 and 0.1921 mV of held error and 0.4334, 0.4339 and 0.4342 mV of common mode, against 0.257 and 0.734 mV at the default tolerance. The settling bench at 1e-4 read settle_20m 0.2319 and 0.2318 mV at ss_cold with 0.1 and 0.2 ns (0.2376 mV at the default tolerance in the CI run at a25b2ef), and in monitoring mode at tt settle_5m 0.0030, 0.0018 and 0.0069 mV with 0.1, 0.4 and 0.8 ns, with the common modes within 0.003 mV; at ss_hot in monitoring mode 0.1 and 0.4 ns gave the function bench 0.3962 and 0.3962 mV of held error and 1.040 and 1.044 mV of common mode, and the settling bench 0.0097 and 0.0087 mV of error and 1.485 and 1.491 mV of common mode. The three benches now run at 1e-4 with a 0.2 ns largest step, 0.4 ns in monitoring mode. In imaging mode that costs about a fifth more CPU time than before (150 against 124 s for the function bench at tt); in monitoring mode about 60% less (171 against 450 s).
+   The function, settling and power benches ran at ngspice's default tolerance with a 0.1 ns largest step, where their figures moved with the step (A larger largest step in monitoring mode, above). At reltol 1e-4, in single-bench runs, steps of 0.1 and 0.2 ns gave the function bench at tt 0.7375 and 0.7375 mV of held error, 1.374 and 1.375 mV of common mode and 0.604 and 0.603 mV settled, where the default tolerance had read 0.809, 0.483 and 0.577 mV; at ss_hot 1.5737 and 1.5740 mV, 4.422 and 4.422 mV, and 1.256 and 1.255 mV. In monitoring mode at tt steps of 0.1, 0.4 and 0.8 ns gave 0.1939, 0.1934 and 0.1921 mV of held error and 0.4334, 0.4339 and 0.4342 mV of common mode, against 0.257 and 0.734 mV at the default tolerance. The settling bench at 1e-4 read settle_20m 0.2319 and 0.2318 mV at ss_cold with 0.1 and 0.2 ns (0.2376 mV at the default tolerance in the CI run at a25b2ef), and in monitoring mode at tt settle_5m 0.0030, 0.0018 and 0.0069 mV with 0.1, 0.4 and 0.8 ns, with the common modes within 0.003 mV; at ss_hot in monitoring mode 0.1 and 0.4 ns gave the function bench 0.3962 and 0.3962 mV of held error and 1.040 and 1.044 mV of common mode, and the settling bench 0.0097 and 0.0087 mV of error and 1.485 and 1.491 mV of common mode. The power bench was run at 1e-4 with 0.4 ns in monitoring mode alone (0.343 mW and 0.453 mV of common mode at tt), not against 0.1 ns, and takes the function bench's steps. The three benches now run at 1e-4 with a 0.2 ns largest step, 0.4 ns in monitoring mode. In imaging mode that costs about a fifth more CPU time than before (150 against 124 s for the function bench at tt); in monitoring mode about 60% less (171 against 450 s).
 
 Supply rejection read from the simulator's error
    At the default tolerance the supply tone at the held output was the simulator's own: the first mismatch sample read 60.6, 82.5 and 68.5 dB with largest steps of 0.1, 0.25 and 0.05 ns, and the CI run at a25b2ef gave 60.2 to 83.1 dB over the eight samples. At reltol 1e-4 the same sample reads 88.8, 88.2, 88.7 and 88.3 dB with 0.1, 0.25, 0.5 and 1 ns, its offset 0.936 mV at each and its common mode within 0.004 mV. The bench now runs at 1e-4 with a 1 ns step; with 0.5 ns it took about a third more CPU time than before (285 against 217 s). A warm-up of 8 periods in place of 16 moved the rejection by 0.01 dB but the settled common mode from 0.66 to 0.05 mV, because the long final hold then falls at another phase of the supply tone, and was not kept.
