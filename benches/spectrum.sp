@@ -7,7 +7,8 @@ spectrum of a coherent 64-sample record near Nyquist
 .param records=64
 * At the default tolerance the record's floor at ss_cold lay at -75 to -85 dBc, in spurs that
 * moved with the order of the elements; 1e-4 puts it near -97 dBc. A largest step of 0.2 ns in
-* place of 0.1 ns moved the SFDR by 0.1 dB at tt and 0.7 dB at ss_cold, within that floor.
+* place of 0.1 ns moved the SFDR by 0.1 dB at tt, 0.7 dB at ss_cold and 4 dB at ss_hot, where
+* the largest spurs are that floor.
 .options reltol=1e-4
 
 .include fixture.spice

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what went wrong while the circuit was built and the switch pair drawn, its cause and the fix. Its figures come from single-bench `signoff sim` runs, on the schematic and at tt unless an entry names the extraction or a corner, and the first entry on settling and SFDR at 1.62 V from the first whole run.
+Each entry gives what went wrong while the circuit was built and the switch pair drawn, its cause and the fix. Its figures come from single-bench `signoff sim` runs at tt unless an entry names a corner, on the schematics until the switch pair was drawn and on its extraction with the other blocks' schematics from then on, and the first entry on settling and SFDR at 1.62 V from the first whole run.
 
 Clock generator
 ---------------
@@ -125,7 +125,7 @@ Hold-start common-mode step, sources above the tail
    Not kept yet. In single-bench runs on branch common (commit 995a4f4), the pMOS sources went from 280 to 400 uA, 1.25 times the 320 uA tail, with 240 uA cascode branches, eight sinks a side and two in the replica, nMOS cascodes at 96/0.5 um to keep the gain, and the vbncas diode at 3.15/0.5 um. A fold node then moves by 0.1 V in place of 0.6 V at ss_hot, but function_common_mode still read 2.34 mV at ss_cold and settling_common_mode 2.11 mV, and the settling error rose to 0.30 mV, over the 0.25 mV stretch row. Each common-mode figure is the outputs against v(vcm) at the falling edge of phi2e, where the next stage's bottom-plate switches of benches/fixture.spice, opening, pull vcm down by 3.1 mV through its 100 ohm source. A second try added a 3.3 pF nMOS capacitor on vcm inside ota, 0.5 pF in place of 0.73 pF across the outputs, and Cr at 0.29 pF for the doubled sink gates on cmc: settling_common_mode 1.65 mV at ss_hot and 0.79 mV at ss_cold, function_common_mode 0.36 mV at ss_cold (0.12 mV in monitoring mode), settling error 0.19 and 0.20 mV, ota_gain 66.72 dB at the middle level at ff_cold (0.72 dB over its row), noise 174 uV at ss_hot, power 1.81 and 0.46 mW, phase margins 79.2 and 99.3 deg at tt. The spectrum, supply-rejection and start-up benches, the monitoring-mode settling run and most corners were not run on it, so it did not go into the whole run of this round; it is the next change for the common-mode rows.
 
 Sources above the tail, fixed sinks longer than the tail
-   Not kept. In single-bench runs on the schematic at a7490c3, the pMOS sources went from 280 to 400 uA (1125/1.5 um), 1.25 times the 320 uA tail, with the pMOS cascodes at 360/0.5 um and the nMOS cascodes at 120/0.5 um for 240 uA branches, and the added current in sinks on vbn: four 40/2 um devices a side and one in the replica, with the vbncas diode at 2.5/0.5 um. The longer sinks on the tail's bias took more than the branch current at ss_hot, the control node fell to 0.24 to 0.35 V, and the output common mode sat 147 to 154 mV low in the settling and function benches.
+   Not kept. In single-bench runs at a7490c3, on the extracted switch pair with the other blocks' schematics, the pMOS sources went from 280 to 400 uA (1125/1.5 um), 1.25 times the 320 uA tail, with the pMOS cascodes at 360/0.5 um and the nMOS cascodes at 120/0.5 um for 240 uA branches, and the added current in sinks on vbn: four 40/2 um devices a side and one in the replica, with the vbncas diode at 2.5/0.5 um. The longer sinks on the tail's bias took more than the branch current at ss_hot, the control node fell to 0.24 to 0.35 V, and the output common mode sat 147 to 154 mV low in the settling and function benches.
 
 Sources above the tail, fixed sinks as tail fingers
    Not kept. The same amplifier with three tail fingers (20/1 um, 40 uA each) a side as the fixed sinks, 120 uA, and a 15/1 um device of the same finger width in the replica, so that the control node steers the same 120 uA as before. In the settling bench the common mode at the end of the hold fell from 8.86 to 3.85 mV at ss_hot, from 5.76 to 0.69 mV at ss_cold and from 2.34 to 1.28 mV at tt, and the settled figure from 6.55 to 1.28 mV at ss_hot. The gains read 66.78 dB at -0.5 V and 67.68 dB at 0 V at ff_cold and 64.34 dB at -0.5 V at ss_hot, the noise 170 uV at ss_hot (144 before), the power 1.81 mW at tt and the hold loop's margin 76.5 degrees at ss_cold. But settle_20m rose from 0.232 to 0.305 mV at ss_cold and from 0.154 to 0.303 mV at ss_hot, over the 0.25 mV stretch row, the spectrum bench's SFDR at ss_hot fell from 98.6 to 84.1 dBc, and its common mode there stayed at 4.57 mV (4.85 before): the doubled cascodes load the fold and sink nodes, and the slewing is not the whole of the spectrum bench's common mode. The next attempt keeps the cascodes' widths and takes the added current at the sources and fixed sinks alone.
