@@ -5,11 +5,13 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The CPU table and the pending list are printed whatever the verdicts; a FAIL or ERROR
 # verdict, a test that fails and is not a listed miss, or a run without its CPU time fails the
-# target.
+# target. The unit tests run beside sign-off, and their log is printed when they end.
 test:
-	@status=0; \
-	$(MAKE) --no-print-directory unit || status=1; \
+	@mkdir -p build; status=0; \
+	$(MAKE) --no-print-directory unit >build/unit.log 2>&1 & unit=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || status=1; \
+	cat build/unit.log; \
 	echo "CPU time of each simulation:"; \
 	$(MAKE) --no-print-directory cputime || status=1; \
 	echo "open items (signoff/pending):"; \
@@ -19,11 +21,17 @@ test:
 unit:
 	tclsh tests/all.tcl
 
-# Every configuration is run, and any FAIL or ERROR fails the target at the end.
+# The configurations run side by side, each into its own log, which is printed as it ends; any
+# FAIL or ERROR fails the target at the end.
 signoff: layout
-	@status=0; \
+	@status=0; runs=""; \
 	for configuration in $(CONFIGURATIONS); do \
-		$(SIGNOFF) run $$configuration || status=1; \
+		log=build/$$(basename $$configuration .toml).signoff.log; \
+		$(SIGNOFF) run $$configuration >$$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; \
+	for run in $$runs; do \
+		wait $${run%%:*} || status=1; \
+		cat $${run#*:}; \
 	done; \
 	exit $$status
 

@@ -3,10 +3,9 @@ input-referred noise in hold
 * silent in transient, so the hold state is pinned, .noise gives the amplifier's share at
 * the held output (gain one), and the sampled 2kT/Cs is added in power.
 .param monitor=0
-* The largest step grows with the period, and the clock edges keep their breakpoints. Only the
-* pinned hold state is read, so the figures hold: a larger step in the whole-sampler benches
-* moved their common mode by tenths of a millivolt.
-.param largest_step={0.1n*(1+3*monitor)}
+* Only the pinned hold state is read. A 0.4 ns largest step in imaging mode, in place of 0.1 ns,
+* gave the noise within 0.01 uV at ss_cold and ff_cold.
+.param largest_step=0.4n
 .param period={50n*(1+3*monitor)}
 .param warmup=10
 

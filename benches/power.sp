@@ -1,6 +1,6 @@
 supply power with a full-scale input
 .param monitor=0
-.param largest_step={0.2n*(1+monitor)}
+.param largest_step={0.4n*(1+monitor)}
 .param period={50n*(1+3*monitor)}
 .param tone={3/(64*period)}
 .param warmup=16
@@ -20,8 +20,8 @@ vinn innsource 0 sin(0.9 -0.25 {tone})
 
 * KLU solves these transients about a tenth faster with the same figures; .noise would need
 * the default solver. At the default tolerance the common mode moved by tenths of a millivolt with
-* the time step; at 1e-4 the function bench's figures agree within 5 uV over steps of 0.1 to 0.4 ns,
-* and this bench takes the same steps.
+* the time step. This bench takes the function bench's steps: at tt, 0.4 and 0.8 ns gave the power
+* of 0.2 and 0.4 ns within 0.00001 mW and the common modes within 0.001 mV.
 .options klu reltol=1e-4
 .tran {largest_step} {5n+(warmup+records+4.5)*period+2n}
 * the averaging window, carried into the control section as node voltages

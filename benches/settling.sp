@@ -5,8 +5,10 @@ hold settling against an eight times longer hold
 .param normal={2*track}
 .param long={9*track}
 * After 16 periods from the settled charge the common mode at ss_hot still held 2.4 mV of the
-* loop's start.
-.param warmup=40
+* loop's start. In monitoring mode 32 periods give the figures of 80 within 0.01 mV there; with
+* 28 or 30 the run at ss_cold stopped on a rising clock edge of the long holds with the time
+* step too small.
+.param warmup={40-8*monitor}
 .param records=4
 .param long_start={5n+(warmup+records)*normal}
 
