@@ -1,4 +1,4 @@
-The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit 356ac2b. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
+The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit 67abf22. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - Source
    * - function_tt
      - at most 5
-     - 0.7401 mV
+     - 0.7404 mV
      - not run
      - not run
      - not run
@@ -21,10 +21,10 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - function
      - at most 5
-     - 0.7401 mV
+     - 0.7404 mV
      - 1.91 mV
      - 1.574 mV
-     - 0.4812 mV
+     - 0.4813 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settle_20m
@@ -37,10 +37,10 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - settle_5m
      - at most 0.5
-     - 0.005113 mV
-     - 0.008601 mV
-     - 0.01113 mV
-     - 0.005192 mV
+     - 0.006688 mV
+     - 0.007899 mV
+     - 0.01042 mV
+     - 0.0006594 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - sfdr
@@ -86,8 +86,8 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
    * - stability_dm
      - at least 60
      - 77.07 deg
-     - 73.69 deg
-     - 78.27 deg
+     - 73.68 deg
+     - 78.28 deg
      - 75.59 deg
      - met on the schematic
      - extracted switch, other blocks schematic
@@ -111,7 +111,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - at most 3
      - 7.359 dB
      - 8.897 dB
-     - 3.381 dB
+     - 3.382 dB
      - 10.22 dB
      - missed on the schematic
      - model
@@ -149,42 +149,42 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - function_5m
      - at most 5
-     - 0.1915 mV
-     - 0.487 mV
-     - 0.3966 mV
-     - 0.1161 mV
+     - 0.1914 mV
+     - 0.4871 mV
+     - 0.3967 mV
+     - 0.1163 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode
      - at most 2
-     - 1.371 mV
-     - 1.235 mV
-     - 1.827 mV
-     - 1.234 mV
+     - 1.37 mV
+     - 1.232 mV
+     - 1.826 mV
+     - 1.233 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled
      - at most 2
-     - 0.6928 mV
-     - 0.9735 mV
-     - 1.48 mV
-     - 0.457 mV
+     - 0.6918 mV
+     - 0.9705 mV
+     - 1.479 mV
+     - 0.4559 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_5m
      - at most 2
-     - 0.4339 mV
-     - 0.3438 mV
-     - 0.8244 mV
-     - 0.07166 mV
+     - 0.4338 mV
+     - 0.3443 mV
+     - 0.8257 mV
+     - 0.07156 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_common_mode_settled_5m
      - at most 2
-     - 0.1018 mV
-     - 0.1946 mV
-     - 0.1568 mV
-     - 0.06697 mV
+     - 0.1527 mV
+     - 0.2904 mV
+     - 0.2427 mV
+     - 0.09985 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - settling_common_mode
@@ -237,7 +237,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_common_mode
      - at most 2
-     - 1.422 mV
+     - 1.421 mV
      - not run
      - not run
      - not run
@@ -245,7 +245,7 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - power_common_mode_settled
      - at most 2
-     - 0.614 mV
+     - 0.6135 mV
      - not run
      - not run
      - not run
@@ -253,34 +253,34 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - noise_input_common_mode
      - at most 10
-     - 0.05394 mV
-     - 0.133 mV
-     - 2.678 mV
-     - 0.01331 mV
+     - 0.03885 mV
+     - 0.1376 mV
+     - 2.673 mV
+     - 0.01133 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - noise_output_common_mode
      - at most 10
-     - 0.05396 mV
-     - 0.1329 mV
-     - 2.676 mV
-     - 0.0135 mV
+     - 0.03925 mV
+     - 0.1371 mV
+     - 2.672 mV
+     - 0.01239 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - stability_input_common_mode
      - at most 10
      - 0.09938 mV
      - 0.1984 mV
-     - 2.678 mV
-     - 0.05855 mV
+     - 2.673 mV
+     - 0.05482 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - stability_output_common_mode
      - at most 10
      - 0.09888 mV
      - 0.1984 mV
-     - 2.676 mV
-     - 0.05755 mV
+     - 2.672 mV
+     - 0.05482 mV
      - met on the schematic
      - extracted switch, other blocks schematic
    * - input_switch_resistance

@@ -115,7 +115,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - D5
      - One CI run cost about 614 CPU-minutes and took 6726 s against a 7200 s limit. The gain bench ran ten periods a level inside and outside the model bench, the model bench ran whole-sampler records that it partly read, the settling bench simulated its warm-up twice, and the amplifier fault reran the whole model bench at four corners.
      - serious
-     - The model bench takes its parameters from short block runs: the hold-state benches start from the settled common-mode charge and run 6 periods before their levels, the gain bench holds each level three periods at a largest step of a hundredth of a period, the stability bench steps its two levels in one transient, and the hold-step block holds five periods a level. The amplifier fault is aimed at model_blocks_sfdr on model_blocks, which runs the imaging mode's blocks but the aperture ramps and the noise, and the model, without the transistor record. The amplifier's gain rows read the model bench's gain block, so the gain block is not run twice. The settling bench runs its warm-up once for both holds, the whole-sampler benches warm up from the settled charge, for 40 periods in the function and settling benches, where 16 left the loop's start in the common mode at ss_hot, and for 16 in the others, the transient benches use KLU, and the function, settling, power, supply-rejection and spectrum benches run at reltol 1e-4 with the largest step at which their figures hold (0.2 ns, 0.4 ns in monitoring mode, 1 ns for supply rejection), since at the default tolerance their figures moved with the step. The switch-stress, switch-resistance, clock-gap and start-up benches simulate only the span their figures read (doc/failures.rst). The whole run fits its 240 CPU-minutes and takes a little over 30 minutes on 8 cores; ci_wall_time stands in signoff/pending.
+     - The model bench takes its parameters from short block runs: the hold-state benches start from the settled common-mode charge and run 6 periods before their levels, the gain bench holds each level three periods at a largest step of a hundredth of a period, the stability bench steps its two levels in one transient, the hold-step block holds eight periods a level, and the stability and noise benches run at a 0.4 ns largest step. The amplifier fault is aimed at model_blocks_sfdr on model_blocks, which runs the imaging mode's blocks but the aperture ramps and the noise, and the model, without the transistor record. The amplifier's gain rows read the model bench's gain block, so the gain block is not run twice. The settling bench runs its warm-up once for both holds, the whole-sampler benches warm up from the settled charge, for 40 periods in the function and settling benches (32 in monitoring mode), where 16 left the loop's start in the common mode at ss_hot, and for 16 in the others, the transient benches use KLU, and the function, settling, power, supply-rejection and spectrum benches run at reltol 1e-4 with the largest step at which their figures hold (0.4 ns in the function and power benches, 0.8 ns there in monitoring mode, 0.2 ns in the settling and spectrum benches, 0.4 ns in the settling bench's monitoring mode, 1 ns for supply rejection), since at the default tolerance their figures moved with the step. The switch-stress, switch-resistance, clock-gap and start-up benches simulate only the span their figures read (doc/failures.rst). The tcltest suite and the switch pair's configuration run beside the sampler's. The whole run fits its 240 CPU-minutes and 30 minutes on 8 cores (doc/failures.rst, Sign-off run over its budget).
      - The CPU table of the CI run (`make cputime`, in the README's running section) and the run's wall time.
    * - D6
      - The pending reasons of the common-mode rows did not match the runs, and the rows named settled compared the first recorded sample with the record's mean, so they measured the warm-up.

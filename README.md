@@ -23,14 +23,14 @@ Results
 
 Every sampler bench simulates the C-only extraction of the drawn switch pair with the schematics of the other blocks; the switch pair's own benches simulate its extraction, and the clock and network benches their schematics. Each figure is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold) and conditions; the typical figure follows where the worst is elsewhere. The whole-sampler transient benches run at reltol 1e-4, since at the default tolerance their common modes and the supply rejection moved with the time step. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. The common-mode rows read the outputs at the end of each recorded hold against the bench's quiet reference, the ideal 0.9 V source ahead of the 100 ohm resistor to vcm (the next stage has its own 100 ohm branch from it), and each row named settled compares the common mode at the end of a normal hold with that at the end of a hold eight times longer. doc/datasheet.rst gives every row at each corner. Every row that is not met stands in `signoff/pending` with its reason.
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 356ac2b.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 67abf22.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_tt: held output against the sampled input, 20 MS/s | at most 5 mV | 0.74 mV | tt | met |
 | function: the same at every corner | at most 5 mV | 1.91 mV (0.74 at tt) | ss_cold | met |
 | settle_20m: settling error against an eight times longer hold, 20 MS/s | at most 0.5 mV | 0.231 mV (0.028 at tt) | ss_cold | met |
-| settle_5m: the same at 5 MS/s in monitoring mode | at most 0.5 mV | 0.011 mV (0.005 at tt) | ss_hot | met |
+| settle_5m: the same at 5 MS/s in monitoring mode | at most 0.5 mV | 0.010 mV (0.007 at tt) | ss_hot | met |
 | sfdr: 0.9 Vpp at 9.6875 MHz, 64-sample record, 20 MS/s | at least 66 dBc | 82.7 dBc (89.9 at tt) | ss_cold | met |
 | psrr: 50 mVpp supply tone, worst of 8 mismatch samples | at least 50 dB | 70.2 dB | tt, sample 8 | met |
 | noise: input-referred, an estimate | at most 200 uV | 144 uV (134 at tt) | ss_hot | met |
@@ -60,7 +60,7 @@ The project's own rows back the reviews (doc/design_review.rst). From the same r
 | model_blocks_sfdr: the same from the short bench model_blocks | at least 66 dBc | 95.0 dBc at ss_cold (97.3 at tt) | model | met |
 | gap_phi1e_phi1, gap_phi2e_phi2 | 0.2 to 1.5 ns | 0.286 and 0.263 ns at ff_cold | schematic | met |
 | gap_phi1_phi2, gap_phi2_phi1 | 0.5 to 1.5 ns | 0.598 and 0.585 ns at ff_cold | schematic | met |
-| noise and stability pinned common modes against the transient | at most 10 mV | 2.68 mV at ss_hot | extracted switch | met |
+| noise and stability pinned common modes against the transient | at most 10 mV | 2.67 mV at ss_hot | extracted switch | met |
 | `*_common_mode`: output common mode against the bench's reference at the end of each recorded hold | at most 2 mV | 6.46 mV at ss_hot (settling), 5.91 mV in mismatch sample 3 (supply rejection), 4.85 mV at ss_hot (spectrum); 1.83 mV at ss_hot (function) | extracted switch | missed in three rows, pending |
 | `*_common_mode_settled`: the same, a normal hold against one eight times longer | at most 2 mV | 5.85 mV at ss_hot (settling); at most 1.61 mV in the other benches | extracted switch | missed in one row, pending |
 
@@ -123,47 +123,47 @@ To run the tests:
 
     make test
 
-`make test` runs the tcltest suite of the procedures in `tcl/` and of the model, draws the switch pair, runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), and prints the CPU table and `signoff/pending`. CI runs `.ci/run`, which installs the Debian packages and then runs `make test`.
+`make test` draws the switch pair and runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), the configurations and the tcltest suite of the procedures in `tcl/` and of the model side by side, each into its own log in build/ that is printed when it ends; it then prints the CPU table and `signoff/pending`. CI runs `.ci/run`, which installs the Debian packages and then runs `make test`.
 
-A whole sign-off run is to fit 240 CPU-minutes, 30 minutes on 8 cores. `make cputime` (tcl/cputime.tcl) prints the CPU time of each ngspice run of the last whole run from the logs in build/signoff, since every deck ends by printing its own CPU time, and `make test` prints it after sign-off; the model's Icarus runs are not in it. The table below is its output after the run of `.ci/run` on a clean clone of commit 356ac2b, where every simulation ran beside seven others. The run is within the CPU budget and a little over the 30 minutes (signoff/pending, ci_wall_time).
+A whole sign-off run is to fit 240 CPU-minutes, 30 minutes on 8 cores. `make cputime` (tcl/cputime.tcl) prints the CPU time of each ngspice run of the last whole run from the logs in build/signoff, since every deck ends by printing its own CPU time, and `make test` prints it after sign-off; the model's Icarus runs are not in it. The table below is its output after the run of `.ci/run` on a clean clone of commit 67abf22, where every simulation ran beside seven others. The run is within both budgets; its wall time is in doc/failures.rst (Sign-off run over its budget).
 
 | simulation | run | runs | CPU-minutes | longest run, minutes |
 | --- | --- | ---: | ---: | ---: |
-| sampler function | main | 8 | 25.4 | 3.6 |
-| sampler settling | main | 8 | 25.2 | 4.0 |
-| sampler supply_rejection | main | 8 | 24.7 | 3.5 |
-| sampler model/spectrum | main | 4 | 18.5 | 4.9 |
-| sampler spectrum | main | 4 | 15.3 | 4.2 |
-| sampler model_blocks/hold_steps | main | 4 | 11.6 | 3.0 |
-| sampler model/hold_steps | main | 4 | 11.1 | 2.9 |
-| sampler model_blocks/hold_steps | fault cascode_gate_on_tail_bias | 4 | 10.1 | 2.6 |
-| sampler model_blocks/ota_gain | main | 4 | 8.2 | 2.8 |
-| sampler model/ota_gain_monitoring | main | 4 | 8.0 | 2.5 |
-| sampler model/ota_gain | main | 4 | 7.9 | 2.8 |
-| sampler model_blocks/ota_gain | fault cascode_gate_on_tail_bias | 4 | 7.8 | 2.5 |
-| sampler startup | main | 4 | 6.6 | 2.1 |
-| sampler stability | main | 8 | 6.3 | 1.1 |
-| sampler model/aperture | main | 4 | 5.6 | 1.5 |
-| sampler power | main | 2 | 4.4 | 2.6 |
-| sampler model/stability_monitoring | main | 4 | 3.6 | 1.1 |
-| sampler model/stability | main | 4 | 3.5 | 1.2 |
-| sampler model_blocks/stability | fault cascode_gate_on_tail_bias | 4 | 3.5 | 1.2 |
-| sampler model_blocks/stability | main | 4 | 3.4 | 1.2 |
-| sampler switch_stress | main | 8 | 2.9 | 0.5 |
-| sampler model/noise | main | 4 | 2.5 | 0.8 |
-| sampler model/noise_monitoring | main | 4 | 2.4 | 0.7 |
+| sampler supply_rejection | main | 8 | 23.4 | 3.0 |
+| sampler settling | main | 8 | 19.7 | 2.9 |
+| sampler function | main | 8 | 19.6 | 3.0 |
+| sampler model/spectrum | main | 4 | 18.4 | 4.7 |
+| sampler spectrum | main | 4 | 14.3 | 3.7 |
+| sampler model_blocks/hold_steps | fault cascode_gate_on_tail_bias | 4 | 12.5 | 3.2 |
+| sampler model_blocks/hold_steps | main | 4 | 11.1 | 3.0 |
+| sampler model/hold_steps | main | 4 | 11.1 | 2.8 |
+| sampler model_blocks/ota_gain | fault cascode_gate_on_tail_bias | 4 | 9.3 | 3.1 |
+| sampler model/ota_gain_monitoring | main | 4 | 8.3 | 2.9 |
+| sampler model/ota_gain | main | 4 | 8.0 | 2.6 |
+| sampler model_blocks/ota_gain | main | 4 | 7.9 | 3.0 |
+| sampler startup | main | 4 | 7.3 | 2.2 |
+| sampler model/aperture | main | 4 | 6.5 | 1.8 |
+| sampler stability | main | 8 | 5.5 | 1.2 |
+| sampler model/stability_monitoring | main | 4 | 3.6 | 1.4 |
+| sampler power | main | 2 | 3.3 | 1.9 |
+| sampler switch_stress | main | 8 | 2.9 | 0.4 |
+| sampler model/noise_monitoring | main | 4 | 2.8 | 0.9 |
 | sampler switch_resistance | main | 8 | 2.3 | 0.3 |
-| sampler noise | main | 4 | 2.0 | 0.7 |
-| sampler model_blocks/track_capacitance | main | 4 | 1.9 | 0.5 |
-| sampler model_blocks/track_capacitance | fault cascode_gate_on_tail_bias | 4 | 1.8 | 0.5 |
-| sampler model/track_capacitance | main | 4 | 1.7 | 0.5 |
-| sampler model_blocks/switch_resistance | main | 4 | 1.4 | 0.4 |
-| sampler model/switch_resistance | main | 4 | 1.3 | 0.4 |
-| sampler model_blocks/switch_resistance | fault cascode_gate_on_tail_bias | 4 | 1.2 | 0.3 |
-| sampler model_blocks/clock_gaps | main | 4 | 1.1 | 0.3 |
-| sampler model_blocks/clock_gaps | fault cascode_gate_on_tail_bias | 4 | 1.1 | 0.3 |
-| sampler model/clock_gaps | main | 4 | 1.0 | 0.3 |
-| sampler clock_gaps | main | 4 | 0.9 | 0.3 |
+| sampler model_blocks/stability | fault cascode_gate_on_tail_bias | 4 | 2.3 | 1.0 |
+| sampler model_blocks/track_capacitance | fault cascode_gate_on_tail_bias | 4 | 2.3 | 0.6 |
+| sampler model/stability | main | 4 | 2.1 | 1.0 |
+| sampler model_blocks/stability | main | 4 | 2.1 | 0.9 |
+| sampler model/track_capacitance | main | 4 | 2.0 | 0.5 |
+| sampler model_blocks/track_capacitance | main | 4 | 1.8 | 0.6 |
+| sampler model_blocks/switch_resistance | fault cascode_gate_on_tail_bias | 4 | 1.6 | 0.5 |
+| sampler model/switch_resistance | main | 4 | 1.4 | 0.4 |
+| sampler model_blocks/clock_gaps | fault cascode_gate_on_tail_bias | 4 | 1.4 | 0.4 |
+| sampler model/noise | main | 4 | 1.3 | 0.5 |
+| sampler model/clock_gaps | main | 4 | 1.2 | 0.3 |
+| sampler model_blocks/switch_resistance | main | 4 | 1.2 | 0.3 |
+| sampler noise | main | 4 | 1.1 | 0.4 |
+| sampler model_blocks/clock_gaps | main | 4 | 1.0 | 0.3 |
+| sampler clock_gaps | main | 4 | 0.9 | 0.2 |
 | sampler input_switch | main | 4 | 0.5 | 0.1 |
 | switch_pair input_switch | main | 3 | 0.3 | 0.1 |
 | sampler network_switches | main | 4 | 0.0 | 0.0 |
@@ -171,9 +171,9 @@ A whole sign-off run is to fit 240 CPU-minutes, 30 minutes on 8 cores. `make cpu
 
 | total | runs | CPU-minutes |
 | --- | ---: | ---: |
-| main runs | 149 | 211.5 |
-| fault reruns | 28 | 25.4 |
-| all | 177 | 236.9 |
+| main runs | 149 | 192.9 |
+| fault reruns | 28 | 29.3 |
+| all | 177 | 222.2 |
 
 The datasheet's plots (doc/*.png but the layout) and its table of rows (doc/datasheet_rows.rst) are made from the records of the last whole run in build/signoff/sampler by
 
