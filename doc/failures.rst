@@ -131,7 +131,7 @@ Sources above the tail, fixed sinks as tail fingers
    Not kept. The same amplifier with three tail fingers (20/1 um, 40 uA each) a side as the fixed sinks, 120 uA, and a 15/1 um device of the same finger width in the replica, so that the control node steers the same 120 uA as before. In the settling bench the common mode at the end of the hold fell from 8.86 to 3.85 mV at ss_hot, from 5.76 to 0.69 mV at ss_cold and from 2.34 to 1.28 mV at tt, and the settled figure from 6.55 to 1.28 mV at ss_hot. The gains read 66.78 dB at -0.5 V and 67.68 dB at 0 V at ff_cold and 64.34 dB at -0.5 V at ss_hot, the noise 170 uV at ss_hot (144 before), the power 1.81 mW at tt and the hold loop's margin 76.5 degrees at ss_cold. But settle_20m rose from 0.232 to 0.305 mV at ss_cold and from 0.154 to 0.303 mV at ss_hot, over the 0.25 mV stretch row, the spectrum bench's SFDR at ss_hot fell from 98.6 to 84.1 dBc, and its common mode there stayed at 4.57 mV (4.85 before): the doubled cascodes load the fold and sink nodes, and the slewing is not the whole of the spectrum bench's common mode. The next attempt keeps the cascodes' widths and takes the added current at the sources and fixed sinks alone.
 
 Sources above the tail, cascodes at double density
-   Not kept; on branch output-stage-double-density (commit 8d0a71c). Single-bench runs at 7b218a3, on the extracted switch pair with the other blocks' schematics, each against the CI run at 67abf22. The pMOS sources went to 400 uA (1125/1.5 um), 1.25 times the tail, with three tail fingers a side as the fixed sinks (120 uA) and one 15/1 um device in the replica, as in the entry above, but with the cascodes' widths kept, so that they carry 240 uA at twice their current density, and the bias diodes (vbpcas, vbncas and the vbp branch's cascode) narrowed to the same density. In the settling bench the common mode at the end of the hold read 1.44 mV at ss_hot and 0.27 mV at ss_cold (6.46 and 5.61 mV before), the settled figure 0.97 and 0.09 mV, and at ss_cold no fold node fell by more than 0.08 V; but settle_20m read 0.286 and 0.295 mV, over the 0.25 mV stretch row, and the gain at the middle level 64.3 dB at ss_hot and 62.1 dB at ff_cold, under the 66 dB row. With the nMOS cascodes at 96/0.5 um and 0.5 pF in place of 0.73 pF across the outputs, settle_20m read 0.179 and 0.206 mV, the middle gain 65.3 and 64.7 dB, and the noise 185 uV at ss_hot. With both cascodes at L 0.75 um and the same W/L (pMOS 270/0.75, nMOS 144/0.75 um, the replica's and the diodes' to match), the middle gain read 67.4 dB at ss_hot and 66.8 dB at ff_cold, the ends 62.6 and 66.0 dB, settle_20m 0.154 and 0.192 mV, the settling bench's common mode 1.75 and 0.77 mV (settled 1.14 and 0.47 mV), the hold loop's margin 67.8 degrees at ss_cold and the noise 192 uV at ss_hot. That met both settling common-mode rows, but the spectrum bench read 5.74 mV of common mode and 87.9 dBc at ss_hot (4.85 mV and 98.6 dBc before), 1.10 mV and 81.6 dBc at ss_cold (4.10 mV and 82.7 dBc), and function_common_mode, met before, read 2.09 mV at ss_hot against 1.83 mV. Over the spectrum bench's 64 samples at ss_hot the common mode fits an offset plus a term in the square of the held value: before, -2.1 mV and -10.8 mV/V^2, so -4.5 mV at full scale; with this amplifier -3.3 mV and +8.5 mV/V^2, with 1.0 mV rms left over and samples near zero reading -4.9 or -1.8 mV by the sign of the one before. So the sources above the tail cure the slewing of design review D2, which the settling bench's alternating steps show, but at ss_hot the spectrum and function benches read an offset of the common-mode reference and a curvature of the output stage at the ends of the swing, where the cascodes at double density have less room; the next attempt keeps the cascodes' density at the 240 uA branch (wider, as in the entry above, but at L 0.75 um). With both inputs held at 0.9 V (the function bench without its tone), the circuit of 67abf22 read the common mode -1.36 mV off at ss_hot, -1.22 mV at tt, -0.33 mV at ss_cold and -1.23 mV at ff_cold at the end of the hold, and this amplifier -1.87 mV at ss_hot. At ss_hot the amplifier inputs sat 6.5 mV above vcm in the hold, where the bottom-plate switches' charge leaves them, so the tail sat 5.7 mV above the replica's, whose input device is gated at vcm, and the control node settled 0.75 mV under the replica's vcmfb; the other 0.6 mV lay across Cc, against the 0.75 mV that the refresh sets there. So a third of the common-mode limit at ss_hot goes to the reference before anything moves, and the bottom-plate switch of design review D3 bears on it.
+   Not kept; on branch output-stage-double-density (commit 8d0a71c). Single-bench runs at 7b218a3, on the extracted switch pair with the other blocks' schematics, each against the CI run at 67abf22. The pMOS sources went to 400 uA (1125/1.5 um), 1.25 times the tail, with three tail fingers a side as the fixed sinks (120 uA) and one 15/1 um device in the replica, as in the entry above, but with the cascodes' widths kept, so that they carry 240 uA at twice their current density, and the bias diodes (vbpcas, vbncas and the vbp branch's cascode) narrowed to the same density. In the settling bench the common mode at the end of the hold read 1.44 mV at ss_hot and 0.27 mV at ss_cold (6.46 and 5.61 mV before), the settled figure 0.97 and 0.09 mV, and at ss_cold no fold node fell by more than 0.08 V; but settle_20m read 0.286 and 0.295 mV, over the 0.25 mV stretch row, and the gain at the middle level 64.3 dB at ss_hot and 62.1 dB at ff_cold, under the 66 dB row. With the nMOS cascodes at 96/0.5 um and 0.5 pF in place of 0.73 pF across the outputs, settle_20m read 0.179 and 0.206 mV, the middle gain 65.3 and 64.7 dB, and the noise 185 uV at ss_hot. With both cascodes at L 0.75 um and the same W/L (pMOS 270/0.75, nMOS 144/0.75 um, the replica's and the diodes' to match), the middle gain read 67.4 dB at ss_hot and 66.8 dB at ff_cold, the ends 62.6 and 66.0 dB, settle_20m 0.154 and 0.192 mV, the settling bench's common mode 1.75 and 0.77 mV (settled 1.14 and 0.47 mV), the hold loop's margin 67.8 degrees at ss_cold and the noise 192 uV at ss_hot. That met both settling common-mode rows, but the spectrum bench read 5.74 mV of common mode and 87.9 dBc at ss_hot (4.85 mV and 98.6 dBc before), 1.10 mV and 81.6 dBc at ss_cold (4.10 mV and 82.7 dBc), and function_common_mode, met before, read 2.09 mV at ss_hot against 1.83 mV. Over the spectrum bench's 64 samples at ss_hot the common mode fits an offset plus a term in the square of the held value: before, -2.1 mV and -10.8 mV/V^2, so -4.5 mV at full scale; with this amplifier -3.3 mV and +8.5 mV/V^2, with 1.0 mV rms left over and samples near zero reading -4.9 or -1.8 mV by the sign of the one before. So the sources above the tail cure the slewing of design review D2, which the settling bench's alternating steps show, but at ss_hot the spectrum and function benches read an offset of the common-mode reference and a curvature of the output stage at the ends of the swing, where the cascodes at double density have less room; the next attempt keeps the cascodes' density at the 240 uA branch (wider, as in the entry above, but at L 0.75 um). With both inputs held at 0.9 V (the function bench without its tone), the circuit of 67abf22 read the common mode -1.36 mV off at ss_hot, -1.22 mV at tt, -0.33 mV at ss_cold and -1.23 mV at ff_cold at the end of the hold, and this amplifier -1.87 mV at ss_hot. At ss_hot the amplifier inputs sat 6.5 mV above vcm in the hold, where the bottom-plate switches' charge leaves them, so the tail sat 5.7 mV above the replica's, whose input device is gated at vcm, and the control node settled 0.75 mV under the replica's vcmfb; and Cc held 0.6 mV less than the difference of vcm and vcmfb that the refresh puts on it. So a third of the common-mode limit at ss_hot goes to the reference before anything moves, and the bottom-plate switch of design review D3 bears on it.
 
 Bench reading no branch current
    ngspice needs `save ... vsource#branch` before the control section can use `i(vsource)`, and a one-point `.ac` gives a scalar that can't be indexed. The bench saves the branches and reads the scalar directly.
