@@ -4,10 +4,12 @@ held value after a step from the load's previous sample, against the same level 
 .param warmup=6
 .options reltol=1e-4
 
-* Each level L takes eight periods: two at +L and two at -L, whose last samples are the level
-* held still, then four of alternating sign, whose last two follow steps of +2L and -2L from
-* the sample before. The input changes 5 ns into the track phase, where the switch is on.
+* Each level L, from 0.05 V one spacing apart, takes eight periods: two at +L and two at -L,
+* whose last samples are the level held still, then four of alternating sign, whose last two
+* follow steps of +2L and -2L from the sample before. The input changes 5 ns into the track
+* phase, where the switch is on.
 .param levels=5
+.param spacing=0.1
 .param first={10n+warmup*period}
 
 .include fixture.spice
@@ -18,7 +20,7 @@ ireference vdd ibias 10u
 vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
 vindex index 0 pwl(0 -1 {first} -1 {first+0.01n} 0 {first+8*levels*period} {8*levels})
 bdifference difference 0 v = (v(index) < 0 ? 0 : (v(index) >= 8*levels ? 0 :
-+ (0.05 + 0.1*floor(floor(v(index))/8))
++ (0.05 + spacing*floor(floor(v(index))/8))
 + * (floor(v(index)) - 8*floor(floor(v(index))/8) < 2 ? 1 :
 + (floor(v(index)) - 8*floor(floor(v(index))/8) < 4 ? -1 :
 + 1 - 2*(floor(v(index)) - 2*floor(floor(v(index))/2))))))

@@ -123,7 +123,7 @@ Two command benches of tcl/model_bench.tcl run the model at the corner being jud
      - model
    * - benches/hold_steps.sp
      - the held error after steps of 0.1 to 0.9 V of both signs from the previous sample, against the same level held still, imaging mode; from its periods of alternating sign, the clock delay and the hold-start value
-     - model, model_blocks
+     - model at steps of 0.1, 0.3, 0.5, 0.7 and 0.9 V, model_blocks at 0.1, 0.5 and 0.9 V
    * - benches/aperture.sp
      - the sampling instant at seven levels from -0.45 to +0.45 V, from ramps of both signs at the tone's largest slope through the edge that the hold-step record gave
      - model

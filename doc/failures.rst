@@ -133,6 +133,9 @@ Sources above the tail, fixed sinks as tail fingers
 Sources above the tail, cascodes at double density
    Not kept; on branch output-stage-double-density (commit 8d0a71c). Single-bench runs at 7b218a3, on the extracted switch pair with the other blocks' schematics, each against the CI run at 67abf22. The pMOS sources went to 400 uA (1125/1.5 um), 1.25 times the tail, with three tail fingers a side as the fixed sinks (120 uA) and one 15/1 um device in the replica, as in the entry above, but with the cascodes' widths kept, so that they carry 240 uA at twice their current density, and the bias diodes (vbpcas, vbncas and the vbp branch's cascode) narrowed to the same density. In the settling bench the common mode at the end of the hold read 1.44 mV at ss_hot and 0.27 mV at ss_cold (6.46 and 5.61 mV before), the settled figure 0.97 and 0.09 mV, and at ss_cold no fold node fell by more than 0.08 V; but settle_20m read 0.286 and 0.295 mV, over the 0.25 mV stretch row, and the gain at the middle level 64.3 dB at ss_hot and 62.1 dB at ff_cold, under the 66 dB row. With the nMOS cascodes at 96/0.5 um and 0.5 pF in place of 0.73 pF across the outputs, settle_20m read 0.179 and 0.206 mV, the middle gain 65.3 and 64.7 dB, and the noise 185 uV at ss_hot. With both cascodes at L 0.75 um and the same W/L (pMOS 270/0.75, nMOS 144/0.75 um, the replica's and the diodes' to match), the middle gain read 67.4 dB at ss_hot and 66.8 dB at ff_cold, the ends 62.6 and 66.0 dB, settle_20m 0.154 and 0.192 mV, the settling bench's common mode 1.75 and 0.77 mV (settled 1.14 and 0.47 mV), the hold loop's margin 67.8 degrees at ss_cold and the noise 192 uV at ss_hot. That met both settling common-mode rows, but the spectrum bench read 5.74 mV of common mode and 87.9 dBc at ss_hot (4.85 mV and 98.6 dBc before), 1.10 mV and 81.6 dBc at ss_cold (4.10 mV and 82.7 dBc), and function_common_mode, met before, read 2.09 mV at ss_hot against 1.83 mV. Over the spectrum bench's 64 samples at ss_hot the common mode fits an offset plus a term in the square of the held value: before, -2.1 mV and -10.8 mV/V^2, so -4.5 mV at full scale; with this amplifier -3.3 mV and +8.5 mV/V^2, with 1.0 mV rms left over and samples near zero reading -4.9 or -1.8 mV by the sign of the one before. So the sources above the tail cure the slewing of design review D2, which the settling bench's alternating steps show, but at ss_hot the spectrum and function benches read an offset of the common-mode reference and a curvature of the output stage at the ends of the swing, where the cascodes at double density have less room; the next attempt keeps the cascodes' density at the 240 uA branch (wider, as in the entry above, but at L 0.75 um). With both inputs held at 0.9 V (the function bench without its tone), the circuit of 67abf22 read the common mode -1.36 mV off at ss_hot, -1.22 mV at tt, -0.33 mV at ss_cold and -1.23 mV at ff_cold at the end of the hold, and this amplifier -1.87 mV at ss_hot. At ss_hot the amplifier inputs sat 6.5 mV above vcm in the hold, where the bottom-plate switches' charge leaves them, so the tail sat 5.7 mV above the replica's, whose input device is gated at vcm, and the control node settled 0.75 mV under the replica's vcmfb; and Cc held 0.6 mV less than the difference of vcm and vcmfb that the refresh puts on it. So a third of the common-mode limit at ss_hot goes to the reference before anything moves, and the bottom-plate switch of design review D3 bears on it.
 
+A stiffer vbp
+   Not kept. vbp carries about 22 pF of source gates from a 5 uA diode, with a time constant near 300 ns, which is why the function and settling benches warm up for 40 periods. With the diode at 40 uA (sixteen source fingers, a tail finger as its sink, its cascode at the same density), single-bench runs at 7b218a3 read the start-up at 0.41 us at ss_cold (1.91 us before) and the function bench's common mode 1.34 mV at ss_hot after 40 periods; but after 16 it read 2.01 mV, since the common-mode loop itself removes only about an eighth of its start's error each period, and settle_20m at ss_hot rose from 0.148 to 0.236 mV; with the boosted bottom-plate switches as well, the spectrum bench read 87.3 dBc at ss_hot against 100.3 dBc without it. The slow vbp filters the kicks that each hold puts on the sources' gates; at a time constant of tens of nanoseconds they come back within the hold.
+
 Bench reading no branch current
    ngspice needs `save ... vsource#branch` before the control section can use `i(vsource)`, and a one-point `.ac` gives a scalar that can't be indexed. The bench saves the branches and reads the scalar directly.
 
@@ -247,6 +250,9 @@ Sampling network
 Switches over 300 ohm at ss_cold
    The first flip and bottom-plate transmission gates (12/0.15 um nMOS with 36/0.35 um pMOS, and 10/0.15 with 20/0.35) gave 522 and 864 ohm at ss_cold, 1.62 V. Flip gates of 24/0.15 and 72/0.35 um and bottom-plate gates of 36/0.15 and 72/0.35 um now give 260 and 238 ohm there.
 
+Bottom-plate switches boosted, first cut
+   Not merged yet; on branch bottom-switch-boosted (commit eb8099b). The transmission gates gave way to switch_side's bootstrapped topology with vcm as its input (circuit/bottom_switch.spice: a 12/0.15 um low-vt nMOS on a 0.47 pF boost capacitor), whose gate tracks 1.50 V above the plate at ss_cold and 1.78 V at ff_cold. In single-bench runs at 7b218a3 on the extracted switch pair, the bottom-plate resistance read 78 ohm at ss_cold (238 before), its gate fell 0.29 to 0.62 ns ahead of the input switch's, and the function bench's held error read 0.83 mV at ss_cold (1.91 before) and 0.94 mV at ss_hot (1.57), its common mode 1.11 mV at ss_hot (1.83), the spectrum bench 83.6 dBc at ss_cold (82.7) and 100.3 dBc at ss_hot (98.6) with its common mode 3.84 and 4.12 mV (4.10 and 4.85), so at ss_cold the largest spur is not the bottom-plate switch's. switch_stress at 1.98 V rose to 1.996 V at ss_hot, 4 mV under its limit, gap_phi2_phi1 fell to 0.541 ns at ff_cold, and the whole-sampler runs took about 8% more CPU time (the spectrum bench 242 against 224 s at ss_cold), which the 30-minute run has no room for yet. The model, gain, settling, supply-rejection, noise, stability, power and start-up benches were not run on it. Three failures on the way: a 0.3 pF boost capacitor with switch_side's discharge let t fall 0.31 V under vdd at turn-on and forward-biased mp5 (0.47 pF and a 6/3 um discharge fixed it); a 3 by 3 um capacitor on kick let phi1e's Miller kick take kick 23 mV past vdd, to 2.003 V at 1.98 V (5 by 5 um fixed it); and a 3 by 3 um c4 pulled p so far under b at turn-on that mp2 saw 2.035 V (2 by 2 um, with mp4 back at 6 um, fixed it).
+
 Model and model bench
 ---------------------
 
@@ -294,6 +300,12 @@ Amplifier fault on the whole model bench
 
 Gain bench run twice
    The ota_gain bench and the model bench each ran the gain block at every corner in both modes. The amplifier's gain rows now read the model bench's own gain block, the worse of the two modes for each row and both modes printed, and the ota_gain bench is gone from the sign-off configuration; the crossing run takes the model bench in its place.
+
+Short model bench with three hold-step levels
+   The planted amplifier fault reruns model_blocks at four corners after the main runs, and its hold-step block was the longest of them (12.5 CPU-minutes, 3.2 minutes a run, in the CI run at 67abf22). With the steps at 0.1, 0.5 and 0.9 V in place of 0.1 to 0.9 V in five levels, the block took 108 to 126 CPU-seconds against about 170 in single-bench runs, and model_blocks_sfdr read 98.3, 100.9, 94.3 and 107.1 dBc at tt, ss_cold, ss_hot and ff_cold, against 97.3, 95.0, 95.5 and 104.7 dBc with five levels: the model interpolates its step-error table, and a coarser table moves its spurs by up to 6 dB. Under the fault it read 37.7, 30.1, 33.8 and 60.5 dBc (38.8, 32.5, 35.3 and 62.6 with five levels), under the row's 66 dBc at every corner. The short bench keeps three levels; the model bench, whose figure model_agreement compares with the transistors, keeps five.
+
+Slope term of the sampling instant at reltol 1e-4
+   Not merged yet; on branch aperture-slope-ramps (commit 65f92c4). The aperture block gained ramps through level 0 at 0.25, 0.5, 0.75 and 1.0 of the tone's largest slope after its seven levels, and the model bench a least-squares fit of their delays to d0 + k2 s^2 and the third harmonic k2 A^2 w^3 / 4. At the block's reltol 1e-4 the fit is numerical noise: at ss_cold it read k2 = 2.16e-27, 1.49e-27, 3.83e-27 and 2.78e-27 s^3/V^2 with largest steps of 0.25, 0.1, 0.05 and 0.025 ns, against 2.70e-27 at reltol 1e-6; at 1e-5 and 0.25 ns it read 2.58e-27 and -90.6 dBc (design review D3: 2.67e-27 and -90.3 dBc), for 177 against 106 CPU-seconds a run. The seven levels' delays are noise at 1e-4 as well: their spread at ss_cold read 2.48 ps, and 0.55 to 0.60 ps at finer tolerances, and with the aperture block at 1e-5 the model bench read sfdr_model_dbc 95.03 against 91.56 dBc and model_agreement 12.36 against 8.90 dB at ss_cold. A first cut of the deck ran the index ramp on to the new end, which moved the levels' ramps by up to 3 ps and sfdr_model_dbc from 91.56 to 91.71 dBc; the index now keeps its corner at the end of the levels, and the levels are as before.
 
 Records moved from the README
 -----------------------------

@@ -183,7 +183,7 @@ proc bench::indexed_samples {table} {
 # In the hold-step block each level takes eight periods: the second and fourth samples hold +L
 # and -L still, and the last two follow steps of +2L and -2L. The error of each step is its held
 # value less the same level held still.
-proc bench::step_errors {table levels} {
+proc bench::step_errors {table levels {spacing 0.1}} {
     set held [indexed_samples $table]
     set steps {}
     set errors {}
@@ -196,7 +196,7 @@ proc bench::step_errors {table levels} {
         }
         set still_high [dict get $held [expr {$base + 1}]]
         set still_low [dict get $held [expr {$base + 3}]]
-        set size [expr {2.0 * (0.05 + 0.1 * $level)}]
+        set size [expr {2.0 * (0.05 + $spacing * $level)}]
         lappend steps $size [expr {-$size}]
         lappend errors [expr {[dict get $held [expr {$base + 6}]] - $still_high}] [expr {[dict get $held [expr {$base + 7}]] - $still_low}]
     }
@@ -309,9 +309,11 @@ proc bench::main {which} {
     set vdd [environment SIGNOFF_VDD]
     set period 50e-9
     set tone [expr {31.0 / (64 * $period)}]
+    # The short bench reads the hold steps at three levels in place of five, which cuts its
+    # longest block by a third; a faulty amplifier's error shows at the largest step.
     switch -- $which {
-        agreement {set modes {imaging monitoring}}
-        blocks {set modes imaging}
+        agreement {set modes {imaging monitoring}; set step_levels {5 0.1}}
+        blocks {set modes imaging; set step_levels {3 0.2}}
         default {error "model: no bench named $which"}
     }
     set whole [expr {$which eq "agreement"}]
@@ -320,7 +322,8 @@ proc bench::main {which} {
     if {$whole} {
         start spectrum spectrum.sp {monitor 0}
     }
-    start hold_steps hold_steps.sp {monitor 0}
+    lassign $step_levels levels spacing
+    start hold_steps hold_steps.sp [list monitor 0 levels $levels spacing $spacing]
     foreach mode $modes {
         set suffix [expr {$mode eq "imaging" ? "" : "_monitoring"}]
         set monitor [expr {$mode eq "imaging" ? 0 : 1}]
@@ -383,7 +386,7 @@ proc bench::main {which} {
     }
 
     # the hold after a step from the load's previous sample, imaging mode
-    lassign [step_errors $steps_table 5] steps errors
+    lassign [step_errors $steps_table $levels $spacing] steps errors
     dict set parameters imaging.step_v [concat $steps 0]
     dict set parameters imaging.step_error_v [concat $errors 0]
 

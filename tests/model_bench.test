@@ -106,6 +106,18 @@ test bench-step-errors {steps of +2L and -2L against the level held still, at ea
     list $steps [lmap error $errors {format %.1f [expr {1e6 * $error}]}]
 } -result {{0.1 -0.1 0.30000000000000004 -0.30000000000000004} {-10.0 20.0 -30.0 60.0}}
 
+test bench-step-errors-spacing {levels one spacing apart give steps of twice each level} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    set held {}
+    foreach level {0.05 0.25} error {10e-6 30e-6} {
+        lappend held {*}[lrepeat 2 $level] {*}[lrepeat 2 [expr {-$level}]]
+        lappend held $level [expr {-$level}] [expr {$level - $error}] [expr {-$level + 2 * $error}]
+    }
+    lassign [bench::step_errors [record_of $held] 2 0.2] steps errors
+    list [lmap step $steps {format %.2f $step}] [lmap error $errors {format %.1f [expr {1e6 * $error}]}]
+} -result {{0.10 -0.10 0.50 -0.50} {-10.0 20.0 -30.0 60.0}}
+
 test bench-step-errors-missing {a level cut short fails with the period} -setup {
     set ::env(SIGNOFF_VDD) 1.8
 } -body {
