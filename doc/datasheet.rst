@@ -70,7 +70,7 @@ The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (1.6
 Results
 -------
 
-The figures and plots of this datasheet come from the sign-off run of `.ci/run` on a clean clone of commit 67abf22.
+The figures and plots of this datasheet come from the sign-off run of `.ci/run` on a clean clone of commit 39cb504.
 
 .. include:: datasheet_rows.rst
 

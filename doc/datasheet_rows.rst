@@ -1,4 +1,4 @@
-The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit 67abf22. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
+The table below was written by tcl/record.tcl from the whole `signoff run` of signoff/sampler.toml at commit 39cb504. A figure is the worst at that corner over its conditions (the range where the row has no limit), and the status is signoff's over every corner.
 
 .. list-table::
    :header-rows: 1
@@ -141,10 +141,10 @@ The table below was written by tcl/record.tcl from the whole `signoff run` of si
      - extracted switch, other blocks schematic
    * - model_blocks_sfdr
      - at least 66
-     - 97.26 dBc
-     - 94.98 dBc
-     - 95.54 dBc
-     - 104.7 dBc
+     - 98.27 dBc
+     - 100.9 dBc
+     - 94.32 dBc
+     - 107.1 dBc
      - met on the schematic
      - extracted switch, other blocks schematic
    * - function_5m

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The first whole circuit was then reviewed device by device, with short runs at the typical and crossing corners, which added cases C1 to C6. The drawn switch, the model and the datasheet were reviewed in the same way, with probe runs and a timing of every simulation of one sign-off run, which added cases D1 to D7. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
+The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The first whole circuit was then reviewed device by device, with short runs at the typical and crossing corners, which added cases C1 to C6. The drawn switch, the model and the datasheet were reviewed in the same way, with probe runs and a timing of every simulation of one sign-off run, which added cases D1 to D7, and the plan's revision for D1 to D5 was reviewed again, which added cases E1 to E5; E1, on the run budget of a tighter agreement record and a drawn amplifier, belongs to the model's next revision and is not in the table yet. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -100,12 +100,12 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - D2
      - Every hold at ss_hot ends with a common-mode error of 7 to 8 mV that decays only over 150 ns, because the tail (312 uA) is above each pMOS source (265 uA), so a cascode branch cuts off while slewing.
      - serious
-     - Not fixed in this revision. The output stage change (pMOS sources at 1.2 to 1.3 times the tail, the added current in sinks on a fixed bias) follows; the circuit is unchanged here.
+     - Not fixed yet. Three output stages with the pMOS sources at 1.25 times the tail and the added current in fixed sinks were tried and not kept (doc/failures.rst, Sources above the tail); the third cured the slewing and met the settling common-mode rows at ss_hot and ss_cold, but moved the function and spectrum benches' common mode at ss_hot the wrong way, since there it is an offset of the common-mode reference and a curvature of the output stage at the ends of the swing.
      - The settling common-mode rows at every corner in both modes, which stand in signoff/pending with the run's figures.
    * - D3
      - At ss_cold the bottom-plate transmission gate is barely on at 0.9 V, and the track current through it while it opens moves the sampling instant with the square of the slope (a third harmonic near -90 dBc).
      - serious
-     - Not fixed in this revision. A boosted bottom-plate switch, and a slope term in the model measured by ramps at several slopes, follow the output stage change.
+     - Not fixed yet. A boosted bottom-plate switch (doc/failures.rst, Bottom-plate switches boosted, first cut) and ramps through level 0 at several slopes in the aperture block (Slope term of the sampling instant at reltol 1e-4) are on branches; the ramps need reltol 1e-5 to resolve the term, and the switch about 8% more CPU time in every whole-sampler run.
      - sfdr at every corner; model_agreement at ss_cold, which stands in signoff/pending.
    * - D4
      - At reltol 1e-4 the spectrum record's numerical floor lies near -98 dBc, so a spur near -90 dBc moves by several dB with it and the record can't resolve a 3 dB agreement.
@@ -115,7 +115,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - D5
      - One CI run cost about 614 CPU-minutes and took 6726 s against a 7200 s limit. The gain bench ran ten periods a level inside and outside the model bench, the model bench ran whole-sampler records that it partly read, the settling bench simulated its warm-up twice, and the amplifier fault reran the whole model bench at four corners.
      - serious
-     - The model bench takes its parameters from short block runs: the hold-state benches start from the settled common-mode charge and run 6 periods before their levels, the gain bench holds each level three periods at a largest step of a hundredth of a period, the stability bench steps its two levels in one transient, the hold-step block holds eight periods a level, and the stability and noise benches run at a 0.4 ns largest step. The amplifier fault is aimed at model_blocks_sfdr on model_blocks, which runs the imaging mode's blocks but the aperture ramps and the noise, and the model, without the transistor record. The amplifier's gain rows read the model bench's gain block, so the gain block is not run twice. The settling bench runs its warm-up once for both holds, the whole-sampler benches warm up from the settled charge, for 40 periods in the function and settling benches (32 in monitoring mode), where 16 left the loop's start in the common mode at ss_hot, and for 16 in the others, the transient benches use KLU, and the function, settling, power, supply-rejection and spectrum benches run at reltol 1e-4 with the largest step at which their figures hold (0.4 ns in the function and power benches, 0.8 ns there in monitoring mode, 0.2 ns in the settling and spectrum benches, 0.4 ns in the settling bench's monitoring mode, 1 ns for supply rejection), since at the default tolerance their figures moved with the step. The switch-stress, switch-resistance, clock-gap and start-up benches simulate only the span their figures read (doc/failures.rst). The tcltest suite and the switch pair's configuration run beside the sampler's. The whole run fits its 240 CPU-minutes and 30 minutes on 8 cores (doc/failures.rst, Sign-off run over its budget).
+     - The model bench takes its parameters from short block runs: the hold-state benches start from the settled common-mode charge and run 6 periods before their levels, the gain bench holds each level three periods at a largest step of a hundredth of a period, the stability bench steps its two levels in one transient, the hold-step block holds eight periods a level, and the stability and noise benches run at a 0.4 ns largest step. The amplifier fault is aimed at model_blocks_sfdr on model_blocks, which runs the imaging mode's blocks but the aperture ramps and the noise, and the model, without the transistor record. The amplifier's gain rows read the model bench's gain block, so the gain block is not run twice. The settling bench runs its warm-up once for both holds, the whole-sampler benches warm up from the settled charge, for 40 periods in the function and settling benches (32 in monitoring mode), where 16 left the loop's start in the common mode at ss_hot, and for 16 in the others, the transient benches use KLU, and the function, settling, power, supply-rejection and spectrum benches run at reltol 1e-4 with the largest step at which their figures hold (0.4 ns in the function and power benches, 0.8 ns there in monitoring mode, 0.2 ns in the settling and spectrum benches, 0.4 ns in the settling bench's monitoring mode, 1 ns for supply rejection), since at the default tolerance their figures moved with the step. The switch-stress, switch-resistance, clock-gap and start-up benches simulate only the span their figures read (doc/failures.rst). The tcltest suite and the switch pair's configuration run beside the sampler's. The whole run fits its 240 CPU-minutes; it took 1787 s on 8 cores at 67abf22 and 1904 s at 39cb504, where the same decks ran slower (doc/failures.rst, Sign-off run over its budget), and ci_wall_time stands in signoff/pending.
      - The CPU table of the CI run (`make cputime`, in the README's running section) and the run's wall time.
    * - D6
      - The pending reasons of the common-mode rows did not match the runs, and the rows named settled compared the first recorded sample with the record's mean, so they measured the warm-up.
@@ -127,3 +127,23 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - moderate
      - Not fixed in this revision. The two switches are to be compared against the boost capacitor, and the drawn capacitor set from that curve.
      - The switch_resistance bench at each boost capacitor, in the datasheet.
+   * - E2
+     - pMOS sources at 1.2 to 1.3 times the tail double the sink current, and widening the steered sinks instead breaks their headroom at ss_hot or the threefold rule for the gates on cmc.
+     - serious
+     - The attempts of D2 carry the added current in fixed sinks, three tail fingers a side, so that cmc steers only the old 120 uA, and split the replica the same way.
+     - The attempts' gain, settling and common-mode figures in doc/failures.rst; not in a CI run yet.
+   * - E3
+     - supply_rejection_common_mode spreads from 1.12 to 5.91 mV over the mismatch samples with nothing slewing: the quarter-scale replica's mismatch, which the switched-capacitor loop copies one to one.
+     - serious
+     - Not fixed yet. The replica's sink is diode-connected at 30 uA with the sinks' low transconductance, and its current is a difference of larger currents, so its devices need more area for matching.
+     - supply_rejection_common_mode, which stands in signoff/pending, and the 16-sample mismatch record.
+   * - E4
+     - A clamp on the fold node can't be biased at 1.62 V.
+     - serious
+     - No clamp is used.
+     - None needed.
+   * - E5
+     - A lower input common mode for the bottom-plate switch would take the tail's 139 mV of margin at ss_cold.
+     - moderate
+     - The input common mode stays at 0.9 V; the bottom-plate switch of D3 gets a boosted gate instead.
+     - The function and settling rows at ss_cold.

@@ -242,7 +242,7 @@ Steps and warm-ups held to their figures
    Single-bench runs at ss_hot, ss_cold, tt and ff_cold, eight at a time, compared each change with the CI run at 356ac2b. The function bench in imaging mode with a 0.4 ns largest step in place of 0.2 ns gave the held error within 4.4 uV and the common modes within 3.5 uV, in 127 against 167 CPU-seconds a run. In monitoring mode a warm-up of 32 periods in place of 40 with a 0.8 ns step in place of 0.4 ns gave the held error within 0.3 uV and the common mode within 3 uV, in 140 against 214 s; the settled common mode moved from 0.157, 0.195, 0.102 and 0.067 mV to 0.243, 0.290, 0.153 and 0.100 mV at ss_hot, ss_cold, tt and ff_cold, since the last sample, which the long hold holds, now lies at the tone's peak (at ss_hot, 80 periods read 0.054 mV and 28 periods 0.085 mV, where that sample lies nearer zero). Warm-ups of 10 and 20 periods read that bench's common mode 0.44 and 0.03 mV high at ss_hot. The settling bench in monitoring mode with 32 periods gave its errors within 4.5 uV and its common modes within 0.008 mV, in 175 against 222 s; with 10 periods its common mode read 2.15 against 1.17 mV at ss_hot, and with 28 and 30 periods the run at ss_cold stopped with the time step too small on a rising clock edge of the long holds. The power bench with 0.4 and 0.8 ns in place of 0.2 and 0.4 ns gave the power within 0.00001 mW and its common modes within 0.001 mV at tt. The stability and noise benches with a 0.4 ns step in imaging mode in place of 0.1 ns gave the phase margins within 0.01 degree, the crossover within 0.06%, the loop gain at 10 kHz within 0.02 dB and the noise within 0.01 uV at ss_cold and ff_cold, in about 30% less time. These are kept. Not kept: the settling bench in imaging mode at 0.4 ns, whose error at ff_cold read 0.0098 against 0.0009 mV and at tt 0.0216 against 0.0280 mV; the hold-step block at 0.4 ns, whose largest error at tt read 14.13 against 12.78 uV and moved model_blocks_sfdr from 97.26 to 98.24 dBc; the start-up bench at 5 ns, which read 1.5059 against 1.4559 us, one period later; and, since they took the same CPU time, the gain block at a fiftieth of a period (97 against 101 s at ss_cold, gains within 0.0001 dB), supply rejection at 2 ns (182 against 185 s), and a `.save` of only the written vectors in the function bench.
 
 Sign-off run over its budget
-   The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks. With the changes of the entries above (the transient benches at reltol 1e-4 and the largest step their figures hold at, the block benches cut to the span their figures read, and model_blocks without its noise block), the run of `.ci/run` on a clean clone of commit a7490c3 took 1740 s and 203.2 CPU-minutes, 180.4 in the main runs and 22.8 in the fault reruns, within the budget. Not all of the fall is the benches': the stability bench, which did not change, took 6.9 CPU-minutes against 10.8 at a25b2ef, so the machine ran these decks about a third faster than in the earlier run. The model benches now take 105 CPU-minutes of the run (model 57, model_blocks 24 and its fault rerun 23), and the longest whole-sampler runs are the eight supply-rejection samples (26 CPU-minutes). The function and settling benches then needed a warm-up of 40 periods (Common mode read from the loop's start, above): at 823c587 the run took 1870 s and 231.2 CPU-minutes. With the start-up bench at a 2 ns step, supply rejection at 1 ns and model_blocks_sfdr moved to the head of the project's rows, so that the short model bench runs beside the model bench in place of after it, the run at 356ac2b took 1908 s and 236.9 CPU-minutes: the model bench's transistor record took 18.5 CPU-minutes against 16.4 beside more runs, and the packing was already 96% of 8 cores. At about 237 CPU-minutes 8 cores can't finish in 30 minutes. With the steps and warm-ups of the entry above, and the tcltest suite and the switch pair's configuration run beside the sampler's, the run of `.ci/run` on a clean clone of commit 67abf22 took 1787 s and 222.2 CPU-minutes, 192.9 in the main runs and 29.3 in the fault reruns, within both budgets: the main runs took 1528 s against 1644 s, and the fault reruns 254 s against 217 s, since the hold-step block under the planted fault took 12.5 CPU-minutes against 10.1 in the run before. The margin to 30 minutes is 13 s, under the third by which the same decks' CPU time has varied between runs.
+   The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks. With the changes of the entries above (the transient benches at reltol 1e-4 and the largest step their figures hold at, the block benches cut to the span their figures read, and model_blocks without its noise block), the run of `.ci/run` on a clean clone of commit a7490c3 took 1740 s and 203.2 CPU-minutes, 180.4 in the main runs and 22.8 in the fault reruns, within the budget. Not all of the fall is the benches': the stability bench, which did not change, took 6.9 CPU-minutes against 10.8 at a25b2ef, so the machine ran these decks about a third faster than in the earlier run. The model benches now take 105 CPU-minutes of the run (model 57, model_blocks 24 and its fault rerun 23), and the longest whole-sampler runs are the eight supply-rejection samples (26 CPU-minutes). The function and settling benches then needed a warm-up of 40 periods (Common mode read from the loop's start, above): at 823c587 the run took 1870 s and 231.2 CPU-minutes. With the start-up bench at a 2 ns step, supply rejection at 1 ns and model_blocks_sfdr moved to the head of the project's rows, so that the short model bench runs beside the model bench in place of after it, the run at 356ac2b took 1908 s and 236.9 CPU-minutes: the model bench's transistor record took 18.5 CPU-minutes against 16.4 beside more runs, and the packing was already 96% of 8 cores. At about 237 CPU-minutes 8 cores can't finish in 30 minutes. With the steps and warm-ups of the entry above, and the tcltest suite and the switch pair's configuration run beside the sampler's, the run of `.ci/run` on a clean clone of commit 67abf22 took 1787 s and 222.2 CPU-minutes, 192.9 in the main runs and 29.3 in the fault reruns, within both budgets: the main runs took 1528 s against 1644 s, and the fault reruns 254 s against 217 s, since the hold-step block under the planted fault took 12.5 CPU-minutes against 10.1 in the run before. The margin to 30 minutes was 13 s, under the third by which the same decks' CPU time has varied between runs. With the short model bench's hold steps at three levels (Short model bench with three hold-step levels, above), the run at 39cb504 took 1904 s and 234.5 CPU-minutes: the fault reruns fell to 187 s and 20.0 CPU-minutes, but the main runs took 1710 s and 214.5 CPU-minutes, since the same decks took 10 to 30% more CPU time than at 67abf22 (supply rejection 29.3 against 23.4, the spectrum bench 18.6 against 14.3 CPU-minutes) with no other simulation of the project running. At about 235 CPU-minutes the run can't hold 30 minutes on such a day; ci_wall_time stands in signoff/pending again.
 
 Sampling network
 ----------------

@@ -23,7 +23,7 @@ Results
 
 Every sampler bench simulates the C-only extraction of the drawn switch pair with the schematics of the other blocks; the switch pair's own benches simulate its extraction, and the clock and network benches their schematics. Each figure is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold) and conditions; the typical figure follows where the worst is elsewhere. The whole-sampler transient benches run at reltol 1e-4, since at the default tolerance their common modes and the supply rejection moved with the time step. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. The common-mode rows read the outputs at the end of each recorded hold against the bench's quiet reference, the ideal 0.9 V source ahead of the 100 ohm resistor to vcm (the next stage has its own 100 ohm branch from it), and each row named settled compares the common mode at the end of a normal hold with that at the end of a hold eight times longer. doc/datasheet.rst gives every row at each corner. Every row that is not met stands in `signoff/pending` with its reason.
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 67abf22.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 39cb504.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The project's own rows back the reviews (doc/design_review.rst). From the same r
 | ota_gain_* in the hold state, seven levels, the lesser of both modes | at least 60 dB, 66 dB at 0 V | 66.7 dB at ss_hot, -0.5 V; 68.2 dB at 0 V, ff_cold | extracted switch, other blocks schematic | met |
 | ota_slew, ota_slew_5m (reported): differential slope at half a full-scale step | none | 97.5 V/us imaging, 18.1 V/us monitoring, tt | extracted switch, other blocks schematic | reported |
 | model_sfdr: the model's own SFDR on the 64-sample record | at least 66 dBc | 91.6 dBc at ss_cold (97.3 at tt) | model | met |
-| model_blocks_sfdr: the same from the short bench model_blocks | at least 66 dBc | 95.0 dBc at ss_cold (97.3 at tt) | model | met |
+| model_blocks_sfdr: the same from the short bench model_blocks, with three hold-step levels | at least 66 dBc | 94.3 dBc at ss_hot (98.3 at tt) | model | met |
 | gap_phi1e_phi1, gap_phi2e_phi2 | 0.2 to 1.5 ns | 0.286 and 0.263 ns at ff_cold | schematic | met |
 | gap_phi1_phi2, gap_phi2_phi1 | 0.5 to 1.5 ns | 0.598 and 0.585 ns at ff_cold | schematic | met |
 | noise and stability pinned common modes against the transient | at most 10 mV | 2.67 mV at ss_hot | extracted switch | met |
@@ -66,7 +66,7 @@ The project's own rows back the reviews (doc/design_review.rst). From the same r
 
 The drawn switch pair has its own configuration, signoff/switch_pair.toml, at tt, ss_hot and ff_cold: zero DRC errors in KLayout's and Magic's decks, an LVS match (44 devices and 8 ports), and input_switch_resistance of at most 37.5 ohm on its extraction, in the same run.
 
-The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. The layout script that leaves out MN5's deep n-well fails LVS of the switch pair; the flip switch whose pMOS is gated by phi2 in place of phi2b fails flip_switch_resistance; and the nMOS cascode of the positive output gated by the tail's bias in place of vbncas moves model_blocks_sfdr from 95.0 dBc or more to 32.5 to 62.6 dBc, under 66 dBc at every corner.
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. The layout script that leaves out MN5's deep n-well fails LVS of the switch pair; the flip switch whose pMOS is gated by phi2 in place of phi2b fails flip_switch_resistance; and the nMOS cascode of the positive output gated by the tail's bias in place of vbncas moves model_blocks_sfdr from 94.3 dBc or more to 30.1 to 60.5 dBc, under 66 dBc at every corner.
 
 Ports
 -----
@@ -125,55 +125,55 @@ To run the tests:
 
 `make test` draws the switch pair and runs `signoff run` on every configuration in `signoff/` (the sampler and the drawn switch pair), the configurations and the tcltest suite of the procedures in `tcl/` and of the model side by side, each into its own log in build/ that is printed when it ends; it then prints the CPU table and `signoff/pending`. CI runs `.ci/run`, which installs the Debian packages and then runs `make test`.
 
-A whole sign-off run is to fit 240 CPU-minutes, 30 minutes on 8 cores. `make cputime` (tcl/cputime.tcl) prints the CPU time of each ngspice run of the last whole run from the logs in build/signoff, since every deck ends by printing its own CPU time, and `make test` prints it after sign-off; the model's Icarus runs are not in it. The table below is its output after the run of `.ci/run` on a clean clone of commit 67abf22, where every simulation ran beside seven others. The run is within both budgets; its wall time is in doc/failures.rst (Sign-off run over its budget).
+A whole sign-off run is to fit 240 CPU-minutes, 30 minutes on 8 cores. `make cputime` (tcl/cputime.tcl) prints the CPU time of each ngspice run of the last whole run from the logs in build/signoff, since every deck ends by printing its own CPU time, and `make test` prints it after sign-off; the model's Icarus runs are not in it. The table below is its output after the run of `.ci/run` on a clean clone of commit 39cb504, where every simulation ran beside seven others. The run is within the CPU budget and over the 30 minutes (signoff/pending, ci_wall_time).
 
 | simulation | run | runs | CPU-minutes | longest run, minutes |
 | --- | --- | ---: | ---: | ---: |
-| sampler supply_rejection | main | 8 | 23.4 | 3.0 |
-| sampler settling | main | 8 | 19.7 | 2.9 |
-| sampler function | main | 8 | 19.6 | 3.0 |
-| sampler model/spectrum | main | 4 | 18.4 | 4.7 |
-| sampler spectrum | main | 4 | 14.3 | 3.7 |
-| sampler model_blocks/hold_steps | fault cascode_gate_on_tail_bias | 4 | 12.5 | 3.2 |
-| sampler model_blocks/hold_steps | main | 4 | 11.1 | 3.0 |
-| sampler model/hold_steps | main | 4 | 11.1 | 2.8 |
-| sampler model_blocks/ota_gain | fault cascode_gate_on_tail_bias | 4 | 9.3 | 3.1 |
-| sampler model/ota_gain_monitoring | main | 4 | 8.3 | 2.9 |
-| sampler model/ota_gain | main | 4 | 8.0 | 2.6 |
-| sampler model_blocks/ota_gain | main | 4 | 7.9 | 3.0 |
-| sampler startup | main | 4 | 7.3 | 2.2 |
-| sampler model/aperture | main | 4 | 6.5 | 1.8 |
-| sampler stability | main | 8 | 5.5 | 1.2 |
-| sampler model/stability_monitoring | main | 4 | 3.6 | 1.4 |
-| sampler power | main | 2 | 3.3 | 1.9 |
-| sampler switch_stress | main | 8 | 2.9 | 0.4 |
-| sampler model/noise_monitoring | main | 4 | 2.8 | 0.9 |
-| sampler switch_resistance | main | 8 | 2.3 | 0.3 |
-| sampler model_blocks/stability | fault cascode_gate_on_tail_bias | 4 | 2.3 | 1.0 |
-| sampler model_blocks/track_capacitance | fault cascode_gate_on_tail_bias | 4 | 2.3 | 0.6 |
-| sampler model/stability | main | 4 | 2.1 | 1.0 |
-| sampler model_blocks/stability | main | 4 | 2.1 | 0.9 |
-| sampler model/track_capacitance | main | 4 | 2.0 | 0.5 |
-| sampler model_blocks/track_capacitance | main | 4 | 1.8 | 0.6 |
-| sampler model_blocks/switch_resistance | fault cascode_gate_on_tail_bias | 4 | 1.6 | 0.5 |
-| sampler model/switch_resistance | main | 4 | 1.4 | 0.4 |
-| sampler model_blocks/clock_gaps | fault cascode_gate_on_tail_bias | 4 | 1.4 | 0.4 |
-| sampler model/noise | main | 4 | 1.3 | 0.5 |
-| sampler model/clock_gaps | main | 4 | 1.2 | 0.3 |
-| sampler model_blocks/switch_resistance | main | 4 | 1.2 | 0.3 |
-| sampler noise | main | 4 | 1.1 | 0.4 |
-| sampler model_blocks/clock_gaps | main | 4 | 1.0 | 0.3 |
-| sampler clock_gaps | main | 4 | 0.9 | 0.2 |
-| sampler input_switch | main | 4 | 0.5 | 0.1 |
-| switch_pair input_switch | main | 3 | 0.3 | 0.1 |
+| sampler supply_rejection | main | 8 | 29.3 | 3.8 |
+| sampler settling | main | 8 | 26.4 | 3.7 |
+| sampler function | main | 8 | 23.4 | 3.1 |
+| sampler model/spectrum | main | 4 | 18.9 | 4.8 |
+| sampler spectrum | main | 4 | 18.6 | 4.9 |
+| sampler model/hold_steps | main | 4 | 11.7 | 3.1 |
+| sampler model/ota_gain | main | 4 | 8.4 | 3.0 |
+| sampler model_blocks/ota_gain | main | 4 | 8.3 | 3.0 |
+| sampler model/ota_gain_monitoring | main | 4 | 8.2 | 2.6 |
+| sampler model_blocks/hold_steps | main | 4 | 7.9 | 2.2 |
+| sampler startup | main | 4 | 7.6 | 2.2 |
+| sampler model_blocks/ota_gain | fault cascode_gate_on_tail_bias | 4 | 7.1 | 2.2 |
+| sampler model_blocks/hold_steps | fault cascode_gate_on_tail_bias | 4 | 6.7 | 1.8 |
+| sampler stability | main | 8 | 6.2 | 1.3 |
+| sampler model/aperture | main | 4 | 6.0 | 1.6 |
+| sampler power | main | 2 | 3.8 | 2.2 |
+| sampler model/stability_monitoring | main | 4 | 3.6 | 1.1 |
+| sampler switch_stress | main | 8 | 3.2 | 0.5 |
+| sampler switch_resistance | main | 8 | 2.7 | 0.4 |
+| sampler model/noise_monitoring | main | 4 | 2.5 | 0.8 |
+| sampler model_blocks/stability | main | 4 | 2.4 | 1.1 |
+| sampler model_blocks/stability | fault cascode_gate_on_tail_bias | 4 | 2.2 | 0.9 |
+| sampler model/stability | main | 4 | 2.1 | 0.9 |
+| sampler model_blocks/track_capacitance | main | 4 | 2.0 | 0.5 |
+| sampler model_blocks/track_capacitance | fault cascode_gate_on_tail_bias | 4 | 1.9 | 0.5 |
+| sampler model/track_capacitance | main | 4 | 1.8 | 0.5 |
+| sampler model/noise | main | 4 | 1.4 | 0.5 |
+| sampler model/switch_resistance | main | 4 | 1.3 | 0.3 |
+| sampler model_blocks/switch_resistance | main | 4 | 1.3 | 0.3 |
+| sampler noise | main | 4 | 1.3 | 0.4 |
+| sampler model_blocks/switch_resistance | fault cascode_gate_on_tail_bias | 4 | 1.2 | 0.3 |
+| sampler model_blocks/clock_gaps | main | 4 | 1.2 | 0.3 |
+| sampler model/clock_gaps | main | 4 | 1.0 | 0.3 |
+| sampler model_blocks/clock_gaps | fault cascode_gate_on_tail_bias | 4 | 0.9 | 0.2 |
+| sampler clock_gaps | main | 4 | 0.8 | 0.2 |
+| sampler input_switch | main | 4 | 0.7 | 0.2 |
+| switch_pair input_switch | main | 3 | 0.6 | 0.2 |
 | sampler network_switches | main | 4 | 0.0 | 0.0 |
 | sampler network_switches | fault flip_pmos_on_wrong_phase | 4 | 0.0 | 0.0 |
 
 | total | runs | CPU-minutes |
 | --- | ---: | ---: |
-| main runs | 149 | 192.9 |
-| fault reruns | 28 | 29.3 |
-| all | 177 | 222.2 |
+| main runs | 149 | 214.5 |
+| fault reruns | 28 | 20.0 |
+| all | 177 | 234.5 |
 
 The datasheet's plots (doc/*.png but the layout) and its table of rows (doc/datasheet_rows.rst) are made from the records of the last whole run in build/signoff/sampler by
 
