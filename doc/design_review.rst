@@ -100,7 +100,7 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - D2
      - Every hold at ss_hot ends with a common-mode error of 7 to 8 mV that decays only over 150 ns, because the tail (312 uA) is above each pMOS source (265 uA), so a cascode branch cuts off while slewing.
      - serious
-     - Not fixed yet. Three output stages with the pMOS sources at 1.25 times the tail and the added current in fixed sinks were tried and not kept (doc/failures.rst, Sources above the tail); the third cured the slewing and met the settling common-mode rows at ss_hot and ss_cold, but moved the function and spectrum benches' common mode at ss_hot the wrong way, since there it is an offset of the common-mode reference and a curvature of the output stage at the ends of the swing.
+     - Not fixed yet. Three output stages with the pMOS sources at 1.25 times the tail and the added current in fixed sinks were tried and not kept (doc/failures.rst, Sources above the tail); the third cured the slewing and met the settling common-mode rows at ss_hot and ss_cold, but moved the function and spectrum benches' common mode at ss_hot the wrong way, since there it is an offset of the common-mode reference and a curvature of the output stage at the ends of the swing. With the boosted bottom-plate switch of D3 as well, and the spectrum bench's warm-up at 40 periods, single-bench runs met every imaging-mode common-mode row but supply rejection's at the four corners (doc/failures.rst, Bottom-plate switches boosted, first cut); the rest of its runs and the run budget are still to be shown.
      - The settling common-mode rows at every corner in both modes, which stand in signoff/pending with the run's figures.
    * - D3
      - At ss_cold the bottom-plate transmission gate is barely on at 0.9 V, and the track current through it while it opens moves the sampling instant with the square of the slope (a third harmonic near -90 dBc).
