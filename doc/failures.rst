@@ -251,7 +251,7 @@ Switches over 300 ohm at ss_cold
    The first flip and bottom-plate transmission gates (12/0.15 um nMOS with 36/0.35 um pMOS, and 10/0.15 with 20/0.35) gave 522 and 864 ohm at ss_cold, 1.62 V. Flip gates of 24/0.15 and 72/0.35 um and bottom-plate gates of 36/0.15 and 72/0.35 um now give 260 and 238 ohm there.
 
 Bottom-plate switches boosted, first cut
-   Not merged yet; on branch bottom-switch-boosted (commit eb8099b). The transmission gates gave way to switch_side's bootstrapped topology with vcm as its input (circuit/bottom_switch.spice: a 12/0.15 um low-vt nMOS on a 0.47 pF boost capacitor), whose gate tracks 1.50 V above the plate at ss_cold and 1.78 V at ff_cold. In single-bench runs at 7b218a3 on the extracted switch pair, the bottom-plate resistance read 78 ohm at ss_cold (238 before), its gate fell 0.29 to 0.62 ns ahead of the input switch's, and the function bench's held error read 0.83 mV at ss_cold (1.91 before) and 0.94 mV at ss_hot (1.57), its common mode 1.11 mV at ss_hot (1.83), the spectrum bench 83.6 dBc at ss_cold (82.7) and 100.3 dBc at ss_hot (98.6) with its common mode 3.84 and 4.12 mV (4.10 and 4.85), so at ss_cold the largest spur is not the bottom-plate switch's. switch_stress at 1.98 V rose to 1.996 V at ss_hot, 4 mV under its limit, gap_phi2_phi1 fell to 0.541 ns at ff_cold, and the whole-sampler runs took about 8% more CPU time (the spectrum bench 242 against 224 s at ss_cold), which the 30-minute run has no room for yet. The model, gain, settling, supply-rejection, noise, stability, power and start-up benches were not run on it. Three failures on the way: a 0.3 pF boost capacitor with switch_side's discharge let t fall 0.31 V under vdd at turn-on and forward-biased mp5 (0.47 pF and a 6/3 um discharge fixed it); a 3 by 3 um capacitor on kick let phi1e's Miller kick take kick 23 mV past vdd, to 2.003 V at 1.98 V (5 by 5 um fixed it); and a 3 by 3 um c4 pulled p so far under b at turn-on that mp2 saw 2.035 V (2 by 2 um, with mp4 back at 6 um, fixed it). With the third output stage of the entry Sources above the tail, cascodes at double density, as well, the function bench read 1.34 mV of common mode at ss_hot and 1.03 mV at ss_cold, and the settling bench 0.99 mV (settled 0.78 mV) and settle_20m 0.138 mV at ss_hot, all met; but the spectrum bench read 4.93 mV at ss_hot and 4.30 mV at ss_cold, against 1.10 mV at ss_cold with that output stage alone, where the record's common mode fell from -4.9 to -1.2 mV over its first 24 samples at ss_hot and from -4.3 to -0.6 mV over its first 40 at ss_cold, and then stayed within 0.5 mV, whatever the sample's level: the spectrum bench's 16-period warm-up leaves this circuit's start in the record, and its figure reads that start. In the circuit of 67abf22 the record at ss_hot also opens 4.6 mV off and recovers to 2.4 mV in ten samples, but its largest reading, 4.85 mV, lies at a peak of the tone's envelope in the record's middle. With the spectrum bench's warm-up at 40 periods (`--at warmup=40`), the combined circuit read 1.18, 0.92, 0.82 and 0.50 mV of common mode at ss_hot, ss_cold, tt and ff_cold, all under the 2 mV row, settled 0.88 mV at most, and SFDR 89.3, 82.6, 88.7 and 93.5 dBc. The same circuit's settling bench read 0.87, 0.66 and 0.22 mV of common mode at ss_cold, tt and ff_cold (settled 0.49, 0.25 and 0.40 mV, settle_20m 0.176 mV at ss_cold), and its function bench 0.72 and 0.43 mV at tt and ff_cold, so with the figures above every imaging-mode common-mode row but supply rejection's, which was not run, is met at the four corners in single-bench runs; the gain, noise (192 uV at ss_hot with that output stage), stability, power, start-up and monitoring-mode runs, and the run budget for a switch and a warm-up that cost more, are still to be shown.
+   Not merged yet; on branch bottom-switch-boosted (commit eb8099b). The transmission gates gave way to switch_side's bootstrapped topology with vcm as its input (circuit/bottom_switch.spice: a 12/0.15 um low-vt nMOS on a 0.47 pF boost capacitor), whose gate tracks 1.50 V above the plate at ss_cold and 1.78 V at ff_cold. In single-bench runs at 7b218a3 on the extracted switch pair, the bottom-plate resistance read 78 ohm at ss_cold (238 before), its gate fell 0.29 to 0.62 ns ahead of the input switch's, and the function bench's held error read 0.83 mV at ss_cold (1.91 before) and 0.94 mV at ss_hot (1.57), its common mode 1.11 mV at ss_hot (1.83), the spectrum bench 83.6 dBc at ss_cold (82.7) and 100.3 dBc at ss_hot (98.6) with its common mode 3.84 and 4.12 mV (4.10 and 4.85), so at ss_cold the largest spur is not the bottom-plate switch's. switch_stress at 1.98 V rose to 1.996 V at ss_hot, 4 mV under its limit, gap_phi2_phi1 fell to 0.541 ns at ff_cold, and the whole-sampler runs took about 8% more CPU time (the spectrum bench 242 against 224 s at ss_cold), which the 30-minute run has no room for yet. The model, gain, settling, supply-rejection, noise, stability, power and start-up benches were not run on it. Three failures on the way: a 0.3 pF boost capacitor with switch_side's discharge let t fall 0.31 V under vdd at turn-on and forward-biased mp5 (0.47 pF and a 6/3 um discharge fixed it); a 3 by 3 um capacitor on kick let phi1e's Miller kick take kick 23 mV past vdd, to 2.003 V at 1.98 V (5 by 5 um fixed it); and a 3 by 3 um c4 pulled p so far under b at turn-on that mp2 saw 2.035 V (2 by 2 um, with mp4 back at 6 um, fixed it). With the third output stage of the entry Sources above the tail, cascodes at double density, as well, the function bench read 1.34 mV of common mode at ss_hot and 1.03 mV at ss_cold, and the settling bench 0.99 mV (settled 0.78 mV) and settle_20m 0.138 mV at ss_hot, all met; but the spectrum bench read 4.93 mV at ss_hot and 4.30 mV at ss_cold, against 1.10 mV at ss_cold with that output stage alone, where the record's common mode fell from -4.9 to -1.2 mV over its first 24 samples at ss_hot and from -4.3 to -0.6 mV over its first 40 at ss_cold, and then stayed within 0.5 mV, whatever the sample's level: the spectrum bench's 16-period warm-up leaves this circuit's start in the record, and its figure reads that start. In the circuit of 67abf22 the record at ss_hot also opens 4.6 mV off and recovers to 2.4 mV in ten samples, but its largest reading, 4.85 mV, lies at a peak of the tone's envelope in the record's middle. With the spectrum bench's warm-up at 40 periods (`--at warmup=40`; the three changes together are on branch combined-output-bottom, commit 49bfc53), the combined circuit read 1.18, 0.92, 0.82 and 0.50 mV of common mode at ss_hot, ss_cold, tt and ff_cold, all under the 2 mV row, settled 0.88 mV at most, and SFDR 89.3, 82.6, 88.7 and 93.5 dBc. The same circuit's settling bench read 0.87, 0.66 and 0.22 mV of common mode at ss_cold, tt and ff_cold (settled 0.49, 0.25 and 0.40 mV, settle_20m 0.176 mV at ss_cold), and its function bench 0.72 and 0.43 mV at tt and ff_cold, so with the figures above every imaging-mode common-mode row but supply rejection's, which was not run, is met at the four corners in single-bench runs; the gain, noise (192 uV at ss_hot with that output stage), stability, power, start-up and monitoring-mode runs, and the run budget for a switch and a warm-up that cost more, are still to be shown.
 
 Model and model bench
 ---------------------
