@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The tables below were written by tcl/record.tcl from the runs of `make crossings` at commit e3ca35b. Each run is `signoff sim` of sweeps/crossings.toml at one crossing of the specification's ranges, with each block's shortest bench. A figure is the worst over the run's conditions, and the status is signoff's, which says where a figure comes from the schematic; the others come from the extraction of the drawn switch pair.
+The tables below were written by tcl/record.tcl from the runs of `make crossings` at commit b61c6ee. Each run is `signoff sim` of sweeps/crossings.toml at one crossing of the specification's ranges, with each block's shortest bench. A figure is the worst over the run's conditions, and the status is signoff's, which says where a figure comes from the schematic; the others come from the extraction of the drawn switch pair.
 
 ss at 0 C and 1.98 V
 --------------------
@@ -16,37 +16,47 @@ ss at 0 C and 1.98 V
      - Status
    * - held differential output against the sampled input, 20 MS/s, typical corner
      - at most 5
-     - 0.72178 mV
+     - 0.69702 mV
      - ss_cold_high_supply
      - met on the schematic
    * - held differential output against the sampled input, 20 MS/s
      - at most 5
-     - 0.72178 mV
+     - 0.69702 mV
      - ss_cold_high_supply
      - met on the schematic
+   * - model SFDR against the transistors' SFDR on the same 64-sample record
+     - at most 3
+     - 0.0063244 dB
+     - ss_cold_high_supply
+     - met on the schematic
+   * - SFDR of the model on a coherent 1024-sample record, 0.9 Vpp near Nyquist at 20 MS/s
+     - at least 72
+     - 94.245 dBc
+     - ss_cold_high_supply
+     - met on the schematic (stretch)
    * - held differential output against the sampled input, 5 MS/s in monitoring mode, tone scaled by four
      - at most 5
-     - 0.18575 mV
+     - 0.2394 mV
      - ss_cold_high_supply monitor=1
      - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench
      - at most 2
-     - 1.2241 mV
+     - 0.33478 mV
      - ss_cold_high_supply
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench
      - at most 2
-     - 0.17184 mV
+     - 0.50417 mV
      - ss_cold_high_supply
      - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench in monitoring mode
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench in monitoring mode
      - at most 2
-     - 1.2154 mV
+     - 0.51564 mV
      - ss_cold_high_supply monitor=1
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench in monitoring mode
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench in monitoring mode
      - at most 2
-     - 0.013959 mV
+     - 0.20023 mV
      - ss_cold_high_supply monitor=1
      - met on the schematic
    * - input switch on-resistance, largest over inputs of 0.65 to 1.15 V
@@ -79,64 +89,74 @@ ss at 0 C and 1.98 V
      - 0.20349 V
      - ss_cold_high_supply vdd=1.98
      - met
-   * - amplifier DC gain in the hold state, differential output -0.5 V, outp near 0.65 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.5 V, outp near 0.65 V
      - at least 60
-     - 70.245 dB
-     - ss_cold_high_supply monitor=0
+     - 70.244 dB
+     - ss_cold_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.45 V, outp near 0.675 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.45 V, outp near 0.675 V
      - at least 60
-     - 70.634 dB
-     - ss_cold_high_supply monitor=0
+     - 70.635 dB
+     - ss_cold_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.25 V, outp near 0.775 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.25 V, outp near 0.775 V
      - at least 60
-     - 71.634 dB
-     - ss_cold_high_supply monitor=0
+     - 71.635 dB
+     - ss_cold_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output 0 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output 0 V
      - at least 66
-     - 72.011 dB
-     - ss_cold_high_supply monitor=0
+     - 72.012 dB
+     - ss_cold_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.25 V, outp near 1.025 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.25 V, outp near 1.025 V
      - at least 60
-     - 71.634 dB
-     - ss_cold_high_supply monitor=0
+     - 71.635 dB
+     - ss_cold_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.45 V, outp near 1.125 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.45 V, outp near 1.125 V
      - at least 60
      - 70.634 dB
-     - ss_cold_high_supply monitor=0
+     - ss_cold_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.5 V, outp near 1.15 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.5 V, outp near 1.15 V
      - at least 60
-     - 70.245 dB
-     - ss_cold_high_supply monitor=0
+     - 70.244 dB
+     - ss_cold_high_supply
      - met on the schematic
-   * - pinned operating point against the common mode held at the end of the hold, ota_gain bench
+   * - pinned operating point against the common mode held at the end of the hold, gain block, the larger of the two modes
      - at most 1
-     - 0.0077773 mV
-     - ss_cold_high_supply monitor=0
+     - 0.0092977 mV
+     - ss_cold_high_supply
      - met on the schematic
-   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels, ota_gain bench
+   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels and the two modes, gain block
      - at most 0.05
-     - 0.00063939 dB
-     - ss_cold_high_supply monitor=0
+     - 0.0006259 dB
+     - ss_cold_high_supply
      - met on the schematic
-   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities
+   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities, imaging mode
      - no limit
-     - 88.035 V/us
-     - ss_cold_high_supply monitor=0
+     - 88.982 V/us
+     - ss_cold_high_supply
      - measured on the schematic (stretch)
+   * - the same in monitoring mode
+     - no limit
+     - 16.267 V/us
+     - ss_cold_high_supply
+     - measured on the schematic (stretch)
+   * - SFDR of the model on the spectrum bench's 64-sample record, parameters from this corner's block runs
+     - at least 66
+     - 94.402 dBc
+     - ss_cold_high_supply
+     - met on the schematic
    * - bottom-plate gate fully off (phi1e falling, phi1eb rising) before the input-switch phase turns (phi1 falling or phi1b rising)
      - at least 0.2, at most 1.5
-     - 0.3383 ns
+     - 0.33833 ns
      - ss_cold_high_supply
      - met on the schematic
    * - phase 1 fully off to the first edge of phase 2
      - at least 0.5, at most 1.5
-     - 0.7656 ns
+     - 0.76568 ns
      - ss_cold_high_supply
      - met on the schematic
    * - phi2e and phi2eb fully off before the first edge of phi2 and phi2b turning off
@@ -163,37 +183,47 @@ ff at 85 C and 1.62 V
      - Status
    * - held differential output against the sampled input, 20 MS/s, typical corner
      - at most 5
-     - 0.89657 mV
+     - 0.85637 mV
      - ff_hot_low_supply
      - met on the schematic
    * - held differential output against the sampled input, 20 MS/s
      - at most 5
-     - 0.89657 mV
+     - 0.85637 mV
      - ff_hot_low_supply
      - met on the schematic
-   * - held differential output against the sampled input, 5 MS/s in monitoring mode, tone scaled by four
-     - at most 5
-     - 0.26382 mV
-     - ff_hot_low_supply monitor=1
-     - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench
-     - at most 2
-     - 2.0354 mV
+   * - model SFDR against the transistors' SFDR on the same 64-sample record
+     - at most 3
+     - 9.0114 dB
      - ff_hot_low_supply
      - missed on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench
-     - at most 2
-     - 0.16197 mV
+   * - SFDR of the model on a coherent 1024-sample record, 0.9 Vpp near Nyquist at 20 MS/s
+     - at least 72
+     - 94.322 dBc
      - ff_hot_low_supply
-     - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench in monitoring mode
-     - at most 2
-     - 1.1957 mV
+     - met on the schematic (stretch)
+   * - held differential output against the sampled input, 5 MS/s in monitoring mode, tone scaled by four
+     - at most 5
+     - 0.20692 mV
      - ff_hot_low_supply monitor=1
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench in monitoring mode
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench
      - at most 2
-     - 0.04601 mV
+     - 3.2224 mV
+     - ff_hot_low_supply
+     - missed on the schematic
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench
+     - at most 2
+     - 1.4005 mV
+     - ff_hot_low_supply
+     - met on the schematic
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench in monitoring mode
+     - at most 2
+     - 2.6987 mV
+     - ff_hot_low_supply monitor=1
+     - missed on the schematic
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench in monitoring mode
+     - at most 2
+     - 0.1173 mV
      - ff_hot_low_supply monitor=1
      - met on the schematic
    * - input switch on-resistance, largest over inputs of 0.65 to 1.15 V
@@ -226,56 +256,66 @@ ff at 85 C and 1.62 V
      - 0.27907 V
      - ff_hot_low_supply vdd=1.98
      - met
-   * - amplifier DC gain in the hold state, differential output -0.5 V, outp near 0.65 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.5 V, outp near 0.65 V
      - at least 60
-     - 64.737 dB
-     - ff_hot_low_supply monitor=0
+     - 64.764 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.45 V, outp near 0.675 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.45 V, outp near 0.675 V
      - at least 60
-     - 65.479 dB
-     - ff_hot_low_supply monitor=0
+     - 65.506 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.25 V, outp near 0.775 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.25 V, outp near 0.775 V
      - at least 60
-     - 66.937 dB
-     - ff_hot_low_supply monitor=0
+     - 66.938 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output 0 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output 0 V
      - at least 66
-     - 67.389 dB
-     - ff_hot_low_supply monitor=0
+     - 67.388 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.25 V, outp near 1.025 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.25 V, outp near 1.025 V
      - at least 60
-     - 66.937 dB
-     - ff_hot_low_supply monitor=0
+     - 66.938 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.45 V, outp near 1.125 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.45 V, outp near 1.125 V
      - at least 60
-     - 65.478 dB
-     - ff_hot_low_supply monitor=0
+     - 65.488 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.5 V, outp near 1.15 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.5 V, outp near 1.15 V
      - at least 60
-     - 64.733 dB
-     - ff_hot_low_supply monitor=0
+     - 64.746 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - pinned operating point against the common mode held at the end of the hold, ota_gain bench
+   * - pinned operating point against the common mode held at the end of the hold, gain block, the larger of the two modes
      - at most 1
-     - 0.013052 mV
-     - ff_hot_low_supply monitor=0
+     - 0.060202 mV
+     - ff_hot_low_supply
      - met on the schematic
-   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels, ota_gain bench
+   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels and the two modes, gain block
      - at most 0.05
-     - 7.3632e-05 dB
-     - ff_hot_low_supply monitor=1
+     - 7.5776e-05 dB
+     - ff_hot_low_supply
      - met on the schematic
-   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities
+   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities, imaging mode
      - no limit
-     - 105.07 V/us
-     - ff_hot_low_supply monitor=0
+     - 105.83 V/us
+     - ff_hot_low_supply
      - measured on the schematic (stretch)
+   * - the same in monitoring mode
+     - no limit
+     - 20.116 V/us
+     - ff_hot_low_supply
+     - measured on the schematic (stretch)
+   * - SFDR of the model on the spectrum bench's 64-sample record, parameters from this corner's block runs
+     - at least 66
+     - 94.336 dBc
+     - ff_hot_low_supply
+     - met on the schematic
    * - bottom-plate gate fully off (phi1e falling, phi1eb rising) before the input-switch phase turns (phi1 falling or phi1b rising)
      - at least 0.2, at most 1.5
      - 0.453 ns
@@ -283,7 +323,7 @@ ff at 85 C and 1.62 V
      - met on the schematic
    * - phase 1 fully off to the first edge of phase 2
      - at least 0.5, at most 1.5
-     - 0.8658 ns
+     - 0.86585 ns
      - ff_hot_low_supply
      - met on the schematic
    * - phi2e and phi2eb fully off before the first edge of phi2 and phi2b turning off
@@ -310,37 +350,47 @@ ff at 85 C and 1.98 V
      - Status
    * - held differential output against the sampled input, 20 MS/s, typical corner
      - at most 5
-     - 0.64474 mV
+     - 0.55795 mV
      - ff_hot_high_supply
      - met on the schematic
    * - held differential output against the sampled input, 20 MS/s
      - at most 5
-     - 0.64474 mV
+     - 0.55795 mV
      - ff_hot_high_supply
      - met on the schematic
+   * - model SFDR against the transistors' SFDR on the same 64-sample record
+     - at most 3
+     - 9.3042 dB
+     - ff_hot_high_supply
+     - missed on the schematic
+   * - SFDR of the model on a coherent 1024-sample record, 0.9 Vpp near Nyquist at 20 MS/s
+     - at least 72
+     - 97.707 dBc
+     - ff_hot_high_supply
+     - met on the schematic (stretch)
    * - held differential output against the sampled input, 5 MS/s in monitoring mode, tone scaled by four
      - at most 5
-     - 0.20914 mV
+     - 0.13732 mV
      - ff_hot_high_supply monitor=1
      - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench
      - at most 2
-     - 1.2309 mV
+     - 2.4685 mV
+     - ff_hot_high_supply
+     - missed on the schematic
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench
+     - at most 2
+     - 0.90268 mV
      - ff_hot_high_supply
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench in monitoring mode
      - at most 2
-     - 0.20192 mV
-     - ff_hot_high_supply
-     - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench in monitoring mode
-     - at most 2
-     - 0.62681 mV
+     - 0.51086 mV
      - ff_hot_high_supply monitor=1
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench in monitoring mode
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench in monitoring mode
      - at most 2
-     - 5.0313e-05 mV
+     - 0.087777 mV
      - ff_hot_high_supply monitor=1
      - met on the schematic
    * - input switch on-resistance, largest over inputs of 0.65 to 1.15 V
@@ -373,64 +423,74 @@ ff at 85 C and 1.98 V
      - 0.27907 V
      - ff_hot_high_supply vdd=1.98
      - met
-   * - amplifier DC gain in the hold state, differential output -0.5 V, outp near 0.65 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.5 V, outp near 0.65 V
      - at least 60
-     - 66.61 dB
-     - ff_hot_high_supply monitor=0
+     - 66.565 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.45 V, outp near 0.675 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.45 V, outp near 0.675 V
      - at least 60
-     - 66.997 dB
-     - ff_hot_high_supply monitor=0
+     - 66.932 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.25 V, outp near 0.775 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.25 V, outp near 0.775 V
      - at least 60
-     - 67.863 dB
-     - ff_hot_high_supply monitor=0
+     - 67.832 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output 0 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output 0 V
      - at least 66
-     - 68.162 dB
-     - ff_hot_high_supply monitor=0
+     - 68.145 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.25 V, outp near 1.025 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.25 V, outp near 1.025 V
      - at least 60
-     - 67.863 dB
-     - ff_hot_high_supply monitor=0
+     - 67.849 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.45 V, outp near 1.125 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.45 V, outp near 1.125 V
      - at least 60
-     - 66.997 dB
-     - ff_hot_high_supply monitor=0
+     - 66.979 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.5 V, outp near 1.15 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.5 V, outp near 1.15 V
      - at least 60
-     - 66.613 dB
-     - ff_hot_high_supply monitor=0
+     - 66.597 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - pinned operating point against the common mode held at the end of the hold, ota_gain bench
+   * - pinned operating point against the common mode held at the end of the hold, gain block, the larger of the two modes
      - at most 1
-     - 0.0079567 mV
-     - ff_hot_high_supply monitor=0
+     - 0.061516 mV
+     - ff_hot_high_supply
      - met on the schematic
-   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels, ota_gain bench
+   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels and the two modes, gain block
      - at most 0.05
-     - 0.001247 dB
-     - ff_hot_high_supply monitor=0
+     - 0.0012792 dB
+     - ff_hot_high_supply
      - met on the schematic
-   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities
+   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities, imaging mode
      - no limit
-     - 88.331 V/us
-     - ff_hot_high_supply monitor=0
+     - 88.779 V/us
+     - ff_hot_high_supply
      - measured on the schematic (stretch)
+   * - the same in monitoring mode
+     - no limit
+     - 20.482 V/us
+     - ff_hot_high_supply
+     - measured on the schematic (stretch)
+   * - SFDR of the model on the spectrum bench's 64-sample record, parameters from this corner's block runs
+     - at least 66
+     - 97.753 dBc
+     - ff_hot_high_supply
+     - met on the schematic
    * - bottom-plate gate fully off (phi1e falling, phi1eb rising) before the input-switch phase turns (phi1 falling or phi1b rising)
      - at least 0.2, at most 1.5
-     - 0.3022 ns
+     - 0.30219 ns
      - ff_hot_high_supply
      - met on the schematic
    * - phase 1 fully off to the first edge of phase 2
      - at least 0.5, at most 1.5
-     - 0.6638 ns
+     - 0.66377 ns
      - ff_hot_high_supply
      - met on the schematic
    * - phi2e and phi2eb fully off before the first edge of phi2 and phi2b turning off
@@ -457,37 +517,47 @@ ss at 85 C and 1.62 V with low resistors and capacitors
      - Status
    * - held differential output against the sampled input, 20 MS/s, typical corner
      - at most 5
-     - 1.3446 mV
+     - 1.3165 mV
      - ss_hot_low_passives
      - met on the schematic
    * - held differential output against the sampled input, 20 MS/s
      - at most 5
-     - 1.3446 mV
+     - 1.3165 mV
      - ss_hot_low_passives
      - met on the schematic
+   * - model SFDR against the transistors' SFDR on the same 64-sample record
+     - at most 3
+     - 1.2379 dB
+     - ss_hot_low_passives
+     - met on the schematic
+   * - SFDR of the model on a coherent 1024-sample record, 0.9 Vpp near Nyquist at 20 MS/s
+     - at least 72
+     - 92.978 dBc
+     - ss_hot_low_passives
+     - met on the schematic (stretch)
    * - held differential output against the sampled input, 5 MS/s in monitoring mode, tone scaled by four
      - at most 5
-     - 0.35412 mV
+     - 0.33908 mV
      - ss_hot_low_passives monitor=1
      - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench
      - at most 2
-     - 2.1087 mV
-     - ss_hot_low_passives
-     - missed on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench
-     - at most 2
-     - 0.75781 mV
+     - 1.6932 mV
      - ss_hot_low_passives
      - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench in monitoring mode
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench
      - at most 2
-     - 0.0012503 mV
+     - 1.3404 mV
+     - ss_hot_low_passives
+     - met on the schematic
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench in monitoring mode
+     - at most 2
+     - 0.96788 mV
      - ss_hot_low_passives monitor=1
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench in monitoring mode
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench in monitoring mode
      - at most 2
-     - 0.069312 mV
+     - 0.17837 mV
      - ss_hot_low_passives monitor=1
      - met on the schematic
    * - input switch on-resistance, largest over inputs of 0.65 to 1.15 V
@@ -520,64 +590,74 @@ ss at 85 C and 1.62 V with low resistors and capacitors
      - 0.24839 V
      - ss_hot_low_passives vdd=1.98
      - met
-   * - amplifier DC gain in the hold state, differential output -0.5 V, outp near 0.65 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.5 V, outp near 0.65 V
      - at least 60
-     - 66.687 dB
-     - ss_hot_low_passives monitor=0
+     - 66.683 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.45 V, outp near 0.675 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.45 V, outp near 0.675 V
      - at least 60
-     - 67.739 dB
-     - ss_hot_low_passives monitor=0
+     - 67.771 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.25 V, outp near 0.775 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.25 V, outp near 0.775 V
      - at least 60
-     - 69.657 dB
-     - ss_hot_low_passives monitor=0
+     - 69.667 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output 0 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output 0 V
      - at least 66
-     - 70.199 dB
-     - ss_hot_low_passives monitor=0
+     - 70.205 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.25 V, outp near 1.025 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.25 V, outp near 1.025 V
      - at least 60
-     - 69.657 dB
-     - ss_hot_low_passives monitor=0
+     - 69.663 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.45 V, outp near 1.125 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.45 V, outp near 1.125 V
      - at least 60
-     - 67.738 dB
-     - ss_hot_low_passives monitor=0
+     - 67.753 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.5 V, outp near 1.15 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.5 V, outp near 1.15 V
      - at least 60
-     - 66.675 dB
-     - ss_hot_low_passives monitor=0
+     - 66.693 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - pinned operating point against the common mode held at the end of the hold, ota_gain bench
+   * - pinned operating point against the common mode held at the end of the hold, gain block, the larger of the two modes
      - at most 1
-     - 0.015213 mV
-     - ss_hot_low_passives monitor=0
+     - 0.061799 mV
+     - ss_hot_low_passives
      - met on the schematic
-   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels, ota_gain bench
+   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels and the two modes, gain block
      - at most 0.05
-     - 0.00014003 dB
-     - ss_hot_low_passives monitor=1
+     - 0.00013756 dB
+     - ss_hot_low_passives
      - met on the schematic
-   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities
+   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities, imaging mode
      - no limit
-     - 111.94 V/us
-     - ss_hot_low_passives monitor=0
+     - 112.33 V/us
+     - ss_hot_low_passives
      - measured on the schematic (stretch)
+   * - the same in monitoring mode
+     - no limit
+     - 21.044 V/us
+     - ss_hot_low_passives
+     - measured on the schematic (stretch)
+   * - SFDR of the model on the spectrum bench's 64-sample record, parameters from this corner's block runs
+     - at least 66
+     - 92.976 dBc
+     - ss_hot_low_passives
+     - met on the schematic
    * - bottom-plate gate fully off (phi1e falling, phi1eb rising) before the input-switch phase turns (phi1 falling or phi1b rising)
      - at least 0.2, at most 1.5
-     - 0.5655 ns
+     - 0.56552 ns
      - ss_hot_low_passives
      - met on the schematic
    * - phase 1 fully off to the first edge of phase 2
      - at least 0.5, at most 1.5
-     - 1.1577 ns
+     - 1.1578 ns
      - ss_hot_low_passives
      - met on the schematic
    * - phi2e and phi2eb fully off before the first edge of phi2 and phi2b turning off
@@ -604,37 +684,47 @@ ff at 0 C and 1.98 V with high resistors and capacitors
      - Status
    * - held differential output against the sampled input, 20 MS/s, typical corner
      - at most 5
-     - 0.68336 mV
+     - 0.57208 mV
      - ff_cold_high_passives
      - met on the schematic
    * - held differential output against the sampled input, 20 MS/s
      - at most 5
-     - 0.68336 mV
+     - 0.57208 mV
      - ff_cold_high_passives
      - met on the schematic
+   * - model SFDR against the transistors' SFDR on the same 64-sample record
+     - at most 3
+     - 7.2485 dB
+     - ff_cold_high_passives
+     - missed on the schematic
+   * - SFDR of the model on a coherent 1024-sample record, 0.9 Vpp near Nyquist at 20 MS/s
+     - at least 72
+     - 106.44 dBc
+     - ff_cold_high_passives
+     - met on the schematic (stretch)
    * - held differential output against the sampled input, 5 MS/s in monitoring mode, tone scaled by four
      - at most 5
-     - 0.22167 mV
+     - 0.14264 mV
      - ff_cold_high_passives monitor=1
      - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench
      - at most 2
-     - 0.71619 mV
+     - 1.0179 mV
      - ff_cold_high_passives
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench
      - at most 2
-     - 0.18386 mV
+     - 0.4882 mV
      - ff_cold_high_passives
      - met on the schematic
-   * - output common-mode error at the first recorded sample of the function bench in monitoring mode
+   * - largest output common mode against the bench's reference at the end of a recorded hold, the function bench in monitoring mode
      - at most 2
-     - 1.8025 mV
+     - 0.075711 mV
      - ff_cold_high_passives monitor=1
      - met on the schematic
-   * - output common mode at the first recorded sample against the record's mean, the function bench in monitoring mode
+   * - output common mode at the end of a normal hold against the end of a hold eight times longer, the function bench in monitoring mode
      - at most 2
-     - 0.027613 mV
+     - 0.12751 mV
      - ff_cold_high_passives monitor=1
      - met on the schematic
    * - input switch on-resistance, largest over inputs of 0.65 to 1.15 V
@@ -667,64 +757,74 @@ ff at 0 C and 1.98 V with high resistors and capacitors
      - 0.22488 V
      - ff_cold_high_passives vdd=1.98
      - met
-   * - amplifier DC gain in the hold state, differential output -0.5 V, outp near 0.65 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.5 V, outp near 0.65 V
      - at least 60
-     - 67.405 dB
-     - ff_cold_high_passives monitor=0
+     - 67.404 dB
+     - ff_cold_high_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.45 V, outp near 0.675 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.45 V, outp near 0.675 V
      - at least 60
      - 67.594 dB
-     - ff_cold_high_passives monitor=0
+     - ff_cold_high_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output -0.25 V, outp near 0.775 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output -0.25 V, outp near 0.775 V
      - at least 60
      - 68.066 dB
-     - ff_cold_high_passives monitor=0
+     - ff_cold_high_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output 0 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output 0 V
      - at least 66
-     - 68.244 dB
-     - ff_cold_high_passives monitor=0
+     - 68.245 dB
+     - ff_cold_high_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.25 V, outp near 1.025 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.25 V, outp near 1.025 V
      - at least 60
-     - 68.066 dB
-     - ff_cold_high_passives monitor=0
+     - 68.065 dB
+     - ff_cold_high_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.45 V, outp near 1.125 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.45 V, outp near 1.125 V
      - at least 60
-     - 67.593 dB
-     - ff_cold_high_passives monitor=0
+     - 67.592 dB
+     - ff_cold_high_passives
      - met on the schematic
-   * - amplifier DC gain in the hold state, differential output +0.5 V, outp near 1.15 V
+   * - amplifier DC gain in the hold state, the lesser of the two modes, differential output +0.5 V, outp near 1.15 V
      - at least 60
-     - 67.405 dB
-     - ff_cold_high_passives monitor=0
+     - 67.403 dB
+     - ff_cold_high_passives
      - met on the schematic
-   * - pinned operating point against the common mode held at the end of the hold, ota_gain bench
+   * - pinned operating point against the common mode held at the end of the hold, gain block, the larger of the two modes
      - at most 1
-     - 0.0057755 mV
-     - ff_cold_high_passives monitor=0
+     - 0.0066074 mV
+     - ff_cold_high_passives
      - met on the schematic
-   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels, ota_gain bench
+   * - gain at 100 Hz against .tf at DC, largest difference over the seven levels and the two modes, gain block
      - at most 0.05
-     - 0.00044727 dB
-     - ff_cold_high_passives monitor=0
+     - 0.00044597 dB
+     - ff_cold_high_passives
      - met on the schematic
-   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities
+   * - slope of the differential output at half of a full-scale hold step, the lesser of the two polarities, imaging mode
      - no limit
-     - 75.334 V/us
-     - ff_cold_high_passives monitor=0
+     - 76.148 V/us
+     - ff_cold_high_passives
      - measured on the schematic (stretch)
+   * - the same in monitoring mode
+     - no limit
+     - 17.155 V/us
+     - ff_cold_high_passives
+     - measured on the schematic (stretch)
+   * - SFDR of the model on the spectrum bench's 64-sample record, parameters from this corner's block runs
+     - at least 66
+     - 106.42 dBc
+     - ff_cold_high_passives
+     - met on the schematic
    * - bottom-plate gate fully off (phi1e falling, phi1eb rising) before the input-switch phase turns (phi1 falling or phi1b rising)
      - at least 0.2, at most 1.5
-     - 0.2859 ns
+     - 0.28593 ns
      - ff_cold_high_passives
      - met on the schematic
    * - phase 1 fully off to the first edge of phase 2
      - at least 0.5, at most 1.5
-     - 0.5976 ns
+     - 0.59761 ns
      - ff_cold_high_passives
      - met on the schematic
    * - phi2e and phi2eb fully off before the first edge of phi2 and phi2b turning off
