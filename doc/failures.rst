@@ -134,7 +134,7 @@ Sources above the tail, cascodes at double density
    Not kept; on branch output-stage-double-density (commit 8d0a71c). Single-bench runs at 7b218a3, on the extracted switch pair with the other blocks' schematics, each against the CI run at 67abf22. The pMOS sources went to 400 uA (1125/1.5 um), 1.25 times the tail, with three tail fingers a side as the fixed sinks (120 uA) and one 15/1 um device in the replica, as in the entry above, but with the cascodes' widths kept, so that they carry 240 uA at twice their current density, and the bias diodes (vbpcas, vbncas and the vbp branch's cascode) narrowed to the same density. In the settling bench the common mode at the end of the hold read 1.44 mV at ss_hot and 0.27 mV at ss_cold (6.46 and 5.61 mV before), the settled figure 0.97 and 0.09 mV, and at ss_cold no fold node fell by more than 0.08 V; but settle_20m read 0.286 and 0.295 mV, over the 0.25 mV stretch row, and the gain at the middle level 64.3 dB at ss_hot and 62.1 dB at ff_cold, under the 66 dB row. With the nMOS cascodes at 96/0.5 um and 0.5 pF in place of 0.73 pF across the outputs, settle_20m read 0.179 and 0.206 mV, the middle gain 65.3 and 64.7 dB, and the noise 185 uV at ss_hot. With both cascodes at L 0.75 um and the same W/L (pMOS 270/0.75, nMOS 144/0.75 um, the replica's and the diodes' to match), the middle gain read 67.4 dB at ss_hot and 66.8 dB at ff_cold, the ends 62.6 and 66.0 dB, settle_20m 0.154 and 0.192 mV, the settling bench's common mode 1.75 and 0.77 mV (settled 1.14 and 0.47 mV), the hold loop's margin 67.8 degrees at ss_cold and the noise 192 uV at ss_hot. That met both settling common-mode rows, but the spectrum bench read 5.74 mV of common mode and 87.9 dBc at ss_hot (4.85 mV and 98.6 dBc before), 1.10 mV and 81.6 dBc at ss_cold (4.10 mV and 82.7 dBc), and function_common_mode, met before, read 2.09 mV at ss_hot against 1.83 mV. Over the spectrum bench's 64 samples at ss_hot the common mode fits an offset plus a term in the square of the held value: before, -2.1 mV and -10.8 mV/V^2, so -4.5 mV at full scale; with this amplifier -3.3 mV and +8.5 mV/V^2, with 1.0 mV rms left over and samples near zero reading -4.9 or -1.8 mV by the sign of the one before. So the sources above the tail cure the slewing of design review D2, which the settling bench's alternating steps show, but at ss_hot the spectrum and function benches read an offset of the common-mode reference and a curvature of the output stage at the ends of the swing, where the cascodes at double density have less room; the next attempt keeps the cascodes' density at the 240 uA branch (wider, as in the entry above, but at L 0.75 um). With both inputs held at 0.9 V (the function bench without its tone), the circuit of 67abf22 read the common mode -1.36 mV off at ss_hot, -1.22 mV at tt, -0.33 mV at ss_cold and -1.23 mV at ff_cold at the end of the hold, and this amplifier -1.87 mV at ss_hot. At ss_hot the amplifier inputs sat 6.5 mV above vcm in the hold, where the bottom-plate switches' charge leaves them, so the tail sat 5.7 mV above the replica's, whose input device is gated at vcm, and the control node settled 0.75 mV under the replica's vcmfb; and Cc held 0.6 mV less than the difference of vcm and vcmfb that the refresh puts on it. So a third of the common-mode limit at ss_hot goes to the reference before anything moves, and the bottom-plate switch of design review D3 bears on it.
 
 A stiffer vbp
-   Not kept. vbp carries about 22 pF of source gates from a 5 uA diode, with a time constant near 300 ns, which is why the function and settling benches warm up for 40 periods. With the diode at 40 uA (sixteen source fingers, a tail finger as its sink, its cascode at the same density), single-bench runs at 7b218a3 read the start-up at 0.41 us at ss_cold (1.91 us before) and the function bench's common mode 1.34 mV at ss_hot after 40 periods; but after 16 it read 2.01 mV, since the common-mode loop itself removes only about an eighth of its start's error each period, and settle_20m at ss_hot rose from 0.148 to 0.236 mV; with the boosted bottom-plate switches as well, the spectrum bench read 87.3 dBc at ss_hot against 100.3 dBc without it. The slow vbp filters the kicks that each hold puts on the sources' gates; at a time constant of tens of nanoseconds they come back within the hold.
+   Not kept. vbp carries about 22 pF of source gates from a 5 uA diode, with a time constant near 300 ns, which is why the function and settling benches warm up for 40 periods. With the diode at 40 uA (sixteen source fingers, a tail finger as its sink, its cascode at the same density), single-bench runs at 7b218a3, on the extracted switch pair with the other blocks' schematics, read the start-up at 0.41 us at ss_cold (1.91 us before) and the function bench's common mode 1.34 mV at ss_hot after 40 periods; but after 16 it read 2.01 mV, since the common-mode loop itself removes only about an eighth of its start's error each period, and settle_20m at ss_hot rose from 0.148 to 0.236 mV; with the boosted bottom-plate switches as well, the spectrum bench read 87.3 dBc at ss_hot against 100.3 dBc without it. The slow vbp filters the kicks that each hold puts on the sources' gates; at a time constant of tens of nanoseconds they come back within the hold.
 
 Bench reading no branch current
    ngspice needs `save ... vsource#branch` before the control section can use `i(vsource)`, and a one-point `.ac` gives a scalar that can't be indexed. The bench saves the branches and reads the scalar directly.
@@ -239,7 +239,7 @@ Block benches longer than their figures
    The switch-stress bench ran three cycles of its 1 MHz input, which is coherent with the clock, so the second and third met the same clock phases as the first: one cycle after 200 ns gave the same largest stress and forward voltage within 0.1 mV at tt, ss_cold, ss_hot and ff_cold at 1.98 V. The switch-resistance bench read each level in the second on phase of an 80 ns run; the first on phase of a 30 ns run gives every resistance within 0.001 ohm and both spreads within 0.001%, since the operating point, with phase 1 off, charges the boost capacitors as each off phase does. The clock-gap bench read the third period of a 160 ns run; the second period of a 110 ns run gives the same gaps within 0.1 ps at ss_hot. The start-up bench with a 2 ns largest step reads 1.4559 us at tt and 1.9064 us at ss_cold, against 1.4559 and 1.9063 us with 0.1 ns. A 10 ps step in the clock-gap bench moved the gaps by 0.8 ps, a 0.05 ns step in the switch-resistance bench moved the resistances by 0.3%, and a 0.05 ns step in the track-capacitance bench moved its capacitance by 0.26%; none was kept.
 
 Steps and warm-ups held to their figures
-   Single-bench runs at ss_hot, ss_cold, tt and ff_cold, eight at a time, compared each change with the CI run at 356ac2b. The function bench in imaging mode with a 0.4 ns largest step in place of 0.2 ns gave the held error within 4.4 uV and the common modes within 3.5 uV, in 127 against 167 CPU-seconds a run. In monitoring mode a warm-up of 32 periods in place of 40 with a 0.8 ns step in place of 0.4 ns gave the held error within 0.3 uV and the common mode within 3 uV, in 140 against 214 s; the settled common mode moved from 0.157, 0.195, 0.102 and 0.067 mV to 0.243, 0.290, 0.153 and 0.100 mV at ss_hot, ss_cold, tt and ff_cold, since the last sample, which the long hold holds, now lies at the tone's peak (at ss_hot, 80 periods read 0.054 mV and 28 periods 0.085 mV, where that sample lies nearer zero). Warm-ups of 10 and 20 periods read that bench's common mode 0.44 and 0.03 mV high at ss_hot. The settling bench in monitoring mode with 32 periods gave its errors within 4.5 uV and its common modes within 0.008 mV, in 175 against 222 s; with 10 periods its common mode read 2.15 against 1.17 mV at ss_hot, and with 28 and 30 periods the run at ss_cold stopped with the time step too small on a rising clock edge of the long holds. The power bench with 0.4 and 0.8 ns in place of 0.2 and 0.4 ns gave the power within 0.00001 mW and its common modes within 0.001 mV at tt. The stability and noise benches with a 0.4 ns step in imaging mode in place of 0.1 ns gave the phase margins within 0.01 degree, the crossover within 0.06%, the loop gain at 10 kHz within 0.02 dB and the noise within 0.01 uV at ss_cold and ff_cold, in about 30% less time. These are kept. Not kept: the settling bench in imaging mode at 0.4 ns, whose error at ff_cold read 0.0098 against 0.0009 mV and at tt 0.0216 against 0.0280 mV; the hold-step block at 0.4 ns, whose largest error at tt read 14.13 against 12.78 uV and moved model_blocks_sfdr from 97.26 to 98.24 dBc; the start-up bench at 5 ns, which read 1.5059 against 1.4559 us, one period later; and, since they took the same CPU time, the gain block at a fiftieth of a period (97 against 101 s at ss_cold, gains within 0.0001 dB), supply rejection at 2 ns (182 against 185 s), and a `.save` of only the written vectors in the function bench.
+   Single-bench runs at ss_hot, ss_cold, tt and ff_cold, eight at a time, on the extracted switch pair with the other blocks' schematics, compared each change with the CI run at 356ac2b. The function bench in imaging mode with a 0.4 ns largest step in place of 0.2 ns gave the held error within 4.4 uV and the common modes within 3.5 uV, in 127 against 167 CPU-seconds a run. In monitoring mode a warm-up of 32 periods in place of 40 with a 0.8 ns step in place of 0.4 ns gave the held error within 0.3 uV and the common mode within 3 uV, in 140 against 214 s; the settled common mode moved from 0.157, 0.195, 0.102 and 0.067 mV to 0.243, 0.290, 0.153 and 0.100 mV at ss_hot, ss_cold, tt and ff_cold, since the last sample, which the long hold holds, now lies at the tone's peak (at ss_hot, 80 periods read 0.054 mV and 28 periods 0.085 mV, where that sample lies nearer zero). Warm-ups of 10 and 20 periods read that bench's common mode 0.44 and 0.03 mV high at ss_hot. The settling bench in monitoring mode with 32 periods gave its errors within 4.5 uV and its common modes within 0.008 mV, in 175 against 222 s; with 10 periods its common mode read 2.15 against 1.17 mV at ss_hot, and with 28 and 30 periods the run at ss_cold stopped with the time step too small on a rising clock edge of the long holds. The power bench with 0.4 and 0.8 ns in place of 0.2 and 0.4 ns gave the power within 0.00001 mW and its common modes within 0.001 mV at tt. The stability and noise benches with a 0.4 ns step in imaging mode in place of 0.1 ns gave the phase margins within 0.01 degree, the crossover within 0.06%, the loop gain at 10 kHz within 0.02 dB and the noise within 0.01 uV at ss_cold and ff_cold, in about 30% less time. These are kept. Not kept: the settling bench in imaging mode at 0.4 ns, whose error at ff_cold read 0.0098 against 0.0009 mV and at tt 0.0216 against 0.0280 mV; the hold-step block at 0.4 ns, whose largest error at tt read 14.13 against 12.78 uV and moved model_blocks_sfdr from 97.26 to 98.24 dBc; the start-up bench at 5 ns, which read 1.5059 against 1.4559 us, one period later; and, since they took the same CPU time, the gain block at a fiftieth of a period (97 against 101 s at ss_cold, gains within 0.0001 dB), supply rejection at 2 ns (182 against 185 s), and a `.save` of only the written vectors in the function bench.
 
 Sign-off run over its budget
    The run of `.ci/run` on a clean clone of commit a25b2ef took 4041 s on 8 cores (7258 s at bbb05ec), and `make cputime` gave 470 CPU-minutes: 411 in the main runs and 59 in the fault reruns, against 240 CPU-minutes and 30 minutes. Three causes remain. The model benches take 251 of them: the bench model 130, with its own transistor record (35) and both modes' gain blocks (32); model_blocks 62, and again 59 under the planted fault, where its hold-step block alone is 23. The monitoring-mode function, settling and power runs keep their 0.1 ns step (A larger largest step in monitoring mode, above), 30 CPU-minutes of the function bench alone. And every run took 1.6 to 1.8 times the CPU time it takes alone, since signoff runs eight beside each other and the model benches a second deck each: the function bench's imaging run at tt took 2.0 CPU-minutes in the run and 1.1 alone, the spectrum record 8.8 and 5.3 beside fewer runs. signoff starts its runs in the order of the rows, so the model bench, first needed by the locked model_agreement row, starts only after the other locked rows' runs, a third of the way into the run. The next cuts are the hold-step block's levels and the model_blocks bench's duplicate of the model bench's imaging blocks. With the changes of the entries above (the transient benches at reltol 1e-4 and the largest step their figures hold at, the block benches cut to the span their figures read, and model_blocks without its noise block), the run of `.ci/run` on a clean clone of commit a7490c3 took 1740 s and 203.2 CPU-minutes, 180.4 in the main runs and 22.8 in the fault reruns, within the budget. Not all of the fall is the benches': the stability bench, which did not change, took 6.9 CPU-minutes against 10.8 at a25b2ef, so the machine ran these decks about a third faster than in the earlier run. The model benches now take 105 CPU-minutes of the run (model 57, model_blocks 24 and its fault rerun 23), and the longest whole-sampler runs are the eight supply-rejection samples (26 CPU-minutes). The function and settling benches then needed a warm-up of 40 periods (Common mode read from the loop's start, above): at 823c587 the run took 1870 s and 231.2 CPU-minutes. With the start-up bench at a 2 ns step, supply rejection at 1 ns and model_blocks_sfdr moved to the head of the project's rows, so that the short model bench runs beside the model bench in place of after it, the run at 356ac2b took 1908 s and 236.9 CPU-minutes: the model bench's transistor record took 18.5 CPU-minutes against 16.4 beside more runs, and the packing was already 96% of 8 cores. At about 237 CPU-minutes 8 cores can't finish in 30 minutes. With the steps and warm-ups of the entry above, and the tcltest suite and the switch pair's configuration run beside the sampler's, the run of `.ci/run` on a clean clone of commit 67abf22 took 1787 s and 222.2 CPU-minutes, 192.9 in the main runs and 29.3 in the fault reruns, within both budgets: the main runs took 1528 s against 1644 s, and the fault reruns 254 s against 217 s, since the hold-step block under the planted fault took 12.5 CPU-minutes against 10.1 in the run before. The margin to 30 minutes was 13 s, under the third by which the same decks' CPU time has varied between runs. With the short model bench's hold steps at three levels (Short model bench with three hold-step levels, above), the run at 39cb504 took 1904 s and 234.5 CPU-minutes: the fault reruns fell to 187 s and 20.0 CPU-minutes, but the main runs took 1710 s and 214.5 CPU-minutes, since the same decks took 10 to 30% more CPU time than at 67abf22 (supply rejection 29.3 against 23.4, the spectrum bench 18.6 against 14.3 CPU-minutes) with no other simulation of the project running. At about 235 CPU-minutes the run can't hold 30 minutes on such a day; ci_wall_time stands in signoff/pending again.
@@ -302,10 +302,10 @@ Gain bench run twice
    The ota_gain bench and the model bench each ran the gain block at every corner in both modes. The amplifier's gain rows now read the model bench's own gain block, the worse of the two modes for each row and both modes printed, and the ota_gain bench is gone from the sign-off configuration; the crossing run takes the model bench in its place.
 
 Short model bench with three hold-step levels
-   The planted amplifier fault reruns model_blocks at four corners after the main runs, and its hold-step block was the longest of them (12.5 CPU-minutes, 3.2 minutes a run, in the CI run at 67abf22). With the steps at 0.1, 0.5 and 0.9 V in place of 0.1 to 0.9 V in five levels, the block took 108 to 126 CPU-seconds against about 170 in single-bench runs, and model_blocks_sfdr read 98.3, 100.9, 94.3 and 107.1 dBc at tt, ss_cold, ss_hot and ff_cold, against 97.3, 95.0, 95.5 and 104.7 dBc with five levels: the model interpolates its step-error table, and a coarser table moves its spurs by up to 6 dB. Under the fault it read 37.7, 30.1, 33.8 and 60.5 dBc (38.8, 32.5, 35.3 and 62.6 with five levels), under the row's 66 dBc at every corner. The short bench keeps three levels; the model bench, whose figure model_agreement compares with the transistors, keeps five.
+   The planted amplifier fault reruns model_blocks at four corners after the main runs, and its hold-step block was the longest of them (12.5 CPU-minutes, 3.2 minutes a run, in the CI run at 67abf22). With the steps at 0.1, 0.5 and 0.9 V in place of 0.1 to 0.9 V in five levels, in single-bench runs of model_blocks at 7b218a3 (the model, from block runs on the extracted switch pair with the other blocks' schematics), the block took 108 to 126 CPU-seconds against about 170 in single-bench runs, and model_blocks_sfdr read 98.3, 100.9, 94.3 and 107.1 dBc at tt, ss_cold, ss_hot and ff_cold, against 97.3, 95.0, 95.5 and 104.7 dBc with five levels: the model interpolates its step-error table, and a coarser table moves its spurs by up to 6 dB. Under the fault it read 37.7, 30.1, 33.8 and 60.5 dBc (38.8, 32.5, 35.3 and 62.6 with five levels), under the row's 66 dBc at every corner. The short bench keeps three levels; the model bench, whose figure model_agreement compares with the transistors, keeps five.
 
 Slope term of the sampling instant at reltol 1e-4
-   Not merged yet; on branch aperture-slope-ramps (commit 65f92c4). The aperture block gained ramps through level 0 at 0.25, 0.5, 0.75 and 1.0 of the tone's largest slope after its seven levels, and the model bench a least-squares fit of their delays to d0 + k2 s^2 and the third harmonic k2 A^2 w^3 / 4. At the block's reltol 1e-4 the fit is numerical noise: at ss_cold it read k2 = 2.16e-27, 1.49e-27, 3.83e-27 and 2.78e-27 s^3/V^2 with largest steps of 0.25, 0.1, 0.05 and 0.025 ns, against 2.70e-27 at reltol 1e-6; at 1e-5 and 0.25 ns it read 2.58e-27 and -90.6 dBc (design review D3: 2.67e-27 and -90.3 dBc), for 177 against 106 CPU-seconds a run. The seven levels' delays are noise at 1e-4 as well: their spread at ss_cold read 2.48 ps, and 0.55 to 0.60 ps at finer tolerances, and with the aperture block at 1e-5 the model bench read sfdr_model_dbc 95.03 against 91.56 dBc and model_agreement 12.36 against 8.90 dB at ss_cold. A first cut of the deck ran the index ramp on to the new end, which moved the levels' ramps by up to 3 ps and sfdr_model_dbc from 91.56 to 91.71 dBc; the index now keeps its corner at the end of the levels, and the levels are as before.
+   Not merged yet; on branch aperture-slope-ramps (commit 65f92c4). The aperture block gained ramps through level 0 at 0.25, 0.5, 0.75 and 1.0 of the tone's largest slope after its seven levels, and the model bench a least-squares fit of their delays to d0 + k2 s^2 and the third harmonic k2 A^2 w^3 / 4. In model-bench runs at 7b218a3, on the extracted switch pair with the other blocks' schematics, the fit at the block's reltol 1e-4 is numerical noise: at ss_cold it read k2 = 2.16e-27, 1.49e-27, 3.83e-27 and 2.78e-27 s^3/V^2 with largest steps of 0.25, 0.1, 0.05 and 0.025 ns, against 2.70e-27 at reltol 1e-6; at 1e-5 and 0.25 ns it read 2.58e-27 and -90.6 dBc (design review D3: 2.67e-27 and -90.3 dBc), for 177 against 106 CPU-seconds a run. The seven levels' delays are noise at 1e-4 as well: their spread at ss_cold read 2.48 ps, and 0.55 to 0.60 ps at finer tolerances, and with the aperture block at 1e-5 the model bench read sfdr_model_dbc 95.03 against 91.56 dBc and model_agreement 12.36 against 8.90 dB at ss_cold. A first cut of the deck ran the index ramp on to the new end, which moved the levels' ramps by up to 3 ps and sfdr_model_dbc from 91.56 to 91.71 dBc; the index now keeps its corner at the end of the levels, and the levels are as before.
 
 Records moved from the README
 -----------------------------
