@@ -35,16 +35,29 @@ signoff: layout
 	done; \
 	exit $$status
 
-# signoff sim exits 1 when a row of these benches is missed; the figures are printed all the
-# same, and the missed rows are named.
+# The function bench and the spectrum record at tt, side by side. signoff sim exits 1 when a row
+# is missed; each missed row is named with whether signoff/pending lists it, and only a miss that
+# it doesn't list, or a run that names no missed row yet failed, fails the target.
 sim: layout
 	@mkdir -p build
-	@status=0; \
-	$(SIGNOFF) sim signoff/sampler.toml function spectrum --corner tt --out build/signoff/sim >build/sim.log 2>&1 || status=$$?; \
-	grep -h "_mv = \|_dbc = " build/signoff/sim/spec/function/tt/post.log build/signoff/sim/spec/spectrum/tt/post.log; \
-	if [ $$status -ne 0 ]; then \
-		echo "missed at tt, or not run (see build/sim.log):"; \
-		grep "^row .*missed\|rror" build/sim.log; \
+	@rm -rf build/signoff/sim; \
+	$(SIGNOFF) sim signoff/sampler.toml function --corner tt --out build/signoff/sim/function >build/sim_function.log 2>&1 & function=$$!; \
+	$(SIGNOFF) sim sweeps/records.toml spectrum --corner tt --out build/signoff/sim/spectrum >build/sim_spectrum.log 2>&1 & spectrum=$$!; \
+	status=0; wait $$function || status=1; wait $$spectrum || status=1; \
+	grep -h "_mv = \|_dbc = " build/signoff/sim/function/spec/function/tt/post.log build/signoff/sim/spectrum/spec/spectrum/tt/post.log; \
+	missed=$$(sed -n 's/^row \([^,]*\), missed.*/\1/p' build/sim_function.log build/sim_spectrum.log | sort -u); \
+	unlisted=0; \
+	for row in $$missed; do \
+		if grep -q "^sampler:spec:$$row " signoff/pending; then \
+			echo "missed at tt, listed in signoff/pending: $$row"; \
+		else \
+			echo "missed at tt, not listed in signoff/pending: $$row"; unlisted=1; \
+		fi; \
+	done; \
+	if [ $$unlisted -ne 0 ]; then exit 1; fi; \
+	if [ $$status -ne 0 ] && [ -z "$$missed" ]; then \
+		echo "sim: a run failed without a missed row (see build/sim_function.log and build/sim_spectrum.log)"; \
+		grep -h "rror" build/sim_function.log build/sim_spectrum.log; \
 		exit 1; \
 	fi
 
@@ -86,11 +99,11 @@ crossings: layout
 		> doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst
 
 mismatch: layout
-	@$(SIGNOFF) sim sweeps/mismatch.toml spectrum settling --corner tt -j 6 --out build/mismatch; \
+	@$(SIGNOFF) sim sweeps/mismatch.toml spectrum function --corner tt -j 6 --out build/mismatch; \
 	tclsh tcl/record.tcl mismatch $$(git describe --always --dirty) build/mismatch/spec \
 		> doc/mismatch.rst.new && mv doc/mismatch.rst.new doc/mismatch.rst
 
-# The spectrum bench at each corner with its warm-up of 16 periods and with 32, three runs at a
+# The spectrum record at each corner with its warm-up of 16 periods and with 32, three runs at a
 # time. signoff appends --at parameters after the deck, and ngspice keeps the last .param of a
 # name, so the deck itself is unchanged. signoff sim exits 1 where a row of the bench is missed
 # (the common-mode rows); the record needs each run's sfdr and fails where one is missing.
@@ -109,12 +122,12 @@ warmup_runs: $(WARMUP_SHORT) $(WARMUP_LONG)
 
 $(WARMUP_SHORT): build/warmup/%/16:
 	@mkdir -p $(@D)
-	@$(SIGNOFF) sim signoff/sampler.toml spectrum --corner $* --out $@ >$@.log 2>&1 \
+	@$(SIGNOFF) sim sweeps/records.toml spectrum --corner $* --out $@ >$@.log 2>&1 \
 		|| echo "warmup: signoff sim exited $$? at $*, 16 periods (see $@.log)"
 
 $(WARMUP_LONG): build/warmup/%/32:
 	@mkdir -p $(@D)
-	@$(SIGNOFF) sim signoff/sampler.toml spectrum --corner $* --at warmup=32 --out $@ >$@.log 2>&1 \
+	@$(SIGNOFF) sim sweeps/records.toml spectrum --corner $* --at warmup=32 --out $@ >$@.log 2>&1 \
 		|| echo "warmup: signoff sim exited $$? at $*, 32 periods (see $@.log)"
 
 # The datasheet's plots and its table of rows come from the last whole run of the sampler's

@@ -4,7 +4,9 @@ sampling instant against the input level, from ramps of both signs
 .param tone={31/(64*period)}
 .param warmup=6
 .param edge_delay=1.2n
-.options reltol=1e-4
+* At 1e-4 the seven delays spread by 2.5 ps of numerical noise at ss_cold, which gave the model a
+* false second harmonic near -92 dBc; at 1e-5 and finer they spread by 0.55 to 0.60 ps.
+.options reltol=1e-5
 
 * Each level takes three periods: one held still, then one with a ramp at the spectrum tone's
 * largest slope crossing the level at the expected sampling edge, rising, and one falling. The

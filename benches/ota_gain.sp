@@ -16,8 +16,8 @@ vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
 
-* The input steps through the seven levels in the middle of a hold. Each level is read at the
-* end of the last hold of its dwell, where the next track would begin.
+* The input steps through the seven levels in the middle of a hold. Each level is read 0.2 ns
+* before phi2e falls at the end of the last hold of its dwell, ahead of the next stage's kick.
 .param l1=-0.5 l2=-0.45 l3=-0.25 l4=0 l5=0.25 l6=0.45 l7=0.5
 .param edge={start-period/4}
 vlevel level 0 pwl(0 {l1} {edge} {l1} {edge+1n} {l2} {edge+step} {l2} {edge+step+1n} {l3}
@@ -69,7 +69,7 @@ vpinned pinned 0 0
 .control
 set names = ( "0v65" "0v675" "0v775" "0v9" "1v025" "1v125" "1v15" )
 save outp outn drivep driven xdut.xp xdut.xn xdut.sp xdut.sn xdut.xota.cmc average level timestart
-+ timestep timeperiod
++ timestep timeperiod phi2e vdd
 run
 set tran = $curplot
 let start = v(timestart)[0]
@@ -84,8 +84,11 @@ let pin_control = vector(7)
 let held = vector(7)
 let common = vector(7)
 let index = 0
+let middle = v(vdd)[0]/2
 foreach name $names
-  let instant = start + index*step
+  let edge_search = start + index*step - period/4
+  meas tran edge when v(phi2e)=$&middle fall=1 td=$&edge_search
+  let instant = edge - 0.2n
   meas tran sp find v(xdut.sp) at=$&instant
   meas tran xp find v(xdut.xp) at=$&instant
   meas tran sn find v(xdut.sn) at=$&instant

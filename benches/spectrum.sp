@@ -6,10 +6,10 @@ spectrum of a coherent 64-sample record near Nyquist
 .param warmup=16
 .param records=64
 * At the default tolerance the record's floor at ss_cold lay at -75 to -85 dBc, in spurs that
-* moved with the order of the elements; 1e-4 puts it near -97 dBc. A largest step of 0.2 ns in
-* place of 0.1 ns moved the SFDR by 0.1 dB at tt, 0.7 dB at ss_cold and 4 dB at ss_hot, where
-* the largest spurs are that floor.
-.options reltol=1e-4
+* moved with the order of the elements. At 1e-4 the largest spur that is no harmonic lay only 15
+* to 17 dB under the largest spur at tt and ss_cold, and 1e-5 puts it 36 to 40 dB under for
+* about 1.7 times the CPU time; 1e-6 moved the SFDR by 0.1 dB or less from 1e-5.
+.options reltol=1e-5
 
 .include fixture.spice
 .include settled_start.spice

@@ -56,9 +56,9 @@ proc held_data {run out} {
     write_data [file join $out held.dat] [lsort -real -index 0 $lines]
 }
 
-# spectrum of the 64-sample record, in dBc, against frequency in MHz
+# spectrum of the model bench's 64-sample transistor record, in dBc, against frequency in MHz
 proc spectrum_data {run out pattern name} {
-    set folder [folder $run spectrum $pattern]
+    set folder [file join [folder $run model $pattern] spectrum]
     set values [lmap sample [samples $folder 64] {dict get $sample held}]
     set magnitudes [measure::spectrum $values]
     set carrier [tcl::mathfunc::max {*}[lrange $magnitudes 1 end]]
@@ -71,13 +71,13 @@ proc spectrum_data {run out pattern name} {
         incr bin
     }
     write_data [file join $out $name.dat] $lines
-    return [file tail $folder]
+    return [file tail [file dirname $folder]]
 }
 
-# The last normal hold of the settling bench against the value that the same sample settles to
-# in the eight times longer hold: the error against time from phi2e rising.
+# The last normal hold of the function bench's steps against the value that the same sample
+# settles to in the eight times longer hold: the error against time from phi2e rising.
 proc settling_data {run out} {
-    set folder [folder $run settling tt_monitor_0*]
+    set folder [folder $run function tt_monitor_0*]
     set normal [measure::read_table [file join $folder held.txt]]
     set recorded [measure::last_samples [measure::held_samples $normal $measure::sampler_columns 0.9] 8]
     set last [lrange $recorded 3 3]

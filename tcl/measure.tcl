@@ -5,9 +5,10 @@ namespace eval measure {
     # next stage.
     variable sampler_columns {time time inputp v(inpsource) inputn v(innsource) outp v(outp) outn v(outn)
         reference v(vcmsource) sample v(xdut.xcore.phi1e) hold v(phi2e)}
-    # The common mode is read this long before the hold edge, where the next stage's bottom-plate
-    # switches have not yet begun to open: their charge kicks both outputs at the edge itself.
-    variable common_mode_lead 0.2e-9
+    # Held values are read this long before the hold edge, where the next stage's bottom-plate
+    # switches have not yet begun to open: for about 50 ps at the edge their charge kicks both
+    # outputs, by a level-dependent amount that the next stage's capacitors don't keep.
+    variable reading_lead 0.2e-9
 }
 
 proc measure::read_table {path} {
@@ -106,10 +107,11 @@ proc measure::difference {first second} {
     return $result
 }
 
-# Pairs each sampling edge (phi1e falling) with the next hold edge (phi2e falling).
+# Pairs each sampling edge (phi1e falling) with the next hold edge (phi2e falling), and reads
+# the outputs reading_lead before the hold edge.
 # Columns: time, inputp, inputn, outp, outn, reference, sample, hold.
 proc measure::held_samples {table names level} {
-    variable common_mode_lead
+    variable reading_lead
     foreach role {time inputp inputn outp outn reference sample hold} {
         if {![dict exists $names $role]} {
             error "measure: held_samples needs a column for $role"
@@ -130,10 +132,10 @@ proc measure::held_samples {table names level} {
         if {$hold_time eq "" || ($following ne "" && $following < $hold_time)} {
             continue
         }
-        set read [expr {$hold_time - $common_mode_lead}]
-        lappend samples [dict create sample_time $sample_time hold_time $hold_time \
+        set read [expr {$hold_time - $reading_lead}]
+        lappend samples [dict create sample_time $sample_time hold_time $hold_time read_time $read \
             input [value_at $time $input $sample_time] \
-            held [expr {[value_at $time $outp $hold_time] - [value_at $time $outn $hold_time]}] \
+            held [expr {[value_at $time $outp $read] - [value_at $time $outn $read]}] \
             common_mode [expr {([value_at $time $outp $read] + [value_at $time $outn $read]) / 2.0
                 - [value_at $time $reference $read]}]]
     }
@@ -269,6 +271,45 @@ proc measure::sfdr {values} {
     return [expr {20.0 * log10($carrier / $spur)}]
 }
 
+# the largest bin but DC
+proc measure::carrier_bin {values} {
+    set magnitudes [lrange [spectrum $values] 1 end]
+    set largest [tcl::mathfunc::max {*}$magnitudes]
+    return [expr {[lsearch -exact -real $magnitudes $largest] + 1}]
+}
+
+# The largest bin of a coherent record that is neither DC, the carrier at bin nor one of its
+# harmonics up to highest, folded into the first Nyquist zone, in dB against the carrier. A
+# record's numerical floor shows there.
+proc measure::largest_nonharmonic {values bin {highest 7}} {
+    set magnitudes [spectrum $values]
+    set count [llength $values]
+    if {$bin < 1 || $bin >= [llength $magnitudes]} {
+        error "measure: bin $bin is outside the spectrum"
+    }
+    set carrier [lindex $magnitudes $bin]
+    if {$carrier <= 0 || $carrier < [tcl::mathfunc::max {*}[lrange $magnitudes 1 end]]} {
+        error "measure: bin $bin is not the record's largest, so it is not the carrier"
+    }
+    set excluded [list 0 $bin]
+    for {set order 2} {$order <= $highest} {incr order} {
+        set folded [expr {($order * $bin) % $count}]
+        lappend excluded [expr {min($folded, $count - $folded)}]
+    }
+    set largest 0.0
+    set index 0
+    foreach magnitude $magnitudes {
+        if {$index ni $excluded} {
+            set largest [expr {max($largest, $magnitude)}]
+        }
+        incr index
+    }
+    if {$largest <= 0} {
+        error "measure: the record has no bin outside its carrier's harmonics"
+    }
+    return [expr {20.0 * log10($largest / $carrier)}]
+}
+
 proc measure::mean {values} {
     if {[llength $values] == 0} {
         error "measure: no values"
@@ -276,12 +317,20 @@ proc measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Time from start until every later sample lies within limit of its input.
-proc measure::ready_time {samples start limit} {
+# Time from start until every later sample lies within limit of its input, or with quantity
+# common_mode, until every later sample's common mode lies within limit of the reference.
+proc measure::ready_time {samples start limit {quantity difference}} {
+    if {$quantity ni {difference common_mode}} {
+        error "measure: ready_time reads the difference or the common_mode, not '$quantity'"
+    }
     set ready ""
     foreach sample $samples {
-        set late [expr {abs([dict get $sample held] - [dict get $sample input]) > $limit}]
-        if {$late} {
+        if {$quantity eq "difference"} {
+            set off [expr {abs([dict get $sample held] - [dict get $sample input])}]
+        } else {
+            set off [expr {abs([dict get $sample common_mode])}]
+        }
+        if {$off > $limit} {
             set ready ""
         } elseif {$ready eq ""} {
             set ready [dict get $sample hold_time]

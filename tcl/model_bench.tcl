@@ -428,13 +428,21 @@ proc bench::main {which} {
     finish spectrum
     set table [measure::read_table [file join $folder spectrum held.txt]]
     set samples [measure::last_samples [measure::held_samples $table $measure::sampler_columns [expr {$vdd / 2.0}]] 64]
-    set transistor_sfdr [measure::sfdr [lmap sample $samples {dict get $sample held}]]
+    set held [lmap sample $samples {dict get $sample held}]
+    set transistor_sfdr [measure::sfdr $held]
+    set nonharmonic [measure::largest_nonharmonic $held 31]
+    lassign [measure::final_hold_common_modes $table $measure::sampler_columns [expr {$vdd / 2.0}]] normal_mode long_mode
     set record_aperture [expr {[phase_delay $samples $tone] + [interpolate $inputs $track 0.9] * $capacitance}]
     set long [model::run $compiled $file [file join $folder model record_1024.txt] {monitor 0 samples 1024 bin 511 amplitude 0.45 warmup 4 noise 0}]
     set monitoring [model::run $compiled $file [file join $folder model record_monitoring.txt] {monitor 1 samples 64 bin 31 amplitude 0.45 warmup 4 noise 0}]
     say aperture_record_ps [expr {1e12 * $record_aperture}]
     puts "figures: transistors on the spectrum bench's 64-sample record, and the model on the same record"
     say sfdr_transistor_dbc $transistor_sfdr
+    say nonharmonic_transistor_dbc $nonharmonic
+    say record_floor_margin_db [expr {-$transistor_sfdr - $nonharmonic}]
+    puts "figures: the output common mode of the transistors' record against the bench's reference"
+    say cm_error_mv [expr {1000.0 * [measure::largest_magnitude [lmap sample $samples {dict get $sample common_mode}]]}]
+    say cm_unsettled_mv [expr {1000.0 * abs($normal_mode - $long_mode)}]
     say sfdr_model_dbc $model_sfdr
     say sfdr_gap_db [expr {abs($model_sfdr - $transistor_sfdr)}]
     puts "figure: the model on a coherent 1024-sample record"

@@ -35,25 +35,46 @@ proc held_values {samples} {
     return [lmap sample $samples {dict get $sample held}]
 }
 
-proc function {} {
+# One run holds the warm-up, the tone's samples, the steps at the normal hold and the same steps,
+# in the same order, at a hold eight times longer. The common mode of the tone's samples is
+# function_common_mode's; that of the normal steps, and their difference from the long ones, are
+# the settling rows'. The step time runs from phi2 rising to 90% of the last normal hold step.
+proc function {{records 16}} {
     set table [read_record held.txt]
-    set samples [measure::last_samples [held_record held.txt $table] 16]
-    say held_error_mv [expr {1000.0 * [measure::worst_error $samples]}]
-    common_mode_rows $samples $table
+    set samples [held_record held.txt $table]
+    lassign [step_pairs $samples] normal long
+    set count [llength $normal]
+    if {[llength $samples] < $records + 2 * $count} {
+        error "post: the record holds [llength $samples] samples, not $records of the tone before its steps"
+    }
+    set tone [lrange $samples end-[expr {$records + 2 * $count - 1}] end-[expr {2 * $count}]]
+    say held_error_mv [expr {1000.0 * [measure::worst_error $tone]}]
+    say cm_error_mv [expr {1000.0 * [measure::largest_magnitude [lmap sample $tone {dict get $sample common_mode}]]}]
+    say settling_error_mv [expr {1000.0 * [measure::largest_difference [held_values $normal] [held_values $long]]}]
+    set normal_modes [lmap sample $normal {dict get $sample common_mode}]
+    set long_modes [lmap sample $long {dict get $sample common_mode}]
+    say step_cm_error_mv [expr {1000.0 * [measure::largest_magnitude $normal_modes]}]
+    say cm_unsettled_mv [expr {1000.0 * [measure::largest_difference $normal_modes $long_modes]}]
+    set times [measure::column $table time]
+    set hold_time [dict get [lindex $normal end] hold_time]
+    set rises [measure::crossings $times [measure::column $table v(phi2)] [expr {[environment SIGNOFF_VDD] / 2.0}] rise]
+    set start [lindex [lmap rise $rises {expr {$rise < $hold_time ? $rise : [continue]}}] end]
+    if {$start eq ""} {
+        error "post: no rising edge of phi2 before the last normal hold edge"
+    }
+    set output [measure::difference [measure::column $table v(outp)] [measure::column $table v(outn)]]
+    say step_90_ns [expr {1e9 * [measure::step_time $times $output $start $hold_time 0.1]}]
     set index 0
-    foreach sample $samples {
+    foreach sample $tone {
         incr index
         say [format input_%02d_mv $index] [expr {1000.0 * [dict get $sample input]}]
         say [format held_%02d_mv $index] [expr {1000.0 * [dict get $sample held]}]
     }
 }
 
-# One run holds the warm-up, the recorded samples at the normal hold and the same samples, in
-# the same order, at a hold eight times longer. The step time runs from phi2 rising to 90% of the
-# last normal hold step.
-proc settling {} {
-    set table [read_record held.txt]
-    set samples [held_record held.txt $table]
+# The record's last samples: as many normal holds as long ones, each long one the same sample
+# as the normal one in its place.
+proc step_pairs {samples} {
     set holds [lmap sample $samples {expr {[dict get $sample hold_time] - [dict get $sample sample_time]}}]
     set shortest [tcl::mathfunc::min {*}$holds]
     set count [llength [lmap hold $holds {expr {$hold > 4.0 * $shortest ? $hold : [continue]}}]]
@@ -74,20 +95,7 @@ proc settling {} {
             error "post: a normal sample and its long one differ in sign, so they are not the same sample"
         }
     }
-    say error_mv [expr {1000.0 * [measure::largest_difference [held_values $normal] [held_values $long]]}]
-    set normal_modes [lmap sample $normal {dict get $sample common_mode}]
-    set long_modes [lmap sample $long {dict get $sample common_mode}]
-    say cm_error_mv [expr {1000.0 * [measure::largest_magnitude $normal_modes]}]
-    say cm_unsettled_mv [expr {1000.0 * [measure::largest_difference $normal_modes $long_modes]}]
-    set times [measure::column $table time]
-    set hold_time [dict get [lindex $normal end] hold_time]
-    set rises [measure::crossings $times [measure::column $table v(phi2)] [expr {[environment SIGNOFF_VDD] / 2.0}] rise]
-    set start [lindex [lmap rise $rises {expr {$rise < $hold_time ? $rise : [continue]}}] end]
-    if {$start eq ""} {
-        error "post: no rising edge of phi2 before the last normal hold edge"
-    }
-    set output [measure::difference [measure::column $table v(outp)] [measure::column $table v(outn)]]
-    say step_90_ns [expr {1e9 * [measure::step_time $times $output $start $hold_time 0.1]}]
+    return [list $normal $long]
 }
 
 # The record is coherent, so the mean of the held values is the offset.
@@ -95,7 +103,11 @@ proc spectrum {} {
     set table [read_record held.txt]
     set samples [measure::last_samples [held_record held.txt $table] 64]
     set values [held_values $samples]
-    say sfdr_dbc [measure::sfdr $values]
+    set sfdr [measure::sfdr $values]
+    set nonharmonic [measure::largest_nonharmonic $values [measure::carrier_bin $values]]
+    say sfdr_dbc $sfdr
+    say nonharmonic_dbc $nonharmonic
+    say record_floor_margin_db [expr {-$sfdr - $nonharmonic}]
     say offset_mv [expr {1000.0 * [measure::mean $values]}]
     common_mode_rows $samples $table
 }
@@ -110,25 +122,27 @@ proc supply_rejection {} {
     common_mode_rows $samples $table
 }
 
-proc power {} {
-    set table [read_record held.txt]
-    common_mode_rows [measure::last_samples [held_record held.txt $table] 16] $table
-}
-
-# The ramp ends at 1 us; a record that never settles gives its own length as a lower bound.
+# The ramp ends at 1 us. ready_us waits for the held differential output, cm_ready_us for the
+# output common mode, which the switched-capacitor loop brings in more slowly; a record that
+# never settles gives its own length as a lower bound.
 proc startup {} {
     set samples [held_record held.txt]
     set ramp_end 1e-6
     set after [lmap sample $samples {expr {[dict get $sample sample_time] > $ramp_end ? $sample : [continue]}}]
-    if {[catch {measure::ready_time $after $ramp_end 0.005} ready]} {
-        puts "startup: $ready, so ready_us is only a lower bound"
-        set ready [expr {[dict get [lindex $after end] hold_time] - $ramp_end}]
+    if {[llength $after] == 0} {
+        error "post: the record has no sample after the supply ramp"
     }
-    say ready_us [expr {1e6 * $ready}]
+    foreach {name limit quantity} {ready_us 0.005 difference cm_ready_us 0.002 common_mode} {
+        if {[catch {measure::ready_time $after $ramp_end $limit $quantity} ready]} {
+            puts "startup: $ready, so $name is only a lower bound"
+            set ready [expr {[dict get [lindex $after end] hold_time] - $ramp_end}]
+        }
+        say $name [expr {1e6 * $ready}]
+    }
 }
 
-if {$argc != 1 || [info procs [lindex $argv 0]] eq "" || [lindex $argv 0] in {environment read_record held_record say common_mode_rows held_values}} {
-    puts stderr "usage: tclsh post.tcl function|settling|spectrum|supply_rejection|power|startup"
+if {$argc != 1 || [info procs [lindex $argv 0]] eq "" || [lindex $argv 0] in {environment read_record held_record say common_mode_rows held_values step_pairs}} {
+    puts stderr "usage: tclsh post.tcl function|spectrum|supply_rejection|startup"
     exit 2
 }
 if {[catch {[lindex $argv 0]} message]} {

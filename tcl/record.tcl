@@ -293,7 +293,7 @@ proc record::figure_at {folder row corner} {
     return [lindex $found 0]
 }
 
-# each corner's SFDR with the spectrum bench's warm-up of 40 periods and with 80
+# each corner's SFDR with the spectrum record's warm-up and with twice that
 proc record::warmup {commit runs} {
     variable warmup_tolerance_db
     variable warmup_periods
@@ -303,8 +303,8 @@ proc record::warmup {commit runs} {
     }
     set table [list [list Corner "SFDR at $warmup_periods periods" "SFDR at $doubled periods" Difference Status Source]]
     foreach {corner short long} $runs {
-        set first [figure_at $short sfdr $corner]
-        set second [figure_at $long sfdr $corner]
+        set first [figure_at $short spectrum_sfdr $corner]
+        set second [figure_at $long spectrum_sfdr $corner]
         set sources [lsort -unique [lmap {folder figure} [list $short $first $long $second] {
             source_of $folder spectrum [dict get $figure netlist]
         }]]
@@ -320,10 +320,10 @@ proc record::warmup {commit runs} {
     }
     return "[heading "Warm-up run" =]
 The table below was written by tcl/record.tcl from the runs of `make warmup` at commit $commit.\
-        The spectrum bench, benches/spectrum.sp, holds a 0.9 Vpp differential tone near Nyquist and takes a coherent\
-        64-sample record at 20 MS/s, at reltol 1e-4, after a warm-up of $warmup_periods clock periods from the\
-        common-mode loop's settled charge. At each corner it was run twice through\
-        `signoff sim signoff/sampler.toml spectrum`, once as it is and once with `--at warmup=$doubled`,\
+        The spectrum record, benches/spectrum.sp, which the model bench runs as its transistor record, holds a 0.9 Vpp\
+        differential tone near Nyquist and takes a coherent 64-sample record at 20 MS/s, at reltol 1e-5, after a\
+        warm-up of $warmup_periods clock periods from the common-mode loop's settled charge. At each corner it was\
+        run twice through `signoff sim sweeps/records.toml spectrum`, once as it is and once with `--at warmup=$doubled`,\
         which doubles the warm-up. The longer run's record starts at another phase of the tone; the record holds\
         the same 64 phases in a rotated order, which leaves its spectrum's magnitudes unchanged. The design review\
         (doc/design_review.rst), finding R3, asks that the two give the same SFDR within $warmup_tolerance_db dB. The\

@@ -105,6 +105,28 @@ test held-samples-pairs {each sampling edge pairs with the next hold edge, held 
     }
 } -result {{9.500 19.500 0.190 0.190 0.0050} {29.500 39.500 0.590 0.580 0.0100}}
 
+# The next stage's bottom-plate switches kick both outputs for 50 ps from 0.1 ns before the hold
+# edge, by 3 mV of common mode and 2 mV differential; the reading instant, 0.2 ns before the
+# edge, lies ahead of the kick. Times in ns, scaled to seconds.
+proc kicked_record {} {
+    set time [lmap step [lseq 0 1000] {expr {$step * 0.05e-9}}]
+    set sample [lmap t $time {expr {$t < 10e-9 ? 1.8 : 0.0}}]
+    set hold [lmap t $time {expr {$t >= 15e-9 && $t < 40e-9 ? 1.8 : 0.0}}]
+    set kick [lmap t $time {expr {$t >= 39.875e-9 && $t <= 39.925e-9 ? 1.0 : 0.0}}]
+    set inputp [lmap t $time {expr {1.0}}]
+    set inputn [lmap t $time {expr {0.8}}]
+    set outp [lmap k $kick {expr {1.0 - 0.003 * $k + 0.001 * $k}}]
+    set outn [lmap k $kick {expr {0.8 - 0.003 * $k - 0.001 * $k}}]
+    set vcm [lmap t $time {expr {0.9}}]
+    return [dict create time $time ip $inputp in $inputn op $outp on $outn cm $vcm s $sample h $hold]
+}
+
+test held-samples-before-kick {the held value and common mode are read 0.2 ns before the hold edge, ahead of the kick} -body {
+    set sample [lindex [measure::held_samples [kicked_record] $roles 0.9] 0]
+    list [format %.3f [expr {1e9 * [dict get $sample hold_time]}]] [format %.3f [expr {1e9 * [dict get $sample read_time]}]] \
+        [format %.6f [dict get $sample held]] [format %.6f [dict get $sample common_mode]]
+} -result {39.975 39.775 0.200000 0.000000}
+
 test held-samples-missing-role {a missing column role fails} -body {
     measure::held_samples [record] [dict remove $roles hold] 0.9
 } -returnCodes error -result {measure: held_samples needs a column for hold}
@@ -191,6 +213,39 @@ test sfdr-spur-order {the largest of two spurs counts, in either place} -body {
     list [near [measure::sfdr $first] 40.0 0.01] [near [measure::sfdr $second] 40.0 0.01]
 } -result {1 1}
 
+test nonharmonic-known {a spur at bin 10, 80 dB under a carrier at bin 31, beside a larger third harmonic at bin 29} -body {
+    set values [add [add [tone 64 31 0.45] [tone 64 29 0.00045]] [tone 64 10 0.000045]]
+    near [measure::largest_nonharmonic $values 31] -80.0 0.01
+} -result 1
+
+test nonharmonic-factor-two {a non-harmonic spur twice as large reads 6 dB higher} -body {
+    set values [add [tone 64 31 0.45] [tone 64 10 0.00009]]
+    near [measure::largest_nonharmonic $values 31] -73.979 0.01
+} -result 1
+
+test nonharmonic-order {the larger of two non-harmonic spurs counts, in either place} -body {
+    set first [add [add [tone 64 31 0.45] [tone 64 10 0.0045]] [tone 64 12 0.00045]]
+    set second [add [add [tone 64 31 0.45] [tone 64 10 0.00045]] [tone 64 12 0.0045]]
+    list [near [measure::largest_nonharmonic $first 31] -40.0 0.01] [near [measure::largest_nonharmonic $second 31] -40.0 0.01]
+} -result {1 1}
+
+test nonharmonic-harmonics-only {harmonics 2 to 7 of bin 31, folded to bins 2, 29, 4, 27, 6 and 25, are left out} -body {
+    set values [tone 64 31 0.45]
+    foreach bin {2 29 4 27 6 25} {
+        set values [add $values [tone 64 $bin 0.01]]
+    }
+    set values [add $values [tone 64 23 0.0000045]]
+    near [measure::largest_nonharmonic $values 31] -100.0 0.01
+} -result 1
+
+test carrier-bin {the largest bin but DC is the carrier, wherever it lies} -body {
+    list [measure::carrier_bin [add [tone 64 31 0.45] [tone 64 0 1.0]]] [measure::carrier_bin [add [tone 64 3 0.2] [tone 64 5 0.1]]]
+} -result {31 3}
+
+test nonharmonic-no-carrier {a record without its carrier fails} -body {
+    measure::largest_nonharmonic [tone 64 10 0.1] 31
+} -returnCodes error -result {measure: bin 31 is not the record's largest, so it is not the carrier}
+
 test sfdr-short {a record too short for a spectrum fails} -body {
     measure::sfdr {1 2 3}
 } -returnCodes error -result {measure: a spectrum needs at least 4 values, not 3}
@@ -234,6 +289,18 @@ test ready-time-late-sign {a late sample of either sign resets the ready time} -
 test ready-time-never {a record whose last sample is late fails} -body {
     measure::ready_time [list [dict create hold_time 1 held 0.1 input 0.0]] 0.0 0.005
 } -returnCodes error -result {measure: the last sample is still off by more than 0.005}
+
+test ready-time-common-mode {the differential is ready at the second sample, its common mode only after the fourth} -body {
+    set samples {}
+    foreach time {1 2 3 4 5 6} error {0.010 0.001 0.0 0.001 0.0 0.0} common {0.030 0.012 -0.005 0.0025 0.0015 -0.001} {
+        lappend samples [dict create hold_time $time held [expr {0.3 + $error}] input 0.3 common_mode $common]
+    }
+    list [measure::ready_time $samples 0.5 0.005] [measure::ready_time $samples 0.5 0.002 common_mode]
+} -result {1.5 4.5}
+
+test ready-time-quantity {an unknown quantity fails} -body {
+    measure::ready_time [list [dict create hold_time 1 held 0.1 input 0.1 common_mode 0.0]] 0.0 0.005 sum
+} -returnCodes error -result {measure: ready_time reads the difference or the common_mode, not 'sum'}
 
 test step-time {a step settling by 1 ns time constants reaches 90% after 2.3 ns} -body {
     set times [lmap index [lseq 0 200] {expr {$index * 0.1e-9}}]

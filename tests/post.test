@@ -34,43 +34,6 @@ proc write_record {path count {drift 0.0}} {
     close $channel
 }
 
-test post-function {the function bench reads its record and prints the held error and the common mode} -setup {
-    set folder [makeDirectory function_run]
-    write_record [file join $folder held.txt] 20
-} -body {
-    lassign [run_post $folder function] code output
-    list $code [regexp -line -inline {^held_error_mv = .*$} $output] [regexp -line -inline {^cm_error_mv = .*$} $output] \
-        [expr {[regexp -line {^cm_unsettled_mv = (\S+)$} $output -> unsettled] && $unsettled < 1e-6}]
-} -cleanup {
-    removeDirectory function_run
-} -match glob -result {0 {{held_error_mv = 1}} {{cm_error_mv = 1}} 1}
-
-test post-function-unsettled {a common mode that moves by 2 mV over the long hold reads 2 mV unsettled} -setup {
-    set folder [makeDirectory function_drift]
-    write_record [file join $folder held.txt] 20 0.002
-} -body {
-    lassign [run_post $folder function] code output
-    list $code [regexp -line {^cm_unsettled_mv = (\S+)$} $output -> unsettled] [format %.2f $unsettled]
-} -cleanup {
-    removeDirectory function_drift
-} -result {0 1 2.00}
-
-test post-function-no-long-hold {a record whose last hold ends has no settled figure and fails} -setup {
-    set folder [makeDirectory function_short]
-    write_record [file join $folder held.txt] 20
-    set channel [open [file join $folder held.txt] r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set channel [open [file join $folder held.txt] w]
-    puts $channel [join [lrange $lines 0 [expr {20 * 50}]] \n]
-    close $channel
-} -body {
-    lassign [run_post $folder function] code output
-    list $code [string match "*no long hold*" $output]
-} -cleanup {
-    removeDirectory function_short
-} -result {1 1}
-
 test post-spectrum {the spectrum bench reads 64 samples and prints the offset, held 1 mV high} -setup {
     set folder [makeDirectory spectrum_run]
     write_record [file join $folder held.txt] 70
@@ -82,23 +45,33 @@ test post-spectrum {the spectrum bench reads 64 samples and prints the offset, h
     removeDirectory spectrum_run
 } -result {0 1 1.000 1}
 
-# A settling record: count samples at a 50 ns period held at alternating +-0.5 V, 0.1 mV
-# high, with a 1 mV common mode, then the same count at a 225 ns period held exactly, with a
-# 1.5 mV common mode. Each period tracks for 24 ns, and phi2e and phi2 are high from 26 ns to
-# 2 ns before its end.
-proc write_settling_record {path normal long} {
+# A function record: tone periods of 50 ns whose samples follow a 0.45 V sine at bin 1 of 16,
+# held 0.5 mV high with a 1 mV common mode; then normal periods held at alternating +-0.5 V,
+# 0.1 mV high, with a 1 mV common mode; then long periods of 225 ns held exactly, with a common
+# mode of 1.5 mV. Each period tracks for 24 ns, and phi2e and phi2 are high from 26 ns to 2 ns
+# before its end.
+proc write_function_record {path tone normal long} {
+    set pi [expr {acos(-1)}]
     set channel [open $path w]
     puts $channel "time v(inpsource) v(innsource) v(outp) v(outn) v(vcmsource) v(xdut.xcore.phi1e) v(phi2e) v(phi2)"
     set start 0
     set index 0
-    foreach {count length offset common} [list $normal 50 0.0001 0.001 $long 225 0.0 0.0015] {
+    foreach {count length common} [list $tone 50 0.001 $normal 50 0.001 $long 225 0.0015] {
         for {set period 0} {$period < $count} {incr period} {
-            set held [expr {($index % 2 ? -0.5 : 0.5) + $offset}]
+            if {$index < $tone} {
+                set input [expr {0.225 * sin(2.0 * $pi * $index / 16.0)}]
+                set held [expr {$input + 0.0005}]
+            } else {
+                set input [expr {($index - $tone) % 2 ? -0.25 : 0.25}]
+                set held [expr {2.0 * $input + ($index < $tone + $normal ? 0.0001 : 0.0)}]
+                set input [expr {2.0 * $input}]
+            }
             for {set phase 0} {$phase < $length} {incr phase} {
                 set early [expr {$phase < 24 ? 1.8 : 0.0}]
                 set late [expr {$phase >= 26 && $phase < $length - 2 ? 1.8 : 0.0}]
                 set output [expr {$phase >= 26 ? $held : 0.0}]
-                puts $channel [format "%.9e 0.9 0.9 %.9e %.9e 0.9 %.2f %.2f %.2f" [expr {1e-9 * ($start + $phase)}] \
+                puts $channel [format "%.9e %.9e %.9e %.9e %.9e 0.9 %.2f %.2f %.2f" [expr {1e-9 * ($start + $phase)}] \
+                    [expr {0.9 + $input / 2.0}] [expr {0.9 - $input / 2.0}] \
                     [expr {0.9 + $common + $output / 2.0}] [expr {0.9 + $common - $output / 2.0}] $early $late $late]
             }
             incr start $length
@@ -108,38 +81,95 @@ proc write_settling_record {path normal long} {
     close $channel
 }
 
-test post-settling {normal holds 0.1 mV off the long ones, common modes of 1 and 1.5 mV} -setup {
-    set folder [makeDirectory settling_run]
-    write_settling_record [file join $folder held.txt] 8 4
-} -body {
-    lassign [run_post $folder settling] code output
-    list $code [lmap name {error_mv cm_error_mv cm_unsettled_mv} {
-        regexp -line "^$name = (\\S+)$" $output -> value
+proc figures {output names} {
+    lmap name $names {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            return "no $name"
+        }
         format %.3f $value
-    }]
-} -cleanup {
-    removeDirectory settling_run
-} -result {0 {0.100 1.000 0.500}}
+    }
+}
 
-test post-settling-unpaired {long holds that start on the other sign fail} -setup {
-    set folder [makeDirectory settling_unpaired]
-    write_settling_record [file join $folder held.txt] 8 3
+test post-function {tone held 0.5 mV high, steps 0.1 mV off the long ones, common modes of 1 and 1.5 mV} -setup {
+    set folder [makeDirectory function_run]
+    write_function_record [file join $folder held.txt] 20 4 4
 } -body {
-    lassign [run_post $folder settling] code output
+    lassign [run_post $folder function] code output
+    list $code [figures $output {held_error_mv cm_error_mv settling_error_mv step_cm_error_mv cm_unsettled_mv}]
+} -cleanup {
+    removeDirectory function_run
+} -result {0 {0.500 1.000 0.100 1.000 0.500}}
+
+test post-function-tone {the tone's 16 samples are the ones before the steps} -setup {
+    set folder [makeDirectory function_tone]
+    write_function_record [file join $folder held.txt] 20 4 4
+} -body {
+    lassign [run_post $folder function] code output
+    list $code [figures $output {input_01_mv input_05_mv input_16_mv held_16_mv}] [regexp -line {^input_17_mv} $output]
+} -cleanup {
+    removeDirectory function_tone
+} -result {0 {225.000 0.000 207.873 208.373} 0}
+
+test post-function-unpaired {long holds that start on the other sign fail} -setup {
+    set folder [makeDirectory function_unpaired]
+    write_function_record [file join $folder held.txt] 20 4 3
+} -body {
+    lassign [run_post $folder function] code output
     list $code [string match "*differ in sign*" $output]
 } -cleanup {
-    removeDirectory settling_unpaired
+    removeDirectory function_unpaired
 } -result {1 1}
 
-test post-settling-no-long {a record without long holds fails} -setup {
-    set folder [makeDirectory settling_short]
-    write_settling_record [file join $folder held.txt] 8 0
+test post-function-no-long {a record without long holds fails} -setup {
+    set folder [makeDirectory function_short]
+    write_function_record [file join $folder held.txt] 20 4 0
 } -body {
-    lassign [run_post $folder settling] code output
+    lassign [run_post $folder function] code output
     list $code [string match "*no long holds*" $output]
 } -cleanup {
-    removeDirectory settling_short
+    removeDirectory function_short
 } -result {1 1}
+
+test post-function-short-tone {a record with fewer than 16 tone samples before its steps fails} -setup {
+    set folder [makeDirectory function_few]
+    write_function_record [file join $folder held.txt] 10 4 4
+} -body {
+    lassign [run_post $folder function] code output
+    list $code [string match "*not 16 of the tone*" $output]
+} -cleanup {
+    removeDirectory function_few
+} -result {1 1}
+
+# A start-up record: a 1 us ramp, then 50 ns periods whose held differential output follows the
+# input from the 5th period after the ramp and whose common mode starts 40 mV high and falls by
+# a third each period, within 2 mV from the 8th.
+proc write_startup_record {path} {
+    set channel [open $path w]
+    puts $channel "time v(inpsource) v(innsource) v(outp) v(outn) v(vcmsource) v(xdut.xcore.phi1e) v(phi2e)"
+    for {set period 0} {$period < 40} {incr period} {
+        set after [expr {$period - 20}]
+        set held [expr {$after >= 5 ? 0.2 : 0.1}]
+        set common [expr {$after < 0 ? 0.04 : 0.04 * pow(2.0 / 3.0, $after)}]
+        for {set phase 0} {$phase < 50} {incr phase} {
+            set early [expr {$phase < 24 ? 1.8 : 0.0}]
+            set late [expr {$phase >= 26 && $phase < 48 ? 1.8 : 0.0}]
+            set output [expr {$phase >= 26 ? $held : 0.0}]
+            puts $channel [format "%.9e 1.0 0.8 %.9e %.9e 0.9 %.2f %.2f" [expr {1e-9 * (50 * $period + $phase)}] \
+                [expr {0.9 + $common + $output / 2.0}] [expr {0.9 + $common - $output / 2.0}] $early $late]
+        }
+    }
+    close $channel
+}
+
+test post-startup {the differential is ready before the common mode} -setup {
+    set folder [makeDirectory startup_run]
+    write_startup_record [file join $folder held.txt]
+} -body {
+    lassign [run_post $folder startup] code output
+    list $code [figures $output {ready_us cm_ready_us}]
+} -cleanup {
+    removeDirectory startup_run
+} -result {0 {0.297 0.448}}
 
 test post-missing {a run folder without its record fails with the file's name} -setup {
     set folder [makeDirectory empty_run]

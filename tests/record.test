@@ -270,7 +270,7 @@ test warmup-missing-corner {a corner missing from a run fails} -setup {
     set runs [warmup_runs warmup_80_missing_corner.csv]
 } -body {
     record::warmup abc1234 $runs
-} -cleanup warmup_cleanup -returnCodes error -match glob -result {record: *warmup_long*values.csv has no sfdr at ss_hot}
+} -cleanup warmup_cleanup -returnCodes error -match glob -result {record: *warmup_long*values.csv has no spectrum_sfdr at ss_hot}
 
 test warmup-garbled {a figure that is no number fails} -setup {
     set runs [warmup_runs warmup_80_garbled.csv]
