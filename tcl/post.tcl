@@ -35,26 +35,33 @@ proc held_values {samples} {
     return [lmap sample $samples {dict get $sample held}]
 }
 
-# One run holds the warm-up, the tone's samples, the steps at the normal hold and the same steps,
-# in the same order, at a hold eight times longer. The common mode of the tone's samples is
-# function_common_mode's; that of the normal steps, and their difference from the long ones, are
-# the settling rows'. The step time runs from phi2 rising to 90% of the last normal hold step.
-proc function {{records 16}} {
+# One run holds the warm-up, the full-scale steps at the normal hold, the same steps at a hold
+# eight times longer, the tone's samples at the normal hold, and the tone's next sample held while
+# the clock stops low. The tone's samples give the held error and function_common_mode, the last
+# hold the tone's settled common mode, and the steps the settling rows. The step time runs from
+# phi2 rising to 90% of the last normal hold step.
+proc function {} {
+    set records 16
     set table [read_record held.txt]
     set samples [held_record held.txt $table]
-    lassign [step_pairs $samples] normal long
-    set count [llength $normal]
-    if {[llength $samples] < $records + 2 * $count} {
-        error "post: the record holds [llength $samples] samples, not $records of the tone before its steps"
+    if {[llength $samples] < $records + 2} {
+        error "post: the record holds [llength $samples] samples, too few for $records of the tone after its steps"
     }
-    set tone [lrange $samples end-[expr {$records + 2 * $count - 1}] end-[expr {2 * $count}]]
+    set shortest [tcl::mathfunc::min {*}[lmap sample $samples {hold_length $sample}]]
+    set tone [lrange $samples end-[expr {$records - 1}] end]
+    foreach sample [concat [lrange $samples end-$records end-$records] $tone] long [concat 1 [lrepeat $records 0]] {
+        if {([hold_length $sample] > 4.0 * $shortest) != $long} {
+            error "post: the record's last $records samples are not normal holds after a long one"
+        }
+    }
+    lassign [step_pairs [lrange $samples 0 end-$records]] normal long
     say held_error_mv [expr {1000.0 * [measure::worst_error $tone]}]
-    say cm_error_mv [expr {1000.0 * [measure::largest_magnitude [lmap sample $tone {dict get $sample common_mode}]]}]
+    common_mode_rows $tone $table
     say settling_error_mv [expr {1000.0 * [measure::largest_difference [held_values $normal] [held_values $long]]}]
     set normal_modes [lmap sample $normal {dict get $sample common_mode}]
     set long_modes [lmap sample $long {dict get $sample common_mode}]
     say step_cm_error_mv [expr {1000.0 * [measure::largest_magnitude $normal_modes]}]
-    say cm_unsettled_mv [expr {1000.0 * [measure::largest_difference $normal_modes $long_modes]}]
+    say step_cm_unsettled_mv [expr {1000.0 * [measure::largest_difference $normal_modes $long_modes]}]
     set times [measure::column $table time]
     set hold_time [dict get [lindex $normal end] hold_time]
     set rises [measure::crossings $times [measure::column $table v(phi2)] [expr {[environment SIGNOFF_VDD] / 2.0}] rise]
@@ -72,10 +79,14 @@ proc function {{records 16}} {
     }
 }
 
-# The record's last samples: as many normal holds as long ones, each long one the same sample
-# as the normal one in its place.
+proc hold_length {sample} {
+    return [expr {[dict get $sample hold_time] - [dict get $sample sample_time]}]
+}
+
+# The samples' last ones: as many normal holds as long ones, each long one the same sample as the
+# normal one in its place.
 proc step_pairs {samples} {
-    set holds [lmap sample $samples {expr {[dict get $sample hold_time] - [dict get $sample sample_time]}}]
+    set holds [lmap sample $samples {hold_length $sample}]
     set shortest [tcl::mathfunc::min {*}$holds]
     set count [llength [lmap hold $holds {expr {$hold > 4.0 * $shortest ? $hold : [continue]}}]]
     if {$count == 0 || [llength $samples] < 2 * $count} {
@@ -86,7 +97,7 @@ proc step_pairs {samples} {
     set index 0
     foreach hold [lrange $holds end-[expr {2 * $count - 1}] end] {
         if {($hold > 4.0 * $shortest) != ($index >= $count)} {
-            error "post: the record's last samples are not its normal holds followed by as many long ones"
+            error "post: the steps are not normal holds followed by as many long ones"
         }
         incr index
     }
@@ -141,7 +152,7 @@ proc startup {} {
     }
 }
 
-if {$argc != 1 || [info procs [lindex $argv 0]] eq "" || [lindex $argv 0] in {environment read_record held_record say common_mode_rows held_values step_pairs}} {
+if {$argc != 1 || [info procs [lindex $argv 0]] eq "" || [lindex $argv 0] in {environment read_record held_record say common_mode_rows held_values step_pairs hold_length}} {
     puts stderr "usage: tclsh post.tcl function|spectrum|supply_rejection|startup"
     exit 2
 }

@@ -45,38 +45,42 @@ test post-spectrum {the spectrum bench reads 64 samples and prints the offset, h
     removeDirectory spectrum_run
 } -result {0 1 1.000 1}
 
-# A function record: tone periods of 50 ns whose samples follow a 0.45 V sine at bin 1 of 16,
-# held 0.5 mV high with a 1 mV common mode; then normal periods held at alternating +-0.5 V,
-# 0.1 mV high, with a 1 mV common mode; then long periods of 225 ns held exactly, with a common
-# mode of 1.5 mV. Each period tracks for 24 ns, and phi2e and phi2 are high from 26 ns to 2 ns
-# before its end.
-proc write_function_record {path tone normal long} {
+# A function record: normal periods of 50 ns held at alternating -+0.5 V, 0.1 mV high, with a
+# 1 mV common mode; long periods of 225 ns holding the same levels exactly, with a 1.5 mV common
+# mode; tone periods of 50 ns whose samples follow a 0.5 V cosine over 16 samples, held 0.5 mV
+# high with a 1 mV common mode; and a last sample whose hold runs on for five periods while its
+# common mode drifts by drift volts. Each period tracks for 24 ns, and phi2e and phi2 are high
+# from 26 ns to 2 ns before its end.
+proc write_function_record {path normal long tone {drift 0.0} {final 1}} {
     set pi [expr {acos(-1)}]
+    set periods {}
+    for {set index 0} {$index < $normal} {incr index} {
+        set level [expr {$index % 2 ? 0.5 : -0.5}]
+        lappend periods [list 50 $level [expr {$level + 0.0001}] 0.001 0]
+    }
+    for {set index 0} {$index < $long} {incr index} {
+        set level [expr {$index % 2 ? 0.5 : -0.5}]
+        lappend periods [list 225 $level $level 0.0015 0]
+    }
+    for {set index 0} {$index <= $tone} {incr index} {
+        set level [expr {0.5 * cos(2.0 * $pi * $index / 16.0)}]
+        lappend periods [list [expr {$index < $tone ? 50 : 250}] $level [expr {$level + 0.0005}] 0.001 [expr {$final && $index == $tone}]]
+    }
     set channel [open $path w]
     puts $channel "time v(inpsource) v(innsource) v(outp) v(outn) v(vcmsource) v(xdut.xcore.phi1e) v(phi2e) v(phi2)"
     set start 0
-    set index 0
-    foreach {count length common} [list $tone 50 0.001 $normal 50 0.001 $long 225 0.0015] {
-        for {set period 0} {$period < $count} {incr period} {
-            if {$index < $tone} {
-                set input [expr {0.225 * sin(2.0 * $pi * $index / 16.0)}]
-                set held [expr {$input + 0.0005}]
-            } else {
-                set input [expr {($index - $tone) % 2 ? -0.25 : 0.25}]
-                set held [expr {2.0 * $input + ($index < $tone + $normal ? 0.0001 : 0.0)}]
-                set input [expr {2.0 * $input}]
-            }
-            for {set phase 0} {$phase < $length} {incr phase} {
-                set early [expr {$phase < 24 ? 1.8 : 0.0}]
-                set late [expr {$phase >= 26 && $phase < $length - 2 ? 1.8 : 0.0}]
-                set output [expr {$phase >= 26 ? $held : 0.0}]
-                puts $channel [format "%.9e %.9e %.9e %.9e %.9e 0.9 %.2f %.2f %.2f" [expr {1e-9 * ($start + $phase)}] \
-                    [expr {0.9 + $input / 2.0}] [expr {0.9 - $input / 2.0}] \
-                    [expr {0.9 + $common + $output / 2.0}] [expr {0.9 + $common - $output / 2.0}] $early $late $late]
-            }
-            incr start $length
-            incr index
+    foreach period $periods {
+        lassign $period length input held common last
+        for {set phase 0} {$phase < $length} {incr phase} {
+            set early [expr {$phase < 24 ? 1.8 : 0.0}]
+            set late [expr {$phase >= 26 && ($phase < $length - 2 || $last) ? 1.8 : 0.0}]
+            set output [expr {$phase >= 26 ? $held : 0.0}]
+            set mode [expr {$common + ($last && $phase > 48 ? $drift * min(1.0, ($phase - 48) / 150.0) : 0.0)}]
+            puts $channel [format "%.9e %.9e %.9e %.9e %.9e 0.9 %.2f %.2f %.2f" [expr {1e-9 * ($start + $phase)}] \
+                [expr {0.9 + $input / 2.0}] [expr {0.9 - $input / 2.0}] \
+                [expr {0.9 + $mode + $output / 2.0}] [expr {0.9 + $mode - $output / 2.0}] $early $late $late]
         }
+        incr start $length
     }
     close $channel
 }
@@ -92,27 +96,37 @@ proc figures {output names} {
 
 test post-function {tone held 0.5 mV high, steps 0.1 mV off the long ones, common modes of 1 and 1.5 mV} -setup {
     set folder [makeDirectory function_run]
-    write_function_record [file join $folder held.txt] 20 4 4
+    write_function_record [file join $folder held.txt] 8 4 16
 } -body {
     lassign [run_post $folder function] code output
-    list $code [figures $output {held_error_mv cm_error_mv settling_error_mv step_cm_error_mv cm_unsettled_mv}]
+    list $code [figures $output {held_error_mv cm_error_mv cm_unsettled_mv settling_error_mv step_cm_error_mv step_cm_unsettled_mv}]
 } -cleanup {
     removeDirectory function_run
-} -result {0 {0.500 1.000 0.100 1.000 0.500}}
+} -result {0 {0.500 1.000 0.000 0.100 1.000 0.500}}
 
-test post-function-tone {the tone's 16 samples are the ones before the steps} -setup {
-    set folder [makeDirectory function_tone]
-    write_function_record [file join $folder held.txt] 20 4 4
+test post-function-unsettled {a common mode that moves by 2 mV over the tone's last, long hold reads 2 mV unsettled} -setup {
+    set folder [makeDirectory function_drift]
+    write_function_record [file join $folder held.txt] 8 4 16 0.002
 } -body {
     lassign [run_post $folder function] code output
-    list $code [figures $output {input_01_mv input_05_mv input_16_mv held_16_mv}] [regexp -line {^input_17_mv} $output]
+    list $code [figures $output {cm_unsettled_mv step_cm_unsettled_mv}]
+} -cleanup {
+    removeDirectory function_drift
+} -result {0 {2.000 0.500}}
+
+test post-function-tone {the tone's 16 samples are the last ones, from its positive peak} -setup {
+    set folder [makeDirectory function_tone]
+    write_function_record [file join $folder held.txt] 8 4 16
+} -body {
+    lassign [run_post $folder function] code output
+    list $code [figures $output {input_01_mv input_05_mv input_09_mv held_09_mv input_16_mv}] [regexp -line {^input_17_mv} $output]
 } -cleanup {
     removeDirectory function_tone
-} -result {0 {225.000 0.000 207.873 208.373} 0}
+} -result {0 {500.000 0.000 -500.000 -499.500 461.940} 0}
 
 test post-function-unpaired {long holds that start on the other sign fail} -setup {
     set folder [makeDirectory function_unpaired]
-    write_function_record [file join $folder held.txt] 20 4 3
+    write_function_record [file join $folder held.txt] 8 3 16
 } -body {
     lassign [run_post $folder function] code output
     list $code [string match "*differ in sign*" $output]
@@ -122,22 +136,32 @@ test post-function-unpaired {long holds that start on the other sign fail} -setu
 
 test post-function-no-long {a record without long holds fails} -setup {
     set folder [makeDirectory function_short]
-    write_function_record [file join $folder held.txt] 20 4 0
+    write_function_record [file join $folder held.txt] 8 0 16
 } -body {
     lassign [run_post $folder function] code output
-    list $code [string match "*no long holds*" $output]
+    list $code [string match "*not normal holds after a long one*" $output]
 } -cleanup {
     removeDirectory function_short
 } -result {1 1}
 
-test post-function-short-tone {a record with fewer than 16 tone samples before its steps fails} -setup {
+test post-function-short-tone {a record with fewer than 16 tone samples after its steps fails} -setup {
     set folder [makeDirectory function_few]
-    write_function_record [file join $folder held.txt] 10 4 4
+    write_function_record [file join $folder held.txt] 8 4 10
 } -body {
     lassign [run_post $folder function] code output
-    list $code [string match "*not 16 of the tone*" $output]
+    list $code [string match "*not normal holds after a long one*" $output]
 } -cleanup {
     removeDirectory function_few
+} -result {1 1}
+
+test post-function-no-final-hold {a record whose last hold ends puts a normal sample before the tone and fails} -setup {
+    set folder [makeDirectory function_ended]
+    write_function_record [file join $folder held.txt] 8 4 16 0.0 0
+} -body {
+    lassign [run_post $folder function] code output
+    list $code [string match "*not normal holds after a long one*" $output]
+} -cleanup {
+    removeDirectory function_ended
 } -result {1 1}
 
 # A start-up record: a 1 us ramp, then 50 ns periods whose held differential output follows the
