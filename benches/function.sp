@@ -18,7 +18,11 @@ held output against the sampled input, settling against an eight times longer ho
 * the tone's settled common mode. The steps come first so that the tone's last sample can end
 * in that long hold. The tone starts where the steps leave the input, at its first sampling
 * instant, about 1.5 ns after clk falls; an error of a nanosecond there moves a sample by 0.01%.
-.param long_start={5n+(warmup+steps)*period}
+* ngspice keeps a pulse source's breakpoints past its last pulse, and where one fell within
+* rounding of an edge of the long segment, at every half period, the run at ss_cold in monitoring
+* mode stopped with the time step too small. The long segment and the tone start 10 ps late,
+* which lengthens the last normal hold by 10 ps.
+.param long_start={5n+(warmup+steps)*period+0.01n}
 .param tone_start={long_start+steps*long}
 .param tone={1/(records*period)}
 .param sample_delay=1.5n
@@ -33,7 +37,12 @@ ireference vdd ibias 10u
 
 * each source in series gives one segment of the clock
 vclocknormal clocksource clocklong pulse(0 {vdd} 5n 0.2n 0.2n {track-0.2n} {period} {warmup+steps})
-vclocklong clocklong clocktone pulse(0 {vdd} {long_start} 0.2n 0.2n {track-0.2n} {long} {steps})
+* the long segment written out, so that no breakpoint of it lies on the tone's edges
+vclocklong clocklong clocktone pwl(0 0
++ {long_start} 0 {long_start+0.2n} {vdd} {long_start+track} {vdd} {long_start+track+0.2n} 0
++ {long_start+long} 0 {long_start+long+0.2n} {vdd} {long_start+long+track} {vdd} {long_start+long+track+0.2n} 0
++ {long_start+2*long} 0 {long_start+2*long+0.2n} {vdd} {long_start+2*long+track} {vdd} {long_start+2*long+track+0.2n} 0
++ {long_start+3*long} 0 {long_start+3*long+0.2n} {vdd} {long_start+3*long+track} {vdd} {long_start+3*long+track+0.2n} 0)
 vclocktone clocktone 0 pulse(0 {vdd} {tone_start} 0.2n 0.2n {track-0.2n} {period} {records+1})
 
 * The steps change in the middle of each hold, the odd normal samples and the second and fourth
