@@ -18,10 +18,9 @@ held output against the sampled input, settling against an eight times longer ho
 * the tone's settled common mode. The steps come first so that the tone's last sample can end
 * in that long hold. The tone starts where the steps leave the input, at its first sampling
 * instant, about 1.5 ns after clk falls; an error of a nanosecond there moves a sample by 0.01%.
-* ngspice keeps a pulse source's breakpoints past its last pulse, and where one fell within
-* rounding of an edge of the long segment, at every half period, the run at ss_cold in monitoring
-* mode stopped with the time step too small. The long segment and the tone start 10 ps late,
-* which lengthens the last normal hold by 10 ps.
+* With the long segment's edges on the normal clock's half-period grid, past its last pulse, the
+* run at ss_cold in monitoring mode stopped at two of them with the time step too small. The long
+* segment and the tone start 10 ps off that grid, which lengthens the last normal hold by 10 ps.
 .param long_start={5n+(warmup+steps)*period+0.01n}
 .param tone_start={long_start+steps*long}
 .param tone={1/(records*period)}
