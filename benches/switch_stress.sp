@@ -1,25 +1,31 @@
-switch pair device stress
-.include ../circuit/switch_pair.spice
+switch pair device stress in the whole sampler
+.param monitor=0
+.param period=50n
 .param fin=1meg
-vsup vdd 0 {vdd}
-vck1 ck1 0 pulse(0 {vdd} 5n 0.2n 0.2n 24n 50n)
-vck1b ck1b 0 pulse({vdd} 0 5n 0.2n 0.2n 24n 50n)
-rck1 ck1 phi1 50
-rck1b ck1b phi1b 50
-vinp inps 0 sin(0.9 0.25 {fin})
-vinn inns 0 sin(0.9 -0.25 {fin})
-rinp inps inp 50
-rinn inns inn 50
-xdut inp inn sp sn phi1 phi1b vdd 0 switch_pair
-cloadp sp 0 1.5p
-cloadn sn 0 1.5p
+.param start=200n
+.param largest_step=0.02n
+
+.include fixture.spice
+.include settled_start.spice
+xdut inp inn outp outn clk monitor vcm ibias phi1 phi2 phi2e vdd 0 sampler
+
+vsupply vdd 0 {vdd}
+ireference vdd ibias 10u
+vclock clocksource 0 pulse(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
+vinp inpsource 0 sin(0.9 0.25 {fin})
+vinn innsource 0 sin(0.9 -0.25 {fin})
+
+.options klu
+.tran {largest_step} {start+1/fin}
 .control
-save v(vdd) v(phi1) v(phi1b) v(inp) v(inn) v(sp) v(sn)
-+ v(xdut.xleft.g) v(xdut.xleft.t) v(xdut.xleft.b) v(xdut.xleft.p) v(xdut.xleft.d) v(xdut.xleft.kick) v(xdut.xleft.late)
-+ v(xdut.xright.g) v(xdut.xright.t) v(xdut.xright.b) v(xdut.xright.p) v(xdut.xright.d) v(xdut.xright.kick) v(xdut.xright.late)
-* The input's cycle is twenty clock periods, so one cycle after 200 ns of start meets every
-* clock phase that a longer run meets.
-tran 0.02n 1.2u
+save v(vdd) v(phi1) v(xdut.xcore.phi1b) v(inp) v(inn) v(xdut.xcore.sp) v(xdut.xcore.sn)
++ v(xdut.xcore.xswitch.xleft_g) v(xdut.xcore.xswitch.xleft_t) v(xdut.xcore.xswitch.xleft_b)
++ v(xdut.xcore.xswitch.xleft_p) v(xdut.xcore.xswitch.xleft_d) v(xdut.xcore.xswitch.xleft_kick)
++ v(xdut.xcore.xswitch.xleft_late)
++ v(xdut.xcore.xswitch.xright_g) v(xdut.xcore.xswitch.xright_t) v(xdut.xcore.xswitch.xright_b)
++ v(xdut.xcore.xswitch.xright_p) v(xdut.xcore.xswitch.xright_d) v(xdut.xcore.xswitch.xright_kick)
++ v(xdut.xcore.xswitch.xright_late)
+run
 define mx(x, y) (x + y + abs(x - y))/2
 * gate to body counts only in accumulation (pol 1 nmos, -1 pmos), since an inverted channel carries the rest
 define st(d, g, s, b, pol) vecmax(mx(mx(mx(abs(d - s), abs(g - d)), mx(abs(g - s), abs(d - b))), mx(abs(s - b), pol*(b - g))))
@@ -27,27 +33,28 @@ define fw(d, s, b, pol) vecmax(mx(pol*(b - d), pol*(b - s)))
 let s = vector(34)
 let f = vector(34)
 let zero = 0*v(vdd)
+let phi1b = v(xdut.xcore.phi1b)
 let i = v(inp)
-let o = v(sp)
-let g = v(xdut.xleft.g)
-let t = v(xdut.xleft.t)
-let b = v(xdut.xleft.b)
-let p = v(xdut.xleft.p)
-let d = v(xdut.xleft.d)
-let kick = v(xdut.xleft.kick)
-let late = v(xdut.xleft.late)
+let o = v(xdut.xcore.sp)
+let g = v(xdut.xcore.xswitch.xleft_g)
+let t = v(xdut.xcore.xswitch.xleft_t)
+let b = v(xdut.xcore.xswitch.xleft_b)
+let p = v(xdut.xcore.xswitch.xleft_p)
+let d = v(xdut.xcore.xswitch.xleft_d)
+let kick = v(xdut.xcore.xswitch.xleft_kick)
+let late = v(xdut.xcore.xswitch.xleft_late)
 let k = 0
 while k < 2
   if k = 1
     let i = v(inn)
-    let o = v(sn)
-    let g = v(xdut.xright.g)
-    let t = v(xdut.xright.t)
-    let b = v(xdut.xright.b)
-    let p = v(xdut.xright.p)
-    let d = v(xdut.xright.d)
-    let kick = v(xdut.xright.kick)
-    let late = v(xdut.xright.late)
+    let o = v(xdut.xcore.sn)
+    let g = v(xdut.xcore.xswitch.xright_g)
+    let t = v(xdut.xcore.xswitch.xright_t)
+    let b = v(xdut.xcore.xswitch.xright_b)
+    let p = v(xdut.xcore.xswitch.xright_p)
+    let d = v(xdut.xcore.xswitch.xright_d)
+    let kick = v(xdut.xcore.xswitch.xright_kick)
+    let late = v(xdut.xcore.xswitch.xright_late)
   end
   let n = 17*k
   let s[n] = st(i, g, o, zero, 1)
@@ -58,7 +65,7 @@ while k < 2
   let f[n+2] = fw(b, zero, zero, 1)
   let s[n+3] = st(g, v(vdd), d, d, 1)
   let f[n+3] = fw(g, d, d, 1)
-  let s[n+4] = st(d, v(phi1b), zero, zero, 1)
+  let s[n+4] = st(d, phi1b, zero, zero, 1)
   let f[n+4] = fw(d, zero, zero, 1)
   let s[n+5] = st(v(vdd), g, t, t, -1)
   let f[n+5] = fw(v(vdd), t, t, -1)
@@ -66,9 +73,9 @@ while k < 2
   let f[n+6] = fw(g, t, t, -1)
   let s[n+7] = st(p, g, t, t, -1)
   let f[n+7] = fw(p, t, t, -1)
-  let s[n+8] = st(p, v(phi1b), b, p, -1)
+  let s[n+8] = st(p, phi1b, b, p, -1)
   let f[n+8] = fw(p, b, p, -1)
-  let s[n+9] = st(d, v(phi1b), v(vdd), v(vdd), -1)
+  let s[n+9] = st(d, phi1b, v(vdd), v(vdd), -1)
   let f[n+9] = fw(d, v(vdd), v(vdd), -1)
   let s[n+10] = st(p, v(phi1), v(vdd), v(vdd), -1)
   let f[n+10] = fw(p, v(vdd), v(vdd), -1)
@@ -80,9 +87,9 @@ while k < 2
   let f[n+13] = fw(late, zero, zero, 1)
   let s[n+14] = st(late, v(phi1), v(vdd), v(vdd), -1)
   let f[n+14] = fw(late, v(vdd), v(vdd), -1)
-  let s[n+15] = st(late, v(phi1b), late, v(vdd), -1)
+  let s[n+15] = st(late, phi1b, late, v(vdd), -1)
   let f[n+15] = fw(late, late, v(vdd), -1)
-  let s[n+16] = st(late, v(phi1b), late, zero, 1)
+  let s[n+16] = st(late, phi1b, late, zero, 1)
   let f[n+16] = fw(late, late, zero, 1)
   let k = k + 1
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The first whole circuit was then reviewed device by device, with short runs at the typical and crossing corners, which added cases C1 to C6. The drawn switch, the model and the datasheet were reviewed in the same way, with probe runs and a timing of every simulation of one sign-off run, which added cases D1 to D7, and the plan's revision for D1 to D5 was reviewed again, which added cases E1 to E5; E1, on the run budget of a tighter agreement record and a drawn amplifier, belongs to the model's next revision and is not in the table yet. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
+The plan was reviewed by reading and hand calculation before design work. A second reading of the plan and the specification added case S1. The first whole circuit was then reviewed device by device, with short runs at the typical and crossing corners, which added cases C1 to C6. The drawn switch, the model and the datasheet were reviewed in the same way, with probe runs and a timing of every simulation of one sign-off run, which added cases D1 to D7, and the plan's revision for D1 to D5 was reviewed again, which added cases E1 to E5; E1, on the run budget of a tighter agreement record and a drawn amplifier, belongs to the model's next revision and is not in the table yet. The run that met every differential row within 30 minutes was then read with probe runs on a copy (the switch's stress inside the whole sampler, the start-up bench at ss_hot, the spectrum record at three tolerances read at several instants, the model's phases, and a fresh clone's `make layout` and `make sim`), which added cases F1 to F8. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. The figures of the runs are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed by reading and hand calculation before design work. A seco
    * - R3
      - The first operating point leaves the common-mode feedback capacitors far from their settled charge, and a few warm-up periods leave tens of millivolts.
      - serious
-     - For the first nanosecond of each transient bench, ties hold the amplifier's control node at its replica reference and the outputs at the bench's reference, so the sensing capacitors start from the refresh's final voltage (benches/settled_start.spice). The whole-sampler benches then warm up for 16 periods before their record, and the hold-state benches for 6. The loop's own convergence from an arbitrary charge is the startup row's.
-     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the end of every recorded hold within 2 mV of the bench's reference, and the rows ending in _settled compare it with the end of a hold eight times longer; those that miss stand in signoff/pending. Row startup holds the loop's convergence from a supply ramp. `make warmup` (doc/warmup.rst) compares the spectrum bench's SFDR with its warm-up doubled: at 16 and 32 periods it agrees within 0.5 dB at tt, ss_cold and ss_hot and misses by 0.71 dB at ff_cold, where reltol 1e-4 does not fix the third harmonic near -94 dBc to that; the miss is listed in signoff/pending.
+     - For the first nanosecond of each transient bench, ties hold the amplifier's control node at its replica reference and the outputs at the bench's reference, so the sensing capacitors start from the refresh's final voltage (benches/settled_start.spice). The whole-sampler benches then warm up for 16 periods before their record, and the hold-state benches for 6. The loop's own convergence from an arbitrary charge is the startup_common_mode row's (F2).
+     - Rows function_common_mode, settling_common_mode, spectrum_common_mode, supply_rejection_common_mode and power_common_mode hold the output common mode at the end of every recorded hold within 2 mV of the bench's reference, and the rows ending in _settled compare it with the end of a hold eight times longer; those that miss stand in signoff/pending. Row startup reads only the held differential output after a supply ramp; row startup_common_mode holds the common mode's convergence from the same ramp. `make warmup` (doc/warmup.rst) compares the spectrum bench's SFDR with its warm-up doubled: at 16 and 32 periods it agrees within 0.5 dB at tt, ss_cold and ss_hot and misses by 0.71 dB at ff_cold, where reltol 1e-4 does not fix the third harmonic near -94 dBc to that; the miss is listed in signoff/pending.
    * - R4
      - The boosted gate reaches about 2.9 V at ff_cold, so a thin-oxide device tied to it and gated by a grounded phase, or a boosted pMOS with its well on vdd, is overstressed or clamps the boost.
      - serious
@@ -147,3 +147,43 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - moderate
      - The input common mode stays at 0.9 V; the bottom-plate switch of D3 gets a boosted gate instead.
      - The function and settling rows at ss_cold.
+   * - F1
+     - The switch stress rows were met only on a bench with ideal complementary clocks and an ideal load. Inside the whole sampler at ff_cold the kick node fell to -0.145 V, 2.125 V across kickp, with a junction forward-biased by 0.39 V, and phi1b overshot vdd by 53 mV.
+     - serious
+     - The stress bench runs the whole sampler, clocked by its own generator and loaded by the network and the next stage, over one input cycle. The undershoot of kick is not mended yet, and both rows stand in signoff/pending with their figures.
+     - Rows switch_stress and switch_well_forward (bench switch_stress) at 1.62 and 1.98 V at every corner; LVS and DRC of the switch pair (signoff/switch_pair.toml).
+   * - F2
+     - No figure showed the common-mode loop's own start: at ss_hot the start-up row read 1.56 us while the common mode was 281 mV off and came within 2 mV only 3.26 us after the ramp, and this table said that the start-up row covered the loop's convergence.
+     - serious
+     - The start-up bench also prints cm_ready_us, the time after the ramp until every later sample's common mode is within 2 mV of the bench's reference (tcl/post.tcl, with a tcltest record whose differential settles first). R3's text is corrected.
+     - Row startup_common_mode (at most 5 us) at every corner.
+   * - F3
+     - Pending reasons and failure notes cited commits of branches that never landed, so the attempts they described existed only as prose.
+     - serious
+     - Each attempt that was not kept is described in doc/failures.rst by the sizes that reproduce it, and the notes are cut to what failed, why and the fix.
+     - tests/citations.test checks that every commit cited in doc/, the README and signoff/pending is in the repository.
+   * - F4
+     - About 45 CPU-minutes of a run simulated records twice: the model bench repeated the spectrum bench's record, and the function, settling and power benches each warmed the whole sampler up.
+     - serious
+     - One function transient per corner and mode gives the function, settling and power rows: a warm-up, full-scale steps at the normal and the eight times longer hold, a tone over one cycle to both ends of the full scale, and its last sample held long for the tone's settled common mode. The model bench's transistor record gives sfdr and the record's common-mode rows, and the spectrum bench is gone from sign-off.
+     - `make cputime` in the README's running section, and each row's figure against the run before (doc/failures.rst, Records merged into one transient).
+   * - F5
+     - A newcomer's `make sim` ended in a make error on a row that stands in signoff/pending.
+     - moderate
+     - `make sim` names every missed row, says whether signoff/pending lists it, and fails only on a miss it doesn't list or on a run that failed without a missed row.
+     - `make sim` on a fresh clone.
+   * - F6
+     - Every held value was read at the falling crossing of phi2e, inside a 50 ps kick of the next stage's switches whose differential part depends on the level, so the records read a third harmonic that the next stage doesn't capture (89.4 against 97.4 dBc at tt).
+     - serious
+     - Every held value, differential and common mode, is read 0.2 ns before the falling crossing of phi2e, in the whole-sampler benches (tcl/measure.tcl) and in the model's gain, hold-step and aperture blocks.
+     - sfdr, model_agreement and the common-mode rows at every corner; the tcltest case held-samples-before-kick.
+   * - F7
+     - At ss_cold the charge sampled on Cs already carries a third harmonic near -92 dBc from the bottom-plate switches' slope term, and the aperture block's 2.5 ps of numerical noise at reltol 1e-4 gave the model a false second harmonic.
+     - serious
+     - The aperture block runs at reltol 1e-5. The boosted bottom-plate switch and the slope term in the model are not built yet (signoff/pending, bottom_switch_boosted and slope_term_margin); the next stage's switches of the MDAC are to track to -90 dBc at ss_cold.
+     - sfdr and model_agreement at ss_cold.
+   * - F8
+     - At reltol 1e-4 the agreement record's largest non-harmonic spur lay only 15 to 17 dB under its largest spur.
+     - serious
+     - The transistor record runs at reltol 1e-5 and prints its largest bin outside DC, the carrier and harmonics 2 to 7 beside its SFDR.
+     - Row agreement_record_floor (at least 20 dB) at every corner.

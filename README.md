@@ -16,7 +16,7 @@ Block diagram
  vcm ──► sampling_network, ota
 ```
 
-The sampler tracks while `clk` is high and holds while it is low. Each input passes through a bootstrapped switch onto the metal3 plate of a 1.5 pF MIM sampling capacitor whose other plate sits on the amplifier input. The bottom-plate switches (phi1e) open before the input switches (phi1), so they set the sampling instant. In hold (phi2) the capacitors flip onto the amplifier outputs, and the held differential output equals the sampled input with a feedback factor near 0.83. The outputs are shorted while tracking, so every hold starts from zero. The held value is read at the falling edge of phi2e, where the next stage samples it.
+The sampler tracks while `clk` is high and holds while it is low. Each input passes through a bootstrapped switch onto the metal3 plate of a 1.5 pF MIM sampling capacitor whose other plate sits on the amplifier input. The bottom-plate switches (phi1e) open before the input switches (phi1), so they set the sampling instant. In hold (phi2) the capacitors flip onto the amplifier outputs, and the held differential output equals the sampled input with a feedback factor near 0.83. The outputs are shorted while tracking, so every hold starts from zero. The held value is valid at the falling edge of phi2e, where the next stage samples it; every bench reads it 0.2 ns before that edge, since the next stage's bottom-plate switches kick both outputs for about 50 ps at the edge itself, by an amount that its capacitors don't keep.
 
 Results
 -------
@@ -94,7 +94,7 @@ Blocks
 | clock_generator | circuit/clock_generator.spice | cross-coupled NAND non-overlapping generator with delay chains, early taps and aligned complement drivers |
 | sampler | circuit/sampler.spice | the top, with the estimated wiring between blocks |
 | conventional_switch_reference | circuit/conventional_switch_reference.spice | the conventional bootstrapped switch of the same sizes that the datasheet compares with switch_pair; a reference circuit, not part of the IP |
-| model | model/sampler_model.sv, model/sampler_bench.sv, tcl/model_bench.tcl | the real-number model of the sampler for Icarus Verilog 13, its test bench, and two command benches: `model` runs the blocks of both modes, the transistors on the spectrum bench's 64-sample record and the model, and gives model_agreement, model_sfdr, sfdr_model_1024 and the amplifier's gain rows; `model_blocks` runs the imaging mode's blocks but the aperture ramps and the noise, and the model alone, without the transistor record, and gives model_blocks_sfdr, at which the planted amplifier fault is aimed |
+| model | model/sampler_model.sv, model/sampler_bench.sv, tcl/model_bench.tcl | the real-number model of the sampler for Icarus Verilog 13, its test bench, and two command benches: `model` runs the blocks of both modes, the transistors on a coherent 64-sample record (benches/spectrum.sp, at reltol 1e-5) and the model, and gives sfdr, the record's common-mode rows and numerical floor, model_agreement, model_sfdr, sfdr_model_1024 and the amplifier's gain rows; `model_blocks` runs the imaging mode's blocks but the aperture ramps and the noise, and the model alone, without the transistor record, and gives model_blocks_sfdr, at which the planted amplifier fault is aimed |
 
 The review of the plan and of the first circuit, and what covers each finding, are in doc/design_review.rst. The design failures met while building are in doc/failures.rst.
 
@@ -117,7 +117,7 @@ To draw the switch pair (build/gds/switch_pair.gds), and to simulate the sampler
     make layout
     make sim
 
-`make sim` ends without an error when the rows of both benches are met at tt, and names the missed rows otherwise.
+`make sim` runs the function bench and the spectrum record at tt side by side, in about seven minutes, and prints their figures. It names every row that missed, says whether `signoff/pending` lists it, and fails only on a miss that the list doesn't hold, or on a run that failed without a missed row.
 
 To run the tests:
 
@@ -184,8 +184,8 @@ Three runs are too long for CI. Each is a make target that writes its record int
 | Target | Run | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench (for the amplifier, the model bench, which runs its gain block), and the function bench, at the crossings of the specification's ranges (sweeps/crossings.toml) | doc/crossings.rst |
-| `make mismatch` | the spectrum and settling benches on 16 fixed-seed mismatch samples at tt (sweeps/mismatch.toml) | doc/mismatch.rst |
-| `make warmup` | the spectrum bench at each corner with its warm-up of 16 periods and with 32 (`--at warmup=32`), three runs at a time; the SFDR must agree within 0.5 dB | doc/warmup.rst |
+| `make mismatch` | the spectrum record and the function bench on 16 fixed-seed mismatch samples at tt (sweeps/mismatch.toml) | doc/mismatch.rst |
+| `make warmup` | the spectrum record at each corner with its warm-up of 16 periods and with 32 (`--at warmup=32`), three runs at a time; the SFDR must agree within 0.5 dB | doc/warmup.rst |
 
 Files
 -----
@@ -194,10 +194,10 @@ Files
 |---|---|
 | circuit/ | the blocks and the top, one subcircuit a file, and the conventional reference switch |
 | layout/ | the Magic script of the switch pair and the script of its picture |
-| benches/ | one ngspice deck a bench; fixture.spice holds the sources and the next-stage replica that the whole-sampler decks share, and settled_start.spice the ties that start the common-mode loop from its settled charge |
-| tcl/ | measurement procedures (measure.tcl), the step that turns a bench's record into figures (post.tcl), the writer of the crossing, mismatch, warm-up and datasheet records (record.tcl), the deck assembler of command benches (deck.tcl), the model's runner (model.tcl), the model benches model and model_blocks (model_bench.tcl), and the CPU-time report of a whole run (cputime.tcl) |
+| benches/ | one ngspice deck a bench; fixture.spice holds the sources and the next-stage replica that the whole-sampler decks share, and settled_start.spice the ties that start the common-mode loop from its settled charge; function.sp gives the function, settling and power rows from one transient per corner and mode, and spectrum.sp is the model bench's transistor record |
+| tcl/ | measurement procedures (measure.tcl), the step that turns a bench's record into figures (post.tcl), the writer of the crossing, mismatch, warm-up and datasheet records (record.tcl), the deck assembler of command benches (deck.tcl), the model's runner (model.tcl), the model benches model and model_blocks (model_bench.tcl), the CPU-time report of a whole run (cputime.tcl), and the check that every commit the documents cite is in the repository (citations.tcl) |
 | tests/ | tcltest cases of the procedures, with their inputs in tests/cases/, and the planted faults in tests/faults/; a case that fails is kept and named in tests/misses, which does not exist while none fails |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the configurations of the crossing and mismatch runs, kept out of signoff/ so that CI does not run them |
+| sweeps/ | the configurations of the crossing and mismatch runs, and records.toml, which runs the spectrum record as a bench of its own for `make sim`, `make warmup` and `make mismatch`, kept out of signoff/ so that CI does not run them |
 | model/ | the real-number model, its test bench and an example parameter file for the tests |
 | doc/ | the datasheet with its generated table and plots and their generator (plots.tcl, plots.gp), the design review table, the failure notes, the crossing, mismatch and warm-up records and the layout picture |
