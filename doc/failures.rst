@@ -128,6 +128,12 @@ Bench reading no branch current
 Benches
 -------
 
+Function deck stopped at the long holds
+   The merged function deck stopped with the time step too small at ss_cold in monitoring mode, at 9.905 and then 9.005 us, where an edge of the long-hold clock fell on the normal clock's half-period grid past its last pulse. The long segment is written out as a PWL and starts 10 ps off that grid, and the run completes (single-bench runs at ss_cold).
+
+Figures moved by the reading instant and the merged deck
+   With every held value read 0.2 ns before phi2e falls, the CI-style run at 186459c read sfdr 97.4, 89.4, 93.2 and 106.3 dBc at tt, ss_cold, ss_hot and ff_cold (89.9, 82.7, 98.6 and 93.8 dBc at 1e-4 and at the edge before), model_agreement 0.29, 5.53, 3.30 and 0.03 dB (7.4, 8.9, 3.4 and 10.2), and settle_20m 0.249 mV at ss_cold (0.231), since the hold still settles 0.2 ns before its end. The function bench's full-scale tone reached both ends of the swing, and function_common_mode at ss_hot rose from 1.83 to 2.11 mV, the common-mode reference's offset and the output stage's curvature there; it stands in signoff/pending until the output stage of design review D2 is rebuilt.
+
 Amplifier gain bench too slow
    A separate 40-period transient for each of the seven levels took 28 minutes per corner in monitoring mode. One transient now steps the input through the levels, ten periods each.
 
