@@ -8,7 +8,7 @@ Design
 
 The sampler tracks while clk is high and holds while it is low. Each input passes through a bootstrapped switch onto a 1.5 pF MIM sampling capacitor whose other plate sits on the amplifier input. The bottom-plate switches, on the early phase phi1e, open before the input switches, so they set the sampling instant. In hold the capacitors flip onto the amplifier outputs (flip-around), so the held differential output equals the sampled input with a feedback factor near 0.83 and no capacitor ratio in the gain. The outputs are shorted while tracking, so every hold starts from zero. The amplifier is a folded cascode with a low-Vt nMOS input pair and switched-capacitor common-mode feedback on its nMOS sinks, whose reference is a quarter-scale replica of its half circuit. A non-overlapping clock generator makes the two phases, their early phases and their complements; a bias bank makes the four gate biases from a 10 uA reference and divides them by four in monitoring mode.
 
-The input switch is the improved low constant-impedance bootstrapped switch of Long Shanli, Shi Longxing, Wu Jianhui and Wang Pei, "A 1.8V 10bit 100Msps Pipelined Analog to Digital Converter" (Chinese Journal of Semiconductors, 2008), section 3.1. A 1 pF capacitor, charged to the supply while the switch is off, is put between the input and the gate of a low-Vt 36/0.15 um sampling device while tracking, so the gate follows the input at about one supply above it. In place of the conventional switch's transistor that pulls the control node of the gate's pass device down, a capacitor from that node to a copy of the opposite phase kicks it down; a pMOS gated by that phase holds the node at the capacitor's bottom plate while tracking, so that nothing but the bootstrapped devices loads the gate; and the discharge path of the gate sits in its own p-well, switched off while tracking. The drawn switch adds what the runs at 1.98 V asked for: a pMOS that lifts the control node as soon as phi1 falls, a bottom-plate discharge on a copy of phi1b that lags by about 0.1 ns, and small gates that give back to that copy the charge the edges of phi1 put on it. Every device stays within 2.0 V between any two terminals at 1.98 V.
+The input switch is the improved low constant-impedance bootstrapped switch of Long Shanli, Shi Longxing, Wu Jianhui and Wang Pei, "A 1.8V 10bit 100Msps Pipelined Analog to Digital Converter" (Chinese Journal of Semiconductors, 2008), section 3.1. A 1 pF capacitor, charged to the supply while the switch is off, is put between the input and the gate of a low-Vt 36/0.15 um sampling device while tracking, so the gate follows the input at about one supply above it. In place of the conventional switch's transistor that pulls the control node of the gate's pass device down, a capacitor from that node to a copy of the opposite phase kicks it down; a pMOS gated by that phase holds the node at the capacitor's bottom plate while tracking, so that nothing but the bootstrapped devices loads the gate; and the discharge path of the gate sits in its own p-well, switched off while tracking. The drawn switch adds what the runs at 1.98 V asked for: a pMOS that lifts the control node as soon as phi1 falls, a bottom-plate discharge on a copy of phi1b that lags by about 0.1 ns, and small gates that give back to that copy the charge the edges of phi1 put on it. Inside the sampler at 1.98 V the kick node falls below vss when phi1 rises, and switch_stress and switch_well_forward are missed (signoff/pending).
 
 The reference for the improved switch is a conventional bootstrapped switch of the same sizes, circuit/conventional_switch_reference.spice, which is not part of the IP. It keeps the improved switch's devices wherever one has the same job, and the fixes that its own runs at 1.98 V needed.
 
@@ -32,10 +32,10 @@ Ports
      - held output, valid at the falling edge of phi2e
    * - clk
      - input
-     - sampling clock at 20 or 5 MHz; high tracks and low holds
+     - sampling clock at 20 or 5 MHz, 50% duty cycle; high tracks and low holds
    * - monitor
      - input
-     - high selects the monitoring mode
+     - high selects the monitoring mode. The held output is not valid for the first samples after the pin changes; after a return to imaging mode the first samples are wrong.
    * - vcm
      - analog input
      - common-mode reference, 0.9 V
@@ -64,6 +64,8 @@ Operating conditions
      - 1 Vpp differential around vcm, from a 50 ohm source per side in the benches
    * - load
      - the next stage's 1 pF per side, sampled on phi2 with bottom plates on phi2e (benches/fixture.spice)
+   * - clock
+     - clk has a 50% duty cycle, as in every bench; a shorter low phase shortens the hold, and with clk low for 45% of the period settle_20m is not met at ss_cold.
 
 The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (1.62 V, 0 C, high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, 0 C, low); the switch rows also run each corner at 1.62 and 1.98 V. The crossings of these ranges are run outside CI and recorded in doc/crossings.rst.
 
@@ -73,6 +75,8 @@ Results
 The figures and plots of this datasheet come from the sign-off run of `.ci/run` on a clean clone of commit 39cb504.
 
 .. include:: datasheet_rows.rst
+
+The startup row is in imaging mode, every held sample within 5 mV of the sampled input, with vcm and the clock present from the start of the ramp. In monitoring mode the held output is not within 5 mV of the sampled input 5 us after the ramp at ss_cold and tt. The psrr row has both inputs at vcm. A supply tone also moves the sampling instant, because the clock generator's delay follows vdd; with the psrr row's tone and the sfdr row's input present together, SFDR is below 66 dBc. The table's switch_stress and switch_well_forward figures come from that run's stress bench, which drove the switch pair alone with ideal clocks and a capacitive load; inside the sampler both rows are missed (Design, above).
 
 The source column says what was simulated: the C-only extraction of the drawn switch pair alone, that extraction with the schematics of the other blocks, or schematics alone. The rows of the model benches (model_agreement, model_sfdr and sfdr_model_1024 from the bench model, model_blocks_sfdr from the bench model_blocks) come from the real-number model, with its parameters from block runs of the transistors, the extracted switch included, at the same corner. Noise is an estimate from .noise in the pinned hold state plus 2kT/Cs, because ngspice has no periodic noise analysis. The common-mode rows read the outputs at the end of each recorded hold against the bench's quiet reference, the ideal 0.9 V source ahead of the 100 ohm resistor to vcm (the next stage has its own 100 ohm branch from it), and each row named settled compares the common mode at the end of a normal hold with that at the end of a hold eight times longer. Rows that are not met stand in signoff/pending with their reasons.
 

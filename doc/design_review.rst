@@ -187,3 +187,8 @@ The plan was reviewed by reading and hand calculation before design work. A seco
      - serious
      - The transistor record runs at reltol 1e-5 and prints its largest bin outside DC, the carrier and harmonics 2 to 7 beside its SFDR.
      - Row agreement_record_floor (at least 20 dB) at every corner.
+   * - G1
+     - The documents gave start-up without its mode, switch stress as met, clk without a duty cycle, psrr without its inputs at vcm, and no mode change.
+     - moderate
+     - Rows and ports state their conditions and misses.
+     - README, doc/datasheet.rst.

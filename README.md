@@ -32,19 +32,21 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | settle_20m: settling error against an eight times longer hold, 20 MS/s | at most 0.5 mV | 0.231 mV (0.028 at tt) | ss_cold | met |
 | settle_5m: the same at 5 MS/s in monitoring mode | at most 0.5 mV | 0.010 mV (0.007 at tt) | ss_hot | met |
 | sfdr: 0.9 Vpp at 9.6875 MHz, 64-sample record, 20 MS/s | at least 66 dBc | 82.7 dBc (89.9 at tt) | ss_cold | met |
-| psrr: 50 mVpp supply tone, worst of 8 mismatch samples | at least 50 dB | 70.2 dB | tt, sample 8 | met |
+| psrr: 50 mVpp supply tone, both inputs at vcm, worst of 8 mismatch samples | at least 50 dB | 70.2 dB | tt, sample 8 | met |
 | noise: input-referred, an estimate | at most 200 uV | 144 uV (134 at tt) | ss_hot | met |
 | power_20m: supply power at 20 MS/s | at most 2.5 mW | 1.33 mW | tt | met |
 | power_5m: supply power at 5 MS/s | at most 0.8 mW | 0.34 mW | tt | met |
 | stability_dm: hold-loop phase margin, both modes | at least 60 deg | 73.7 deg (77.1 at tt) | ss_cold, imaging | met |
 | stability_cm: common-mode loop phase margin, both modes | at least 45 deg | 92.5 deg | ff_cold, monitoring | met |
-| startup: ready after a 1 us supply ramp | at most 5 us | 1.91 us (1.46 at tt) | ss_cold | met |
+| startup: ready after a 1 us supply ramp, imaging mode, every held sample within 5 mV of the sampled input, with vcm and the clock present from the start of the ramp | at most 5 us | 1.91 us (1.46 at tt) | ss_cold | met |
 | model_agreement: model SFDR against the transistors', same record | at most 3 dB | 10.2 dB (7.4 at tt, 8.9 at ss_cold, 3.4 at ss_hot) | ff_cold | missed at every corner, pending |
 | offset (reported): sigma over 8 mismatch samples | none | 1.82 mV | tt | reported |
 | sfdr_model_1024 (stretch): the model on a 1024-sample record | at least 72 dBc | 91.3 dBc (97.1 at tt) | ss_cold | met |
 | settle_20m_stretch (stretch) | at most 0.25 mV | 0.231 mV | ss_cold | met |
 
-The project's own rows back the reviews (doc/design_review.rst). From the same run:
+In monitoring mode the held output is not within 5 mV of the sampled input 5 us after the ramp at ss_cold and tt. A supply tone also moves the sampling instant, because the clock generator's delay follows vdd; with the psrr row's tone and the sfdr row's input present together, SFDR is below 66 dBc.
+
+The project's own rows back the reviews (doc/design_review.rst). They come from the same run, but for switch_stress and switch_well_forward, whose bench now runs the whole sampler and whose figures are those of signoff/pending:
 
 | Rows | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -52,8 +54,8 @@ The project's own rows back the reviews (doc/design_review.rst). From the same r
 | input_switch_resistance, input_switch_flatness | at most 40 ohm, 10% | 37.5 ohm, 6.4% at ss_hot | extracted switch | met |
 | switch_spread, conventional_switch_spread (reported): on-resistance spread over 0.55 to 1.25 V at 1.62 and 1.98 V | none | 9.2% improved against 7.5% conventional at ss_hot, 1.62 V (5.3 and 4.5% at ff_cold, 1.98 V) | extracted switch; conventional reference on its schematic | reported |
 | flip_switch_resistance, bottom_switch_resistance | at most 300 ohm | 260 and 238 ohm at ss_cold | schematic | met |
-| switch_stress: two terminals of any switch device, 1.62 and 1.98 V | at most 2.0 V | 1.995 V at ff_cold, 1.98 V (1.78 V at tt, 1.62 V) | extracted switch | met |
-| switch_well_forward: forward voltage of any switch junction, 1.62 and 1.98 V | at most 0.3 V | 0.275 V at ff_cold, 1.98 V | extracted switch | met |
+| switch_stress: two terminals of any switch device, 1.62 and 1.98 V | at most 2.0 V | 2.125 V at ff_cold, 2.110 V at ss_cold, 2.096 V at tt and 2.083 V at ss_hot, all at 1.98 V (at most 1.867 V at 1.62 V) | extracted switch, other blocks schematic | missed, pending |
+| switch_well_forward: forward voltage of any switch junction, 1.62 and 1.98 V | at most 0.3 V | 0.390 V at ff_cold and 1.98 V, 0.305 V at ff_cold and 1.62 V, 0.318 V at tt and 0.304 V at ss_cold at 1.98 V | extracted switch, other blocks schematic | missed, pending |
 | ota_gain_* in the hold state, seven levels, the lesser of both modes | at least 60 dB, 66 dB at 0 V | 66.7 dB at ss_hot, -0.5 V; 68.2 dB at 0 V, ff_cold | extracted switch, other blocks schematic | met |
 | ota_slew, ota_slew_5m (reported): differential slope at half a full-scale step | none | 97.5 V/us imaging, 18.1 V/us monitoring, tt | extracted switch, other blocks schematic | reported |
 | model_sfdr: the model's own SFDR on the 64-sample record | at least 66 dBc | 91.6 dBc at ss_cold (97.3 at tt) | model | met |
@@ -76,7 +78,7 @@ Ports
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | analog input | 1 Vpp differential full scale around vcm |
 | outp, outn | analog output | held output, valid at the falling edge of phi2e |
-| clk | input | sampling clock, high tracks and low holds |
+| clk | input | sampling clock, 50% duty cycle, high tracks and low holds |
 | monitor | input | high selects the monitoring mode (bias divided by four) |
 | vcm | analog input | common-mode reference, 0.9 V from the bench |
 | ibias | analog input | 10 uA reference current into the pin |
