@@ -46,7 +46,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 
 In monitoring mode the held output is not within 5 mV of the sampled input 5 us after the ramp at ss_cold and tt. A supply tone also moves the sampling instant, because the clock generator's delay follows vdd; with the psrr row's tone and the sfdr row's input present together, SFDR is below 66 dBc.
 
-The project's own rows back the reviews (doc/design_review.rst). They come from the same run, but for switch_stress and switch_well_forward, whose bench now runs the whole sampler and whose figures are those of signoff/pending:
+The project's own rows back the reviews (doc/design_review.rst). They come from the same run, but for switch_stress and switch_well_forward, whose bench now runs the whole sampler; their figures come from the run of `.ci/run` on a clean clone of commit d0b87ed:
 
 | Rows | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
